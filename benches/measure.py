@@ -1,0 +1,301 @@
+"""Figures of the TIACS benches, computed from the data that the decks write with wrdata."""
+
+import math
+
+import numpy as np
+
+RATIO = 1.346
+TOP_BF = 100e6
+TAPS = 8
+
+
+class MeasureError(Exception):
+    """A figure that can't be taken from the data at hand."""
+
+
+# READING
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    A complex vector takes two columns under one name; it comes back as one complex array.
+    """
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"can't read {path}: {error}") from None
+    if len(header) < 2 or not rows:
+        raise MeasureError(f"{path} holds no data")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path} has a line that is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise MeasureError(f"{path} has rows of another width than its header")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+
+    columns, index = {header[0]: table[:, 0]}, 1
+    while index < len(header):
+        name = header[index]
+        if index + 1 < len(header) and header[index + 1] == name:
+            columns[name] = table[:, index] + 1j * table[:, index + 1]
+            index += 2
+        else:
+            columns[name] = table[:, index]
+            index += 1
+    return columns
+
+
+def column(columns, name):
+    if name not in columns:
+        raise MeasureError(f"no vector {name} in the data (have {', '.join(columns)})")
+    return columns[name]
+
+
+def checked_sweep(x, y, what):
+    """x and y as arrays, where x rises and both are finite and of one length."""
+    x, y = np.asarray(x), np.asarray(y)
+    if x.ndim != 1 or x.shape != y.shape or x.size < 5:
+        raise MeasureError(f"{what}: too few points or unequal lengths")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError(f"{what}: data not finite")
+    if np.any(np.diff(x) < 0) or x[-1] <= x[0]:
+        raise MeasureError(f"{what}: the sweep does not rise")
+    return x, y
+
+
+# FREQUENCY RESPONSE
+
+def best_frequency(freq, response):
+    """Frequency of the peak of |response|, refined by a parabola in log f and dB.
+
+    A peak on the first or last point is no best frequency: the sweep missed it.
+    """
+    freq, response = checked_sweep(freq, np.abs(response), "best frequency")
+    if np.any(freq <= 0) or np.any(response <= 0):
+        raise MeasureError("best frequency: frequencies and gains must be positive")
+    db = 20 * np.log10(response)
+    peak = int(np.argmax(db))
+    if peak == 0 or peak == freq.size - 1:
+        raise MeasureError("best frequency: the peak lies on the edge of the sweep")
+    x = np.log10(freq[peak - 1:peak + 2])
+    y = db[peak - 1:peak + 2]
+    denominator = (x[0] - x[1]) * (x[0] - x[2]) * (x[1] - x[2])
+    a = (x[2] * (y[1] - y[0]) + x[1] * (y[0] - y[2]) + x[0] * (y[2] - y[1])) / denominator
+    b = (x[2] ** 2 * (y[0] - y[1]) + x[1] ** 2 * (y[2] - y[0]) + x[0] ** 2 * (y[1] - y[2])) / denominator
+    if a >= 0:
+        return float(freq[peak])
+    return float(10 ** (-b / (2 * a)))
+
+
+def band_3db(freq, response):
+    """Lower and upper -3 dB frequencies around the peak, interpolated in log f."""
+    freq, magnitude = checked_sweep(freq, np.abs(response), "-3 dB band")
+    db = 20 * np.log10(np.maximum(magnitude, 1e-300))
+    peak = int(np.argmax(db))
+    level = db[peak] - 3.0
+    below = np.nonzero(db[:peak] < level)[0]
+    above = np.nonzero(db[peak:] < level)[0]
+    if below.size == 0 or above.size == 0:
+        raise MeasureError("-3 dB band: the response does not fall 3 dB on both sides within the sweep")
+    low, high = below[-1], peak + above[0]
+    edges = []
+    for first in (low, high - 1):
+        x0, x1 = math.log10(freq[first]), math.log10(freq[first + 1])
+        y0, y1 = db[first], db[first + 1]
+        edges.append(10 ** (x0 + (level - y0) * (x1 - x0) / (y1 - y0)))
+    return edges[0], edges[1]
+
+
+def ratio_deviation(best):
+    """Worst deviation, in percent, of an adjacent best-frequency ratio from 1.346."""
+    best = _taps(best)
+    ratios = best[:-1] / best[1:]
+    return float(np.max(np.abs(ratios / RATIO - 1)) * 100)
+
+
+def grid_deviation(best):
+    """Worst deviation, in percent, of a tap's best frequency from its channel, 100 MHz / 1.346^(k-1)."""
+    best = _taps(best)
+    grid = TOP_BF / RATIO ** np.arange(TAPS)
+    return float(np.max(np.abs(best / grid - 1)) * 100)
+
+
+def _taps(best):
+    best = np.asarray(best, dtype=float)
+    if best.shape != (TAPS,) or not np.all(np.isfinite(best)) or np.any(best <= 0):
+        raise MeasureError(f"need {TAPS} positive best frequencies, tap 1 first")
+    return best
+
+
+# STABILITY
+
+def phase_margin(freq, forward, backward):
+    """Phase margin in degrees of a negative feedback loop measured by two shunt injections.
+
+    forward is v(y)/v(x) with the current injected at x, backward v(x)/v(y) with it injected at y.
+    For blocks that are unilateral their product is the loop's return, L = -T. The margin is read where
+    |T| first falls through 1, with the phase of T unwrapped from its low-frequency value.
+    """
+    freq, forward = checked_sweep(freq, np.asarray(forward, dtype=complex), "phase margin")
+    backward = np.asarray(backward, dtype=complex)
+    if backward.shape != forward.shape or not np.all(np.isfinite(backward)):
+        raise MeasureError("phase margin: the two injections differ in length or hold bad values")
+    loop = -forward * backward
+    magnitude = np.abs(loop)
+    if magnitude[0] <= 1:
+        raise MeasureError("phase margin: the loop gain is under 1 at the first frequency")
+    if abs(np.angle(loop[0], deg=True)) > 90:
+        raise MeasureError("phase margin: the loop is positive feedback at low frequency")
+    crossing = np.nonzero(magnitude < 1)[0]
+    if crossing.size == 0:
+        raise MeasureError("phase margin: the loop gain never falls to 1 within the sweep")
+    k = int(crossing[0])
+    phase = np.unwrap(np.angle(loop))
+    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
+    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    share = (0 - y0) / (y1 - y0)
+    at_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    return float(180 + math.degrees(at_unity)), float(10 ** (x0 + share * (x1 - x0)))
+
+
+def section_shape(freq, response):
+    """Pole frequency, Q and DC gain (dB) of one biquad section from its .ac response.
+
+    The pole is where the phase passes -90 degrees, and Q = |H(f_pole)| / |H(0)|.
+    """
+    freq, response = checked_sweep(freq, np.asarray(response, dtype=complex), "section shape")
+    dc = abs(response[0])
+    if dc <= 0:
+        raise MeasureError("section shape: no DC gain")
+    # absolute phase, so the first point must lie well below the pole; an inverting hookup is turned round
+    phase = np.unwrap(np.angle(response * np.sign(response[0].real)))
+    past = np.nonzero(phase <= -math.pi / 2)[0]
+    if past.size == 0 or past[0] == 0:
+        raise MeasureError("section shape: the phase never reaches -90 degrees")
+    k = int(past[0])
+    share = (-math.pi / 2 - phase[k - 1]) / (phase[k] - phase[k - 1])
+    log_pole = math.log10(freq[k - 1]) + share * (math.log10(freq[k]) - math.log10(freq[k - 1]))
+    at_pole = abs(response[k - 1]) + share * (abs(response[k]) - abs(response[k - 1]))
+    return float(10 ** log_pole), float(at_pole / dc), float(20 * math.log10(dc))
+
+
+# LINEARITY AND NOISE
+
+def tone_amplitude(time, signal, freq, cycles):
+    """Amplitude of the tone at freq over the last whole cycles of a transient, by a one-bin DFT."""
+    time, signal = checked_sweep(time, signal, "tone amplitude")
+    start = time[-1] - cycles / freq
+    if start < time[0]:
+        raise MeasureError("tone amplitude: the run is shorter than the cycles asked for")
+    grid = np.linspace(start, time[-1], int(cycles * 64), endpoint=False)
+    sampled = np.interp(grid, time, signal)
+    phase = 2 * math.pi * freq * grid
+    return float(2 * abs(np.mean(sampled * np.exp(-1j * phase))))
+
+
+def compression_1db(amplitudes, outputs):
+    """Input amplitude at which the gain has fallen 1 dB below its small-signal value.
+
+    The small-signal gain is that of the smallest amplitude; the point is interpolated in dB.
+    """
+    amplitudes, outputs = checked_sweep(amplitudes, outputs, "1 dB compression")
+    if np.any(amplitudes <= 0) or np.any(outputs <= 0):
+        raise MeasureError("1 dB compression: amplitudes must be positive")
+    gain_db = 20 * np.log10(outputs / amplitudes)
+    drop = gain_db[0] - gain_db
+    past = np.nonzero(drop >= 1.0)[0]
+    if past.size == 0:
+        raise MeasureError("1 dB compression: the gain never falls 1 dB within the sweep")
+    k = int(past[0])
+    x0, x1 = math.log10(amplitudes[k - 1]), math.log10(amplitudes[k])
+    share = (1.0 - drop[k - 1]) / (drop[k] - drop[k - 1])
+    return float(10 ** (x0 + share * (x1 - x0)))
+
+
+def band_noise(freq, density, low, high):
+    """RMS of a noise density (per root hertz) integrated from low to high by the trapezoid rule."""
+    freq, density = checked_sweep(freq, np.abs(density), "band noise")
+    if not freq[0] <= low < high <= freq[-1]:
+        raise MeasureError("band noise: the band lies outside the sweep")
+    inside = (freq > low) & (freq < high)
+    grid = np.concatenate(([low], freq[inside], [high]))
+    power = np.interp(grid, freq, density ** 2)
+    return float(math.sqrt(np.trapezoid(power, grid)))
+
+
+def dynamic_range(compression_amplitude, noise_rms):
+    """Input 1 dB compression point, as an rms sine, over the input-referred noise, in dB."""
+    if not (compression_amplitude > 0 and noise_rms > 0):
+        raise MeasureError("dynamic range: compression point and noise must be positive")
+    return float(20 * math.log10(compression_amplitude / math.sqrt(2) / noise_rms))
+
+
+# WAKE-UP
+
+def final_value(time, signal, window=0.5e-6, drift=0.01):
+    """Mean of the last window of a run. It fails where that differs by more than drift from the window before."""
+    time, signal = checked_sweep(time, signal, "final value")
+    if time[-1] - time[0] < 2 * window:
+        raise MeasureError("final value: the run is shorter than two windows")
+    last = _window_mean(time, signal, time[-1] - window, time[-1])
+    before = _window_mean(time, signal, time[-1] - 2 * window, time[-1] - window)
+    if abs(last - before) > drift * abs(last):
+        raise MeasureError(f"final value: the signal drifts by {abs(last - before) / abs(last) * 100:.2g}% between the last two windows")
+    return last
+
+
+def _window_mean(time, signal, start, stop):
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
+def settle_time(time, signal, final, band=0.1):
+    """Time after which the signal stays within band of final. A signal outside at the end never settles."""
+    time, signal = checked_sweep(time, signal, "settle time")
+    if final == 0:
+        raise MeasureError("settle time: a final value of 0 has no relative window")
+    outside = np.nonzero(np.abs(signal - final) > band * abs(final))[0]
+    if outside.size == 0:
+        return float(time[0])
+    k = int(outside[-1])
+    if k == time.size - 1:
+        raise MeasureError("settle time: the signal is outside its window at the end of the run")
+    edge = final + math.copysign(band * abs(final), signal[k] - final)
+    share = (edge - signal[k]) / (signal[k + 1] - signal[k])
+    return float(time[k] + share * (time[k + 1] - time[k]))
+
+
+def crossing_time(time, signal, level, rising=True):
+    """First time the signal crosses level in the given direction."""
+    time, signal = checked_sweep(time, signal, "crossing")
+    above = signal > level
+    edges = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
+    if edges.size == 0:
+        raise MeasureError(f"crossing: the signal never {'rises' if rising else 'falls'} through {level:g}")
+    k = int(edges[0])
+    share = (level - signal[k]) / (signal[k + 1] - signal[k])
+    return float(time[k] + share * (time[k + 1] - time[k]))
+
+
+def wakeup(time, envelopes, release, ready):
+    """Wake-up time and READY margin from the tap envelopes of one run.
+
+    Returns the time from release until the last tap settles within 10% of its final value,
+    READY's rise less that moment (negative where READY came first), and the final values.
+    """
+    if len(envelopes) != TAPS:
+        raise MeasureError(f"wake-up: need {TAPS} envelopes")
+    finals = [final_value(time, envelope) for envelope in envelopes]
+    settled = max(settle_time(time, envelope, final) for envelope, final in zip(envelopes, finals))
+    return settled - release, ready - settled, finals
+
+
+def contrast_db(finals):
+    """Tap 8 envelope over tap 1 envelope, in dB."""
+    if len(finals) != TAPS or finals[0] <= 0 or finals[-1] <= 0:
+        raise MeasureError("contrast: need positive final envelopes of every tap")
+    return float(20 * math.log10(finals[-1] / finals[0]))

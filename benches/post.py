@@ -1,0 +1,157 @@
+"""Prints the figures of one TIACS bench from the data its deck wrote in the run folder.
+
+Usage: python3 benches/post.py BENCH [FOLDER]. FOLDER defaults to $SIGNOFF_DIR. Figures go to stdout as
+"name = value"; a figure that can't be taken ends the script with an error, so the run fails.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import measure
+from measure import MeasureError, TAPS
+
+TAP3 = 3
+CM_NODES = ("a", "b")
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def tuning(folder):
+    data = measure.read_wrdata(folder / "tuning.txt")
+    freq = measure.column(data, "frequency")
+    best = [measure.best_frequency(freq, measure.column(data, f"tap{k}")) for k in range(1, TAPS + 1)]
+    for k, value in enumerate(best, 1):
+        say(f"bf{k}_mhz", value / 1e6)
+    say("ratio_dev_pct", measure.ratio_deviation(best))
+    say("grid_dev_pct", measure.grid_deviation(best))
+
+
+def stability(folder):
+    sections = measure.read_wrdata(folder / "sections.txt")
+    freq = measure.column(sections, "frequency")
+    quality = []
+    for k in range(1, TAPS + 1):
+        before = measure.column(sections, f"tap{k - 1}" if k > 1 else "buf")
+        pole, q, gain = measure.section_shape(freq, measure.column(sections, f"tap{k}") / before)
+        say(f"pole{k}_mhz", pole / 1e6)
+        say(f"q{k}", q)
+        say(f"dc{k}_db", gain)
+        quality.append(q)
+    say("q_min", min(quality))
+    say("q_max", max(quality))
+
+    margins = []
+    for k in range(1, TAPS + 1):
+        for node in CM_NODES:
+            margin = _loop(folder, f"cmfb{k}{node}")
+            say(f"cmfb{k}{node}_pm_deg", margin)
+            margins.append(margin)
+    say("cmfb_pm_deg", min(margins))
+    line = [_loop(folder, f"line{end}") for end in ("top", "bottom")]
+    say("line_top_pm_deg", line[0])
+    say("line_bottom_pm_deg", line[1])
+    say("bias_pm_deg", min(line))
+
+
+def _loop(folder, name):
+    """Phase margin of one loop from its two shunt injections, x.txt and y.txt."""
+    first = measure.read_wrdata(folder / f"{name}_x.txt")
+    second = measure.read_wrdata(folder / f"{name}_y.txt")
+    freq = measure.column(first, "frequency")
+    if not np.array_equal(freq, measure.column(second, "frequency")):
+        raise MeasureError(f"{name}: the two injections were swept over other frequencies")
+    forward = measure.column(first, "y") / measure.column(first, "x")
+    backward = measure.column(second, "x") / measure.column(second, "y")
+    return measure.phase_margin(freq, forward, backward)[0]
+
+
+def dynrange(folder):
+    response = measure.read_wrdata(folder / "dynrange_ac.txt")
+    freq = measure.column(response, "frequency")
+    tap = measure.column(response, "tap3")
+    best = measure.best_frequency(freq, tap)
+    low, high = measure.band_3db(freq, tap)
+    noise = measure.read_wrdata(folder / "dynrange_noise.txt")
+    noise_rms = measure.band_noise(measure.column(noise, "frequency"), measure.column(noise, "inoise_spectrum"), low, high)
+
+    sweep = measure.read_wrdata(folder / "dynrange_steps.txt")
+    amplitudes = measure.column(sweep, "amplitude")
+    outputs = []
+    for step in range(len(amplitudes)):
+        run = measure.read_wrdata(folder / f"dynrange_tran{step}.txt")
+        outputs.append(measure.tone_amplitude(measure.column(run, "time"), measure.column(run, "tap3"), best, 10))
+    compression = measure.compression_1db(amplitudes, np.array(outputs))
+    say("bf3_mhz", best / 1e6)
+    say("band_low_mhz", low / 1e6)
+    say("band_high_mhz", high / 1e6)
+    say("noise_uv", noise_rms * 1e6)
+    say("p1db_mv", compression * 1e3)
+    say("dr_db", measure.dynamic_range(compression, noise_rms))
+
+
+def detector(folder):
+    data = measure.read_wrdata(folder / "detector.txt")
+    time = measure.column(data, "time")
+    for name in ("full", "weak", "idle", "offset"):
+        level = measure.final_value(time, measure.column(data, name), window=0.3e-6, drift=0.05)
+        say(f"env_{name}_mv", level * 1e3)
+
+
+def wakeup(folder):
+    data = measure.read_wrdata(folder / "wakeup.txt")
+    time = measure.column(data, "time")
+    release = measure.crossing_time(time, measure.column(data, "pd"), 0.5, rising=False)
+    ready = measure.crossing_time(time, measure.column(data, "ready"), 0.5, rising=True)
+    envelopes = [measure.column(data, f"env{k}") for k in range(1, TAPS + 1)]
+    wake, margin, finals = measure.wakeup(time, envelopes, release, ready)
+    for k, level in enumerate(finals, 1):
+        say(f"env{k}_mv", level * 1e3)
+    say("wake_us", wake * 1e6)
+    say("ready_margin_ns", margin * 1e9)
+    say("contrast_db", measure.contrast_db(finals))
+
+    levels = measure.read_wrdata(folder / "wakeup_end.txt")
+    reference = measure.column(levels, "vcm")[-1]
+    errors = [abs(measure.column(levels, f"cm{k}{node}")[-1] - reference) for k in range(1, TAPS + 1) for node in CM_NODES]
+    say("cm_err_mv", max(errors) * 1e3)
+    supply = measure.read_wrdata(folder / "wakeup_supply.txt")
+    say("active_ma", _mean_after(supply, supply["time"][-1] - 0.5e-6) * 1e3)
+
+
+def powerdown(folder):
+    supply = measure.read_wrdata(folder / "powerdown.txt")
+    say("pd_ua", _mean_after(supply, supply["time"][-1] / 2) * 1e6)
+
+
+def _mean_after(data, start):
+    """Mean supply current after start, from the vector 'current' of a transient."""
+    time, current = measure.column(data, "time"), measure.column(data, "current")
+    time, current = measure.checked_sweep(time, current, "supply current")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("supply current: the window lies outside the run")
+    grid = np.linspace(start, time[-1], 4001)
+    return float(np.mean(np.interp(grid, time, current)))
+
+
+BENCHES = {name: globals()[name] for name in ("tuning", "stability", "dynrange", "detector", "wakeup", "powerdown")}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}} [FOLDER]")
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not folder.is_dir():
+        sys.exit(f"post.py: no run folder {folder}")
+    try:
+        BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        sys.exit(f"post.py {argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,343 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def biquad(freq, pole, q, gain=1.0):
+    s = 1j * freq / pole
+    return gain / (s * s + s / q + 1)
+
+
+def sweep(start=1e6, stop=1e9, points=2001):
+    return np.logspace(math.log10(start), math.log10(stop), points)
+
+
+# READING
+
+def test_wrdata_reads_real_and_complex_columns():
+    data = measure.read_wrdata(CASES / "wrdata_ac.txt")
+    assert list(data) == ["frequency", "v(out)", "v(in)"]
+    assert data["v(out)"][1] == pytest.approx(0.999605372 - 0.0198613356j)
+    assert data["v(in)"].dtype.kind == "c"
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_empty.txt", "wrdata_short_row.txt", "no_such_file.txt"])
+def test_wrdata_refuses_bad_files(name):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES / name)
+
+
+def test_missing_vector_fails():
+    data = measure.read_wrdata(CASES / "wrdata_ac.txt")
+    with pytest.raises(MeasureError):
+        measure.column(data, "v(tap8)")
+
+
+# FREQUENCY RESPONSE
+
+def test_best_frequency_of_a_biquad():
+    freq = sweep(points=301)
+    pole, q = 55e6, 1.4
+    expected = pole * math.sqrt(1 - 1 / (2 * q * q))
+    assert measure.best_frequency(freq, biquad(freq, pole, q)) == pytest.approx(expected, rel=2e-3)
+
+
+def test_best_frequency_on_the_sweep_edge_fails():
+    freq = sweep(60e6, 1e9)
+    with pytest.raises(MeasureError):
+        measure.best_frequency(freq, biquad(freq, 55e6, 1.4))
+
+
+def test_best_frequency_of_garbled_data_fails():
+    freq = sweep()
+    response = np.abs(biquad(freq, 55e6, 1.4))
+    response[10] = np.nan
+    with pytest.raises(MeasureError):
+        measure.best_frequency(freq, response)
+    with pytest.raises(MeasureError):
+        measure.best_frequency(freq[::-1], response[::-1])
+
+
+def test_band_3db_of_a_biquad():
+    freq = sweep(points=4001)
+    pole, q = 50e6, 3.0
+    low, high = measure.band_3db(freq, biquad(freq, pole, q))
+    # a high-Q biquad's band is close to pole/Q wide around the pole
+    assert high - low == pytest.approx(pole / q, rel=0.05)
+    assert low < pole < high
+
+
+def test_band_3db_without_a_lower_edge_fails():
+    freq = sweep()
+    with pytest.raises(MeasureError):
+        measure.band_3db(freq, biquad(freq, 55e6, 0.6))
+
+
+def grid(scale=1.0):
+    return np.array([100e6 / 1.346 ** k for k in range(8)]) * scale
+
+
+def test_ratio_and_grid_on_the_grid_are_zero():
+    assert measure.ratio_deviation(grid()) == pytest.approx(0, abs=1e-9)
+    assert measure.grid_deviation(grid()) == pytest.approx(0, abs=1e-9)
+
+
+def test_ratio_deviation_finds_the_worst_pair_in_either_order():
+    wide = grid()
+    wide[3:] /= 1.10          # tap 3 to 4 ratio 10% high
+    narrow = grid()
+    narrow[5:] *= 1.05        # tap 5 to 6 ratio 5% low
+    both = grid()
+    both[3:] /= 1.10
+    both[5:] *= 1.05
+    assert measure.ratio_deviation(wide) == pytest.approx(10, rel=1e-6)
+    assert measure.ratio_deviation(narrow) == pytest.approx(100 * (1 - 1 / 1.05), rel=1e-6)
+    assert measure.ratio_deviation(both) == pytest.approx(10, rel=1e-6)
+    flipped = grid()
+    flipped[3:] *= 1.05
+    flipped[5:] /= 1.10
+    assert measure.ratio_deviation(flipped) == pytest.approx(10, rel=1e-6)
+
+
+def test_grid_deviation_is_relative_to_each_channel():
+    assert measure.grid_deviation(grid(1.2)) == pytest.approx(20, rel=1e-6)
+    low = grid()
+    low[7] = 12.5e6 * 0.8
+    assert measure.grid_deviation(low) == pytest.approx(100 * (1 - 0.8 * 12.5e6 / (100e6 / 1.346 ** 7)), rel=1e-6)
+
+
+def test_taps_in_wrong_number_fail():
+    with pytest.raises(MeasureError):
+        measure.ratio_deviation(grid()[:7])
+    bad = grid()
+    bad[2] = -1
+    with pytest.raises(MeasureError):
+        measure.grid_deviation(bad)
+
+
+def test_section_shape_reads_pole_q_and_gain():
+    freq = sweep(1e5, 1e9, 4001)
+    pole, q, gain = 41.7e6, 1.4, 10 ** (-0.3 / 20)
+    found = measure.section_shape(freq, biquad(freq, pole, q, gain))
+    assert measure.section_shape(freq, -biquad(freq, pole, q, gain)) == pytest.approx(found)
+    assert found[0] == pytest.approx(pole, rel=2e-3)
+    assert found[1] == pytest.approx(q, rel=5e-3)
+    assert found[2] == pytest.approx(-0.3, abs=1e-3)
+
+
+def test_section_shape_without_the_pole_fails():
+    freq = sweep(1e6, 10e6)
+    with pytest.raises(MeasureError):
+        measure.section_shape(freq, biquad(freq, 41.7e6, 1.4))
+
+
+# STABILITY
+
+def two_pole_loop(freq, dc_gain, first, second):
+    return dc_gain / ((1 + 1j * freq / first) * (1 + 1j * freq / second))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    freq = sweep(1e3, 1e10, 6001)
+    loop = two_pole_loop(freq, 1000, 1e5, 1e8)
+    # split the loop into two halves; the shunt-injection ratios carry the inversion
+    forward, backward = -np.sqrt(1000) / (1 + 1j * freq / 1e5), np.sqrt(1000) / (1 + 1j * freq / 1e8)
+    margin, unity = measure.phase_margin(freq, forward, backward)
+    wc = np.interp(1.0, np.abs(loop)[::-1], freq[::-1])
+    expected = 180 - math.degrees(math.atan(wc / 1e5) + math.atan(wc / 1e8))
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert unity == pytest.approx(wc, rel=0.01)
+    assert 45 < margin < 60
+
+
+def test_phase_margin_of_a_positive_loop_fails():
+    freq = sweep(1e3, 1e10)
+    forward = np.sqrt(1000) / (1 + 1j * freq / 1e5)
+    backward = np.sqrt(1000) / (1 + 1j * freq / 1e8)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, forward, backward)
+
+
+def test_phase_margin_of_a_low_or_high_loop_fails():
+    freq = sweep(1e3, 1e10)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, -0.5 / (1 + 1j * freq / 1e5), np.ones_like(freq))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, -1e6 * np.ones_like(freq), np.ones_like(freq))
+
+
+def test_phase_margin_three_poles_is_lower():
+    freq = sweep(1e3, 1e10, 6001)
+    forward = -100 / (1 + 1j * freq / 1e5)
+    backward = 10 / ((1 + 1j * freq / 2e7) * (1 + 1j * freq / 5e7))
+    margin, _ = measure.phase_margin(freq, forward, backward)
+    loop = 1000 / ((1 + 1j * freq / 1e5) * (1 + 1j * freq / 2e7) * (1 + 1j * freq / 5e7))
+    k = np.nonzero(np.abs(loop) < 1)[0][0]
+    assert margin == pytest.approx(180 + math.degrees(np.unwrap(np.angle(loop))[k]), abs=1.0)
+
+
+# LINEARITY AND NOISE
+
+def test_tone_amplitude_of_a_sine_with_offset_and_harmonic():
+    time = np.linspace(0, 400e-9, 40001)
+    signal = 0.7 + 0.013 * np.sin(2 * math.pi * 55e6 * time + 0.4) + 0.004 * np.sin(2 * math.pi * 110e6 * time)
+    assert measure.tone_amplitude(time, signal, 55e6, 10) == pytest.approx(0.013, rel=2e-3)
+
+
+def test_tone_amplitude_needs_the_cycles():
+    time = np.linspace(0, 50e-9, 501)
+    with pytest.raises(MeasureError):
+        measure.tone_amplitude(time, np.sin(2 * math.pi * 55e6 * time), 55e6, 10)
+
+
+def test_compression_of_a_tanh_stage():
+    # a tanh stage of limit L compresses by 1 dB near an amplitude of 0.7 L (first-harmonic gain)
+    amplitudes = np.logspace(-4, 0, 81)
+    limit = 0.05
+    theta = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
+    outputs = np.array([2 * abs(np.mean(limit * np.tanh(a * np.sin(theta) / limit) * np.sin(theta))) for a in amplitudes])
+    point = measure.compression_1db(amplitudes, outputs)
+    gain = [2 * abs(np.mean(limit * np.tanh(point * np.sin(theta) / limit) * np.sin(theta))) / point]
+    assert 20 * math.log10(gain[0]) == pytest.approx(-1.0, abs=0.05)
+    assert 0.6 * limit < point < 0.8 * limit
+
+
+def test_compression_never_reached_fails():
+    amplitudes = np.logspace(-4, -2, 20)
+    with pytest.raises(MeasureError):
+        measure.compression_1db(amplitudes, 3 * amplitudes)
+
+
+def test_band_noise_of_a_flat_density():
+    freq = sweep(1e6, 1e9, 500)
+    density = np.full_like(freq, 10e-9)
+    assert measure.band_noise(freq, density, 36e6, 74e6) == pytest.approx(10e-9 * math.sqrt(38e6), rel=1e-3)
+
+
+def test_band_noise_outside_the_sweep_fails():
+    freq = sweep(1e6, 50e6)
+    with pytest.raises(MeasureError):
+        measure.band_noise(freq, np.ones_like(freq), 36e6, 74e6)
+
+
+def test_dynamic_range_in_db():
+    assert measure.dynamic_range(10e-3 * math.sqrt(2), 100e-6) == pytest.approx(40.0)
+    with pytest.raises(MeasureError):
+        measure.dynamic_range(0.01, 0.0)
+
+
+# WAKE-UP
+
+def envelope(time, start, tau, level):
+    return np.where(time < start, 0.0, level * (1 - np.exp(-(time - start) / np.where(time < start, 1, tau))))
+
+
+def test_settle_time_of_an_exponential():
+    time = np.linspace(0, 4e-6, 40001)
+    signal = envelope(time, 0.5e-6, 150e-9, 0.02)
+    final = measure.final_value(time, signal)
+    assert final == pytest.approx(0.02, rel=1e-6)
+    assert measure.settle_time(time, signal, final) == pytest.approx(0.5e-6 + 150e-9 * math.log(10), rel=1e-3)
+
+
+def test_settle_time_of_a_falling_signal():
+    time = np.linspace(0, 4e-6, 40001)
+    signal = 0.01 + 0.05 * np.exp(-time / 200e-9)
+    final = measure.final_value(time, signal)
+    assert measure.settle_time(time, signal, final) == pytest.approx(200e-9 * math.log(50), rel=1e-3)
+
+
+def test_final_value_that_drifts_fails():
+    time = np.linspace(0, 3e-6, 3001)
+    with pytest.raises(MeasureError):
+        measure.final_value(time, 0.01 + 0.002 * time / 1e-6)
+
+
+def test_signal_leaving_its_window_at_the_end_fails():
+    time = np.linspace(0, 3e-6, 3001)
+    signal = np.full_like(time, 0.02)
+    signal[-1] = 0.03
+    with pytest.raises(MeasureError):
+        measure.settle_time(time, signal, 0.02)
+
+
+def test_wakeup_takes_the_slowest_tap_in_either_order():
+    time = np.linspace(0, 4e-6, 40001)
+    taus = [100e-9] * 8
+    taus[2] = 250e-9
+    envelopes = [envelope(time, 0.4e-6, tau, 0.01 * (k + 1)) for k, tau in enumerate(taus)]
+    wake, margin, finals = measure.wakeup(time, envelopes, 0.2e-6, 1.5e-6)
+    assert wake == pytest.approx(0.2e-6 + 250e-9 * math.log(10), rel=1e-3)
+    assert margin == pytest.approx(1.5e-6 - (0.4e-6 + 250e-9 * math.log(10)), rel=1e-3)
+    wake_reversed, _, _ = measure.wakeup(time, envelopes[::-1], 0.2e-6, 1.5e-6)
+    assert wake_reversed == pytest.approx(wake)
+    early, margin_early, _ = measure.wakeup(time, envelopes, 0.2e-6, 0.6e-6)
+    assert margin_early < 0
+
+
+def test_wakeup_with_a_tap_that_never_settles_fails():
+    time = np.linspace(0, 3e-6, 3001)
+    envelopes = [envelope(time, 0.4e-6, 100e-9, 0.01) for _ in range(8)]
+    envelopes[5] = 0.01 * np.sin(2 * math.pi * 1e6 * time) + 0.02
+    with pytest.raises(MeasureError):
+        measure.wakeup(time, envelopes, 0.2e-6, 1.5e-6)
+
+
+def test_crossing_times_and_edges():
+    time = np.linspace(0, 1e-6, 1001)
+    pulse = np.where((time > 0.3e-6) & (time < 0.7e-6), 1.2, 0.0)
+    assert measure.crossing_time(time, pulse, 0.6, rising=True) == pytest.approx(0.3e-6, abs=2e-9)
+    assert measure.crossing_time(time, pulse, 0.6, rising=False) == pytest.approx(0.7e-6, abs=2e-9)
+    with pytest.raises(MeasureError):
+        measure.crossing_time(time, np.zeros_like(time), 0.6)
+
+
+def test_contrast_sign():
+    finals = [0.001] + [0.002] * 6 + [0.004]
+    assert measure.contrast_db(finals) == pytest.approx(20 * math.log10(4))
+    assert measure.contrast_db(finals[::-1]) == pytest.approx(-20 * math.log10(4))
+    with pytest.raises(MeasureError):
+        measure.contrast_db(finals[:7])
+
+
+# WHOLE CHAIN ON IDEAL DECKS
+
+def run_case(deck, folder):
+    import subprocess
+    done = subprocess.run(["ngspice", "-b", str(CASES / deck)], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_tuning_of_the_ideal_channel_plan(tmp_path, capsys):
+    import post
+    run_case("tuning_ideal.sp", tmp_path)
+    post.tuning(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    plan = [100.0, 75.6, 54.8, 41.7, 31.7, 23.9, 17.9, 13.3]
+    for k, value in enumerate(plan, 1):
+        assert float(figures[f"bf{k}_mhz"]) == pytest.approx(value, abs=0.1)
+    assert float(figures["grid_dev_pct"]) == pytest.approx(100 * (13.34 * 1.346 ** 7 / 100 - 1), abs=0.1)
+    assert float(figures["ratio_dev_pct"]) == pytest.approx(100 * (75.62 / 54.85 / 1.346 - 1), abs=0.1)
+
+
+def test_phase_margin_of_the_ideal_loop(tmp_path):
+    import post
+    run_case("loop_ideal.sp", tmp_path)
+    assert post._loop(tmp_path, "loop") == pytest.approx(51.9, abs=0.2)
+
+
+def test_post_without_its_data_fails(tmp_path):
+    import post
+    for bench in post.BENCHES:
+        with pytest.raises(SystemExit) as stop:
+            post.main(["post.py", bench, str(tmp_path)])
+        assert stop.value.code not in (0, None)
