@@ -79,13 +79,16 @@ def dynrange(folder):
     noise = measure.read_wrdata(folder / "dynrange_noise.txt")
     noise_rms = measure.band_noise(measure.column(noise, "frequency"), measure.column(noise, "inoise_spectrum"), low, high)
 
-    sweep = measure.read_wrdata(folder / "dynrange_steps.txt")
-    amplitudes = measure.column(sweep, "amplitude")
-    outputs = []
-    for step in range(len(amplitudes)):
-        run = measure.read_wrdata(folder / f"dynrange_tran{step}.txt")
-        outputs.append(measure.tone_amplitude(measure.column(run, "time"), measure.column(run, "tap3"), best, 10))
-    compression = measure.compression_1db(amplitudes, np.array(outputs))
+    steps = sorted(folder.glob("dynrange_tran*"), key=lambda path: int(path.name[len("dynrange_tran"):]))
+    if len(steps) < 5:
+        raise MeasureError(f"dynrange: {len(steps)} compression steps written, at least 5 needed")
+    amplitudes, outputs = [], []
+    for path in steps:
+        run = measure.read_wrdata(path)
+        time = measure.column(run, "time")
+        amplitudes.append(measure.tone_amplitude(time, measure.column(run, "source"), best, 10))
+        outputs.append(measure.tone_amplitude(time, measure.column(run, "tap3"), best, 10))
+    compression = measure.compression_1db(np.array(amplitudes), np.array(outputs))
     say("bf3_mhz", best / 1e6)
     say("band_low_mhz", low / 1e6)
     say("band_high_mhz", high / 1e6)
@@ -95,10 +98,9 @@ def dynrange(folder):
 
 
 def detector(folder):
-    data = measure.read_wrdata(folder / "detector.txt")
-    time = measure.column(data, "time")
     for name in ("full", "weak", "idle", "offset"):
-        level = measure.final_value(time, measure.column(data, name), window=0.3e-6, drift=0.05)
+        data = measure.read_wrdata(folder / f"detector_{name}.txt")
+        level = measure.final_value(measure.column(data, "time"), measure.column(data, "env"), window=0.3e-6, drift=0.05)
         say(f"env_{name}_mv", level * 1e3)
 
 

@@ -30,7 +30,9 @@ module sequencer #(
   logic                  gated_clock;
   logic                  release_meta;   // first stage, may go metastable
   logic                  released;
-  logic [2:0]            state, state_next;
+  (* fsm_encoding = "none" *)
+  logic [2:0]            state;
+  logic [2:0]            state_next;
   logic [COUNT_BITS-1:0] count;
   logic                  count_done;
   logic                  count_clear;

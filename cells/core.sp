@@ -1,0 +1,50 @@
+.subckt core INP INN IBIAS BIAS_EN CMFB_EN DET_RST
++ ENVP1 ENVN1 ENVP2 ENVN2 ENVP3 ENVN3 ENVP4 ENVN4 ENVP5 ENVN5 ENVP6 ENVN6 ENVP7 ENVN7 ENVP8 ENVN8
++ VDDA VSS
+
+* BIAS AND BUFFER
+xbias IBIAS BIAS_EN vb1 vb2 vb3 vb4 vb5 vb6 vb7 vb8 vcm vbp VDDA VSS bias
+xbuf INP INN tap0p tap0n vcm vbp BIAS_EN VDDA VSS buffer
+
+* SECTIONS, TAP 1 AT 100 MHZ
+xs1 tap0p tap0n tap1p tap1n ENVP1 ENVN1 vb1 vcm CMFB_EN DET_RST VDDA VSS section wscale={1.346**-0} cap={cap1}
+xs2 tap1p tap1n tap2p tap2n ENVP2 ENVN2 vb2 vcm CMFB_EN DET_RST VDDA VSS section wscale={1.346**-1} cap={cap2}
+xs3 tap2p tap2n tap3p tap3n ENVP3 ENVN3 vb3 vcm CMFB_EN DET_RST VDDA VSS section wscale={1.346**-2} cap={cap3}
+xs4 tap3p tap3n tap4p tap4n ENVP4 ENVN4 vb4 vcm CMFB_EN DET_RST VDDA VSS section wscale={1.346**-3} cap={cap4}
+xs5 tap4p tap4n tap5p tap5n ENVP5 ENVN5 vb5 vcm CMFB_EN DET_RST VDDA VSS section wscale={1.346**-4} cap={cap5}
+xs6 tap5p tap5n tap6p tap6n ENVP6 ENVN6 vb6 vcm CMFB_EN DET_RST VDDA VSS section wscale={1.346**-5} cap={cap6}
+xs7 tap6p tap6n tap7p tap7n ENVP7 ENVN7 vb7 vcm CMFB_EN DET_RST VDDA VSS section wscale={1.346**-6} cap={cap7}
+xs8 tap7p tap7n tap8p tap8n ENVP8 ENVN8 vb8 vcm CMFB_EN DET_RST VDDA VSS section wscale={1.346**-7} cap={cap8}
+
+* WIRE LOADS
+* Base lines and VCM run the length of the cascade, about 40 um a tap in Metal2.
+xwvb1 vb1 VSS cparasitic c=8f
+xwvb2 vb2 VSS cparasitic c=8f
+xwvb3 vb3 VSS cparasitic c=8f
+xwvb4 vb4 VSS cparasitic c=8f
+xwvb5 vb5 VSS cparasitic c=8f
+xwvb6 vb6 VSS cparasitic c=8f
+xwvb7 vb7 VSS cparasitic c=8f
+xwvb8 vb8 VSS cparasitic c=8f
+xwvcm vcm VSS cparasitic c=60f
+xwvbp vbp VSS cparasitic c=10f
+xwtap0p tap0p VSS cparasitic c=4f
+xwtap0n tap0n VSS cparasitic c=4f
+xwtap1p tap1p VSS cparasitic c=4f
+xwtap1n tap1n VSS cparasitic c=4f
+xwtap2p tap2p VSS cparasitic c=4f
+xwtap2n tap2n VSS cparasitic c=4f
+xwtap3p tap3p VSS cparasitic c=4f
+xwtap3n tap3n VSS cparasitic c=4f
+xwtap4p tap4p VSS cparasitic c=4f
+xwtap4n tap4n VSS cparasitic c=4f
+xwtap5p tap5p VSS cparasitic c=4f
+xwtap5n tap5n VSS cparasitic c=4f
+xwtap6p tap6p VSS cparasitic c=4f
+xwtap6n tap6n VSS cparasitic c=4f
+xwtap7p tap7p VSS cparasitic c=4f
+xwtap7n tap7n VSS cparasitic c=4f
+xwbias BIAS_EN VSS cparasitic c=30f
+xwcmfb CMFB_EN VSS cparasitic c=30f
+xwrst DET_RST VSS cparasitic c=30f
+.ends core
