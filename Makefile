@@ -10,7 +10,7 @@ all: wakeup
 include rtl/sequencer.mk
 
 # MAIN JOB
-wakeup: rtl
+wakeup: sequencer
 	signoff sim $(CONFIG) wakeup --corner tt
 	$(PYTHON) tools/plot.py wakeup $(RUNS)/wakeup.txt build/wakeup_tt.png
 	@echo "envelopes plotted in build/wakeup_tt.png"
@@ -21,11 +21,11 @@ test: measure-tests signoff
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: sequencer
 	signoff run $(CONFIG) -j $(JOBS)
 
 # DATASHEET PLOTS
-plots: rtl
+plots: sequencer
 	signoff sim $(CONFIG) tuning --corner tt
 	$(PYTHON) tools/plot.py tuning build/signoff/tiacs.sim.tuning/spec/tuning/tt/tuning.txt doc/tuning_tt.png
 	signoff sim $(CONFIG) wakeup --corner tt

@@ -10,6 +10,13 @@ TIACS wake-up, whole circuit from PD release on a 12.5 MHz tone
 .include benches/sequencer_cosim.inc
 .include benches/fixture.inc
 
+* SEQUENCER VIEW
+* The sequencer runs as its SystemVerilog in Icarus, behind bridges and kit buffers, to keep the
+* run short; the powerdown bench simulates its synthesised netlist on kit transistors.
+.subckt sequencer CLK PD BIAS_EN CMFB_EN DET_RST READY VDD VSS
+xcosim CLK PD BIAS_EN CMFB_EN DET_RST READY VDD VSS sequencer_cosim
+.ends sequencer
+
 * SUPPLIES
 * VDDD and the IBIAS mirror are metered apart; all sit on one supply.
 vdda vdda 0 {vdd}

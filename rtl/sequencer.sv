@@ -28,6 +28,7 @@ module sequencer #(
   localparam int COUNT_BITS = $clog2(LONGEST);
 
   logic                  gated_clock;
+  logic                  reset;
   logic                  release_meta;   // first stage, may go metastable
   logic                  released;
   (* fsm_encoding = "none" *)
@@ -46,9 +47,14 @@ module sequencer #(
       .GATE(~PD)
   );
 
+  // RESET
+  // PD reaches the flops through always_comb, which Icarus runs once at time 0. In d_cosim the
+  // shim sets PD before any process starts, and a plain wire would give the flops no reset edge.
+  always_comb reset = PD;
+
   // RELEASE SYNCHRONISER
-  always_ff @(posedge gated_clock or posedge PD) begin
-    if (PD) begin
+  always_ff @(posedge gated_clock or posedge reset) begin
+    if (reset) begin
       release_meta <= 1'b0;
       released     <= 1'b0;
     end else begin
@@ -85,8 +91,8 @@ module sequencer #(
   end
 
   // STATE AND COUNTER
-  always_ff @(posedge gated_clock or posedge PD) begin
-    if (PD) begin
+  always_ff @(posedge gated_clock or posedge reset) begin
+    if (reset) begin
       state <= S_OFF;
       count <= '0;
     end else begin
@@ -96,9 +102,18 @@ module sequencer #(
   end
 
   // OUTPUT DECODE
-  assign BIAS_EN = (state == S_BIAS) || (state == S_CMFB);
-  assign CMFB_EN = (state == S_CMFB);
-  assign DET_RST = !((state == S_SETTLE) || (state == S_READY));
-  assign READY   = (state == S_READY);
+  always_comb begin
+    BIAS_EN = 1'b0;
+    CMFB_EN = 1'b0;
+    DET_RST = 1'b1;
+    READY   = 1'b0;
+    case (state)
+      S_BIAS: BIAS_EN = 1'b1;
+      S_CMFB: {BIAS_EN, CMFB_EN} = 2'b11;
+      S_SETTLE: {BIAS_EN, CMFB_EN, DET_RST} = 3'b110;
+      S_READY: {BIAS_EN, CMFB_EN, DET_RST, READY} = 4'b1101;
+      default: ;
+    endcase
+  end
 
 endmodule
