@@ -13,9 +13,11 @@ vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror
 
 * CONTROLS, MACRO AWAKE
+* The detectors stay in reset: released, their coupled nodes have no DC path and the operating
+* point of a mismatch sample fails.
 vbias_en bias_en 0 {vdd}
 vcmfb_en cmfb_en 0 {vdd}
-vdet_rst det_rst 0 0
+vdet_rst det_rst 0 {vdd}
 
 * INPUT, 50 OHM A SIDE
 vinp sp 0 dc 0 ac 0.5

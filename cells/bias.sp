@@ -92,7 +92,7 @@ xq8_46 bottom_error VB8 VSS VSS npn13G2 Nx=1 selft=0
 xq8_47 bottom_error VB8 VSS VSS npn13G2 Nx=1 selft=0
 xq8_48 bottom_error VB8 VSS VSS npn13G2 Nx=1 selft=0
 xbottom_source bottom_error top_collector VDDA VDDA sg13_lv_pmos w=12u l=1u ng=12 $ copy of I(Q0)
-xbottom_comp bottom_error VSS cap_cmim w=80u l=80u $ dominant pole
+xbottom_comp bottom_error VSS cap_cmim w=113u l=113u $ dominant pole, 19 pF, keeps the top loop clear of this one
 xbottom_pullup bottom_error BIAS_EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 $ start from above, Q8 discharges fast
 xbottom_follower VDDA bottom_error bottom_shift VSS sg13_lv_nmos w=1u l=1u ng=1 $ level shift keeps VCE(Q8) near VBE
 xbottom_shift_upper bottom_shift reference bottom_shift_mid VSS sg13_lv_nmos w=1u l=0.3u ng=2 $ IBIAS/6
@@ -101,16 +101,25 @@ xbottom_driver VSS bottom_shift VB8 VB8 sg13_lv_pmos w=80u l=0.2u ng=8 $ sinks t
 xline_pulldown VB8 enable_b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * BUFFER BIAS
-* VBP copies the top diode through a low-pass so that loop transients and Q0
-* shot noise stay out of the buffer current.
+* VBP copies the top diode through a low-pass to keep loop transients and Q0
+* shot noise out of the buffer and VCM currents.
 xvbp_filter top_collector VBP VSS rppd w=0.5u l=50u
 xvbp_cap VBP VDDA cap_cmim w=26u l=26u
 xvbp_pullup VBP BIAS_EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * COMMON-MODE REFERENCE
-xcm_source VCM VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=4 $ IBIAS/3
-xcm_shift VCM cm_diode VSS rppd w=0.5u l=95u $ 0.35 V at slow
+xcm_source cm_top VBP VDDA VDDA sg13_lv_pmos w=4u l=1u ng=4 $ IBIAS/3
+xcm_lift cm_top cm_top cm_level VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ VGS of the follower below
+xcm_shift cm_level cm_diode VSS rppd w=0.5u l=95u $ 0.35 V at slow
 xcm_replica cm_diode cm_diode VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ pair density, 2 uA/um
+xcm_top_pulldown cm_top enable_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* COMMON-MODE BUFFER
+* The detectors preset about 16 pF of coupled nodes to VCM while DET_RST is high. Fed by
+* IBIAS/3 alone, VCM took 1.3 us to rise, and the floating nodes kept the level seen at release.
+xcm_follower VDDA cm_top VCM VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ same density as the lift
+xcm_sink_upper VCM reference cm_sink_mid VSS sg13_lv_nmos w=2u l=0.3u ng=4 $ IBIAS/3
+xcm_sink_lower cm_sink_mid reference VSS VSS sg13_lv_nmos w=2u l=2u ng=4
 xcm_cap VCM VSS cap_cmim w=18u l=18u
 xcm_pulldown VCM enable_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends

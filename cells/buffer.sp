@@ -11,20 +11,26 @@ xbias_p gate_p input_bias VSS rppd w=0.5u l=200u $ 100 kohm, corner 0.8 MHz
 xbias_n gate_n input_bias VSS rppd w=0.5u l=200u
 
 * FOLLOWERS
-xsource_switch_p source_p enable_b VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-xsource_p OUTP VBP source_p VDDA sg13_lv_pmos w=60u l=1u ng=60 $ 5 x IBIAS
-xfollower_p VSS gate_p OUTP OUTP sg13_lv_pmos w=40u l=0.13u ng=8
-xsource_switch_n source_n enable_b VDDA VDDA sg13_lv_pmos w=20u l=0.13u ng=4
-xsource_n OUTN VBP source_n VDDA sg13_lv_pmos w=60u l=1u ng=60
-xfollower_n VSS gate_n OUTN OUTN sg13_lv_pmos w=40u l=0.13u ng=8
+* Resistor loads are used instead of PMOS current sources because they add
+* less noise current for the same headroom. A switch at each end leaves two off
+* devices in series in power-down, where one 40 um switch alone leaked 9 uA at ff, 125 C.
+xload_switch_p load_p enable_b VDDA VDDA sg13_lv_pmos w=40u l=0.13u ng=8
+xload_p load_p OUTP VSS rppd w=2u l=30u $ 3.9 kohm, 120 uA at tt
+xfollower_p foot_p gate_p OUTP OUTP sg13_lv_pmos w=160u l=0.13u ng=32
+xfoot_switch_p foot_p BIAS_EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 $ second off device in power-down
+xload_switch_n load_n enable_b VDDA VDDA sg13_lv_pmos w=40u l=0.13u ng=8
+xload_n load_n OUTN VSS rppd w=2u l=30u
+xfollower_n foot_n gate_n OUTN OUTN sg13_lv_pmos w=160u l=0.13u ng=32
+xfoot_switch_n foot_n BIAS_EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 
 * REPLICA
-xreplica_switch replica_supply enable_b VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
-xreplica_source replica_out VBP replica_supply VDDA sg13_lv_pmos w=1u l=1u ng=1 $ 1/60 of a follower
-xreplica_follower VSS input_bias replica_out replica_out sg13_lv_pmos w=0.67u l=0.13u ng=1
+xreplica_switch replica_supply enable_b VDDA VDDA sg13_lv_pmos w=0.67u l=0.13u ng=1
+xreplica_load replica_supply replica_out VSS rppd w=0.5u l=450u $ 1/60 of a follower
+xreplica_follower VSS input_bias replica_out replica_out sg13_lv_pmos w=2.67u l=0.13u ng=1
 
 * COMMON-MODE AMPLIFIER
-xamp_bias_source amp_bias VBP replica_supply VDDA sg13_lv_pmos w=2u l=1u ng=2
+xamp_switch amp_supply enable_b VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+xamp_bias_source amp_bias VBP amp_supply VDDA sg13_lv_pmos w=2u l=1u ng=2
 xamp_bias_diode amp_bias amp_bias VSS VSS sg13_lv_nmos w=2u l=1u ng=2
 xamp_tail amp_tail amp_bias VSS VSS sg13_lv_nmos w=2u l=1u ng=2
 xamp_in_ref amp_mirror VCM amp_tail VSS sg13_lv_nmos w=2u l=0.5u ng=1
@@ -35,5 +41,6 @@ xamp_comp amp_out VSS cap_cmim w=12u l=12u $ dominant pole
 xshift_follower VDDA amp_out input_bias VSS sg13_lv_nmos w=1u l=0.5u ng=1
 xshift_sink input_bias amp_bias VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 xbias_pulldown input_bias enable_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+xamp_pulldown amp_out enable_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ else the level shifter fights the pull-down
 
 .ends

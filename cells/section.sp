@@ -1,32 +1,33 @@
 .subckt section INP INN OUTP OUTN ENVP ENVN VB VCM CMFB_EN DET_RST VDDA VSS wscale=1 cap=1p
 
 * P1 INPUT PAIR
-xm1p an INP tin VSS sg13_lv_nmos w={44u*wscale} l=0.7u ng=4 $ 1 uA/um, VGS 0.2 V at ff 125 C
-xm1n ap INN tin VSS sg13_lv_nmos w={44u*wscale} l=0.7u ng=4
+xm1p an INP tin VSS sg13_lv_nmos w={48u*wscale} l=0.5u ng=4 $ 1 uA/um in every pair, VGS 0.2 V at ff 125 C
+xm1n ap INN tin VSS sg13_lv_nmos w={48u*wscale} l=0.5u ng=4
 
 * PQ POSITIVE FEEDBACK ON A
-xmqp an ap tq VSS sg13_lv_nmos w={16u*wscale} l=0.7u ng=2
-xmqn ap an tq VSS sg13_lv_nmos w={16u*wscale} l=0.7u ng=2
+xmqp an ap tq VSS sg13_lv_nmos w={22u*wscale} l=0.5u ng=2 $ alpha - 1 = 11/21
+xmqn ap an tq VSS sg13_lv_nmos w={22u*wscale} l=0.5u ng=2
 
 * PF FEEDBACK FROM B
-xmfp ap OUTP tf VSS sg13_lv_nmos w={58u*wscale} l=0.7u ng=4
-xmfn an OUTN tf VSS sg13_lv_nmos w={58u*wscale} l=0.7u ng=4
+xmfp ap OUTP tf VSS sg13_lv_nmos w={64u*wscale} l=0.5u ng=4 $ alpha = 32/21, Q 1.4 after drain losses
+xmfn an OUTN tf VSS sg13_lv_nmos w={64u*wscale} l=0.5u ng=4
 
 * P5 SECOND INTEGRATOR INPUT
-xm5p OUTN ap t5 VSS sg13_lv_nmos w={42u*wscale} l=0.7u ng=4
-xm5n OUTP an t5 VSS sg13_lv_nmos w={42u*wscale} l=0.7u ng=4
+xm5p OUTN ap t5 VSS sg13_lv_nmos w={42u*wscale} l=0.5u ng=4
+xm5n OUTP an t5 VSS sg13_lv_nmos w={42u*wscale} l=0.5u ng=4
 
 * P6 SECOND INTEGRATOR FOLLOWER
-xm6p OUTP OUTP t6 VSS sg13_lv_nmos w={42u*wscale} l=0.7u ng=4
-xm6n OUTN OUTN t6 VSS sg13_lv_nmos w={42u*wscale} l=0.7u ng=4
+xm6p OUTP OUTP t6 VSS sg13_lv_nmos w={42u*wscale} l=0.5u ng=4
+xm6n OUTN OUTN t6 VSS sg13_lv_nmos w={42u*wscale} l=0.5u ng=4
 
 * LOADS
-xlap ap ga VDDA VDDA sg13_lv_pmos w={40.0u*wscale} l=0.5u ng=4 $ 3 uA/um like the CMFB diode
-xlan an ga VDDA VDDA sg13_lv_pmos w={40.0u*wscale} l=0.7u ng=4
-xlbp OUTP gb VDDA VDDA sg13_lv_pmos w={28.0u*wscale} l=0.7u ng=4
-xlbn OUTN gb VDDA VDDA sg13_lv_pmos w={28.0u*wscale} l=0.7u ng=4
+xlap ap ga VDDA VDDA sg13_lv_pmos w={45.8u*wscale} l=0.5u ng=4 $ 3 uA/um, same density as the CMFB diode
+xlan an ga VDDA VDDA sg13_lv_pmos w={45.8u*wscale} l=0.5u ng=4
+xlbp OUTP gb VDDA VDDA sg13_lv_pmos w={28.0u*wscale} l=0.5u ng=4
+xlbn OUTN gb VDDA VDDA sg13_lv_pmos w={28.0u*wscale} l=0.5u ng=4
 
 * INTEGRATING CAPACITORS
+* cap is per side and goes to VSS, because the common-mode loops rely on it as their dominant pole.
 xcap ap VSS cap_cmim w={sqrt(cap/1.5m)} l={sqrt(cap/1.5m)}
 xcan an VSS cap_cmim w={sqrt(cap/1.5m)} l={sqrt(cap/1.5m)}
 xcbp OUTP VSS cap_cmim w={sqrt(cap/1.5m)} l={sqrt(cap/1.5m)}
@@ -48,6 +49,7 @@ xwga ga VSS cparasitic c=5f
 xwgb gb VSS cparasitic c=5f
 
 * P1 TAIL
+* Three units over P5 make up the DC gain lost to the drain conductance at A.
 xqp1_01 tin VB VSS VSS npn13G2 Nx=1 selft=0
 xqp1_02 tin VB VSS VSS npn13G2 Nx=1 selft=0
 xqp1_03 tin VB VSS VSS npn13G2 Nx=1 selft=0
@@ -70,6 +72,8 @@ xqp1_19 tin VB VSS VSS npn13G2 Nx=1 selft=0
 xqp1_20 tin VB VSS VSS npn13G2 Nx=1 selft=0
 xqp1_21 tin VB VSS VSS npn13G2 Nx=1 selft=0
 xqp1_22 tin VB VSS VSS npn13G2 Nx=1 selft=0
+xqp1_23 tin VB VSS VSS npn13G2 Nx=1 selft=0
+xqp1_24 tin VB VSS VSS npn13G2 Nx=1 selft=0
 
 * PQ TAIL
 xqpq_01 tq VB VSS VSS npn13G2 Nx=1 selft=0
@@ -80,6 +84,9 @@ xqpq_05 tq VB VSS VSS npn13G2 Nx=1 selft=0
 xqpq_06 tq VB VSS VSS npn13G2 Nx=1 selft=0
 xqpq_07 tq VB VSS VSS npn13G2 Nx=1 selft=0
 xqpq_08 tq VB VSS VSS npn13G2 Nx=1 selft=0
+xqpq_09 tq VB VSS VSS npn13G2 Nx=1 selft=0
+xqpq_10 tq VB VSS VSS npn13G2 Nx=1 selft=0
+xqpq_11 tq VB VSS VSS npn13G2 Nx=1 selft=0
 
 * PF TAIL
 xqpf_01 tf VB VSS VSS npn13G2 Nx=1 selft=0
@@ -111,6 +118,9 @@ xqpf_26 tf VB VSS VSS npn13G2 Nx=1 selft=0
 xqpf_27 tf VB VSS VSS npn13G2 Nx=1 selft=0
 xqpf_28 tf VB VSS VSS npn13G2 Nx=1 selft=0
 xqpf_29 tf VB VSS VSS npn13G2 Nx=1 selft=0
+xqpf_30 tf VB VSS VSS npn13G2 Nx=1 selft=0
+xqpf_31 tf VB VSS VSS npn13G2 Nx=1 selft=0
+xqpf_32 tf VB VSS VSS npn13G2 Nx=1 selft=0
 
 * P5 TAIL
 xqp5_01 t5 VB VSS VSS npn13G2 Nx=1 selft=0

@@ -2,9 +2,9 @@
 `timescale 1ns / 1ps
 
 module sequencer #(
-    parameter int BIAS_CLOCKS   = 10,
-    parameter int CMFB_CLOCKS   = 10,
-    parameter int SETTLE_CLOCKS = 30
+    parameter int BIAS_CLOCKS   = 25,  // bias loops and VCM settle in about 460 ns
+    parameter int CMFB_CLOCKS   = 20,  // tap 8 common mode settles in about 370 ns
+    parameter int SETTLE_CLOCKS = 40   // envelope RC to within 10% at slow
 ) (
     input  logic CLK,
     input  logic PD,
