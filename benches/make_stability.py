@@ -22,6 +22,10 @@ HEAD = """TIACS stability, section shapes and the loop gain of every CMFB and li
 .include cells/detector.sp
 .include benches/fixture.inc
 
+* A 100 Gohm shunt on every node lets most mismatch samples find their operating point without
+* the slow transient fallback. It is far below the conductance of any node here.
+.option rshunt=1e11
+
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror

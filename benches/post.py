@@ -100,8 +100,11 @@ def dynrange(folder):
 def detector(folder):
     for name in ("full", "weak", "idle", "offset"):
         data = measure.read_wrdata(folder / f"detector_{name}.txt")
-        level = measure.final_value(measure.column(data, "time"), measure.column(data, "env"), window=0.3e-6, drift=0.05)
+        time = measure.column(data, "time")
+        level = measure.final_value(time, measure.column(data, "env"), window=0.3e-6, drift=0.05)
         say(f"env_{name}_mv", level * 1e3)
+    # the DC offset that the offset case put on the tap, to show it was there
+    say("tap_offset_mv", measure.final_value(time, measure.column(data, "tap1"), window=0.3e-6, drift=0.05) * 1e3)
 
 
 def wakeup(folder):

@@ -57,7 +57,8 @@ reading of the plan added findings 15 and 16.
        stalls at -40 C from zero current.
      - serious
      - selft=0 on every tail unit, circuit faults aimed at the short benches.
-     - wakeup completing at slow within the CI time recorded in the README
+     - wakeup completing at slow within the CI time recorded in the README; the wake-up takes
+       about 10 minutes a corner on one thread
    * - 8
      - A shunt from IBIAS to VSS keeps 31.8 uA flowing at 125 C in power-down.
      - serious
@@ -103,11 +104,14 @@ reading of the plan added findings 15 and 16.
      - Even after 16 dB of gain the rectifier law U_T ln cosh(v/2nU_T) gives about 14 mV for a full-scale
        tap and 0.02 mV for a tone 30 dB lower, so weak channels read empty.
      - serious
-     - Successive-detection rectifier: limiting gain stages with a rectifier on each output, summed.
-     - detector bench at every corner
+     - Successive-detection rectifier: three AC-coupled limiting stages, the pair tails of the later
+       stages summed as rectifiers.
+     - detector bench at every corner (envelope_full_scale, envelope_weak_tone); the weak tone
+       still misses at fast and is listed as pending
    * - 16
      - Offsets of about 2 mV a section add to 5.7 mV rms at tap 8 and are rectified as signal, so an
        empty channel reads as occupied.
      - serious
-     - Gain stages AC coupled, the coupled nodes preset while DET_RST is high.
-     - detector bench (envelope with DC offset and no tone)
+     - Gain stages AC coupled, the coupled nodes preset to VCM while DET_RST is high.
+     - detector bench (envelope_idle, envelope_offset with about 6 mV of offset injected at the tap);
+       a whole-core mismatch run with no input is not built yet and is listed as pending

@@ -14,7 +14,25 @@ The pole of each section is set by its tail current. The currents fall by 1.346 
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from the schematic, with junction areas and estimated wire loads, as the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). No layout is drawn yet, so no figure is extracted, and the real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons.
+
+<!-- results -->
+<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv -->
+| row | figure | limit | tt | slow | fast | unit |
+|---|---|---|---|---|---|---|
+| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 0.4481 | 2.44 | 2.324 | % |
+| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 99.46 | 95.01 | 104.4 | MHz |
+| channel_grid | tuning.grid_dev_pct | ≤ 15 | 0.7756 |  |  | % |
+| dynamic_range | dynrange.dr_db | ≥ 36 | 39.94 | 38.61 | 42.39 | dB |
+| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 39.94 | 38.61 | 42.39 | dB |
+| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 4.514 | uA |
+| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 67.29 | 59.87 | 69.79 | deg |
+| bias_stability | stability.bias_pm_deg | ≥ 45 | 46.18 | 39.42 | 48.39 | deg |
+| section_q_low | stability.q_min | ≥ 0.707 | 1.515 | 1.459 | 1.374 |  |
+| section_q_high | stability.q_max | ≤ 3 | 1.555 | 1.578 | 1.504 |  |
+| envelope_full_scale | detector.env_full_mv | ≥ 20 | 165.7 | 169.4 | 116.9 | mV |
+| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 1.598 | 2.706 | 0.6394 | mV |
+<!-- end results -->
 
 ## Use
 
@@ -39,4 +57,4 @@ CI_TIME
 | signoff/ | the configuration, the locked limits copy and the pending list |
 | tests/ | measurement tests, their known-answer decks in tests/cases |
 | doc/ | datasheet, design review table, design notes, plots |
-| tools/ | plotting |
+| tools/ | datasheet plots and the results table (results.py, which writes the table in this file and the datasheet) |

@@ -40,4 +40,4 @@ Failures met while designing, each with its cause and the fix now in the design.
 - **No-signal envelope of 3.8 to 11 mV.** Replica devices had another finger width than the main path. One finger and one density are used throughout.
 - **No-signal envelope of -1.2 mV at tap 8.** Follower and tail rectifiers sat 14 mV apart, which put DC current through the summing resistors. Every rectifier is now a pair tail with its drains at one level.
 - **Mismatch samples of the core found no operating point.** The reset switches tied both envelope capacitors to the replica tail in all eight detectors. Reset now shorts ENVP to ENVN, and the tuning and stability benches hold DET_RST high so that no coupled node floats at DC.
-- **Tap 8 envelope of -94 mV in the whole circuit.** DET_RST fell 400 ns after BIAS_EN, before the bias (460 ns) and the tap 8 common mode (370 ns after CMFB_EN) had settled. The stage outputs kept moving after release and pulled the floating nodes 0.3 V low, which cut two of the rectifier pairs off. The sequencer now waits 25 clocks in BIAS and 20 in CMFB.
+- **Tap 8 envelope of -94 mV in the whole circuit.** DET_RST fell 400 ns after BIAS_EN, before the bias (460 ns) and the tap 8 common mode (370 ns after CMFB_EN) had settled. The stage outputs kept moving after release and pulled the floating nodes 0.3 V low, which cut two of the rectifier pairs off. The sequencer waited 25 clocks in BIAS and 20 in CMFB, which mended tt and fast. At slow taps 6 to 8 still read -11 to -13 mV. With both counts at 30, taps 1 to 7 read 27 to 77 mV at slow but tap 8 stayed at -12 mV, and at tt and fast the envelopes had not settled within the 3.1 us run, so the counts went back to 25 and 20. The wake-up rows are open at slow. The floating nodes need a level that does not depend on every stage having settled at release.
