@@ -13,7 +13,6 @@ import numpy as np
 import measure
 from measure import MeasureError, TAPS
 
-TAP3 = 3
 CM_NODES = ("a", "b")
 
 
@@ -99,12 +98,14 @@ def dynrange(folder):
 
 def detector(folder):
     for name in ("full", "weak", "idle", "offset"):
-        data = measure.read_wrdata(folder / f"detector_{name}.txt")
-        time = measure.column(data, "time")
-        level = measure.final_value(time, measure.column(data, "env"), window=0.3e-6, drift=0.05)
-        say(f"env_{name}_mv", level * 1e3)
+        say(f"env_{name}_mv", _settled(folder / f"detector_{name}.txt", "env") * 1e3)
     # the DC offset that the offset case put on the tap, to show it was there
-    say("tap_offset_mv", measure.final_value(time, measure.column(data, "tap1"), window=0.3e-6, drift=0.05) * 1e3)
+    say("tap_offset_mv", _settled(folder / "detector_offset.txt", "tap1") * 1e3)
+
+
+def _settled(path, name):
+    data = measure.read_wrdata(path)
+    return measure.final_value(measure.column(data, "time"), measure.column(data, name), window=0.3e-6, drift=0.05)
 
 
 def wakeup(folder):

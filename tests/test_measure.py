@@ -341,3 +341,49 @@ def test_post_without_its_data_fails(tmp_path):
         with pytest.raises(SystemExit) as stop:
             post.main(["post.py", bench, str(tmp_path)])
         assert stop.value.code not in (0, None)
+
+
+def write_columns(path, names, columns):
+    rows = np.column_stack(columns)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value:.8e}" for value in row) + "\n")
+
+
+def test_wakeup_figures_from_known_waveforms(tmp_path, capsys):
+    import post
+    time = np.linspace(0, 3.1e-6, 31001)
+    pd = np.where(time < 0.1e-6, 1.0, 0.0)
+    ready = np.where(time < 1.8e-6, 0.0, 1.0)
+    levels = [0.01 * (k + 1) for k in range(8)]
+    envelopes = [envelope(time, 1.0e-6, 150e-9, level) for level in levels]
+    write_columns(tmp_path / "wakeup.txt", ["time", "pd", "ready"] + [f"env{k}" for k in range(1, 9)], [time, pd, ready] + envelopes)
+    cm = [np.full_like(time, 0.66 + (0.007 if k == 11 else 0.001)) for k in range(16)]
+    names = [f"cm{k}{node}" for node in ("a", "b") for k in range(1, 9)]
+    write_columns(tmp_path / "wakeup_end.txt", ["time", "vcm"] + names, [time, np.full_like(time, 0.66)] + cm)
+    write_columns(tmp_path / "wakeup_supply.txt", ["time", "current"], [time, np.where(time < 2.6e-6, 1e-3, 2.4e-3)])
+    post.wakeup(tmp_path)
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    settled = 1.0e-6 + 150e-9 * math.log(10)
+    assert figures["wake_us"] == pytest.approx((settled - 0.1e-6) * 1e6, rel=1e-3)
+    assert figures["ready_margin_ns"] == pytest.approx((1.8e-6 - settled) * 1e9, rel=1e-3)
+    assert figures["contrast_db"] == pytest.approx(20 * math.log10(8), rel=1e-4)
+    assert figures["env8_mv"] == pytest.approx(80, rel=1e-4)
+    assert figures["cm_err_mv"] == pytest.approx(7, rel=1e-3)
+    assert figures["active_ma"] == pytest.approx(2.4, rel=1e-3)
+
+
+def test_detector_figures_from_known_waveforms(tmp_path, capsys):
+    import post
+    time = np.linspace(0, 1.3e-6, 13001)
+    for name, level in (("full", 0.15), ("weak", 0.002), ("idle", 0.0001), ("offset", 0.0002)):
+        write_columns(tmp_path / f"detector_{name}.txt", ["time", "env", "tap1"],
+                      [time, envelope(time, 0.1e-6, 150e-9, level), np.full_like(time, -0.006 if name == "offset" else 0.0)])
+    post.detector(tmp_path)
+    # the last 0.3 us window still holds 0.1% of the exponential
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+    assert figures["env_full_mv"] == pytest.approx(150, rel=5e-3)
+    assert figures["env_weak_mv"] == pytest.approx(2, rel=5e-3)
+    assert figures["env_offset_mv"] == pytest.approx(0.2, rel=5e-3)
+    assert figures["tap_offset_mv"] == pytest.approx(-6, rel=1e-3)
