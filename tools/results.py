@@ -1,7 +1,9 @@
 """Writes the results table of README.md and doc/datasheet.md from a signoff run's spec/values.csv.
 
 Usage: python3 tools/results.py [build/signoff/tiacs/spec/values.csv]. The table goes between the
-markers '<!-- results -->' and '<!-- end results -->' of both files.
+markers '<!-- results -->' and '<!-- end results -->' of both files. A row that signoff left out of
+values.csv, because one of its runs gave no value, takes the figures of the runs that did from their
+post.log beside the csv, and is marked open.
 """
 
 import csv
@@ -32,12 +34,29 @@ def bound(row):
     return " and ".join(parts) + (" (stretch)" if row.get("stretch") else "")
 
 
+def from_logs(folder, figure, samples):
+    """Values of BENCH.NAME printed in each run's post.log, by corner: mismatch runs or nominal ones."""
+    bench, name = figure.split(".")
+    found = {}
+    for log in sorted((folder / bench).glob("*/post.log")):
+        if ("_sample_" in log.parent.name) != bool(samples):
+            continue
+        for line in log.read_text().splitlines():
+            key, _, value = line.partition(" = ")
+            if key == name:
+                found.setdefault(log.parent.name.split("_")[0], []).append(float(value))
+    return found
+
+
 def table(values_csv):
-    rows, found = limits(), {}
+    rows, found, partial = limits(), {}, set()
     with open(values_csv) as handle:
         for entry in csv.DictReader(handle):
             corner = entry["where"].split()[0]
             found.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+    for name, row in rows.items():
+        if name not in found and (logged := from_logs(Path(values_csv).parent, row["figure"], row.get("samples"))):
+            found[name], partial = logged, partial | {name}
     lines = ["| row | figure | limit | tt | slow | fast | unit |", "|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         if name not in found:
@@ -47,9 +66,10 @@ def table(values_csv):
             values = found[name].get(corner)
             text = "" if not values else f"{worst(row, values):.4g}"
             if values and row.get("samples"):
-                text += f" (worst of {len(values)} samples)"
+                text += f" (worst of {len(values)} of {row['samples']} samples)"
             cells.append(text)
-        lines.append(f"| {name} | {row['figure']} | {bound(row)} | " + " | ".join(cells) + f" | {row.get('unit', '')} |")
+        label = f"{name} (open)" if name in partial else name
+        lines.append(f"| {label} | {row['figure']} | {bound(row)} | " + " | ".join(cells) + f" | {row.get('unit', '')} |")
     return "\n".join(lines)
 
 

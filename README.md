@@ -14,24 +14,33 @@ The pole of each section is set by its tail current. The currents fall by 1.346 
 
 ## Results
 
-Every figure comes from the schematic, with junction areas and estimated wire loads, as the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). No layout is drawn yet, so no figure is extracted, and the real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons.
+Every figure comes from the schematic, with junction areas and estimated wire loads, as the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). No layout is drawn yet, so no figure is extracted, and the real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons. A row marked open has a corner or a sample that gave no figure, and its cells hold the figures of the runs that did.
 
 <!-- results -->
 <!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv -->
 | row | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 0.4481 | 2.44 | 2.324 | % |
+| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 0.4497 | 2.443 | 2.323 | % |
+| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 7.134 (worst of 24 of 30 samples) |  |  | % |
 | top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 99.46 | 95.01 | 104.4 | MHz |
-| channel_grid | tuning.grid_dev_pct | ≤ 15 | 0.7756 |  |  | % |
+| channel_grid | tuning.grid_dev_pct | ≤ 15 | 0.7786 |  |  | % |
 | dynamic_range | dynrange.dr_db | ≥ 36 | 39.94 | 38.61 | 42.39 | dB |
 | dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 39.94 | 38.61 | 42.39 | dB |
-| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 4.514 | uA |
+| active_current | wakeup.active_ma | ≤ 2.5 | 2.433 |  |  | mA |
+| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 4.518 | uA |
+| wakeup_time (open) | wakeup.wake_us | ≤ 2 | 1.554 |  | 1.421 | us |
+| wakeup_time_stretch (open) | wakeup.wake_us | ≤ 1 (stretch) | 1.554 |  | 1.421 | us |
+| ready_valid (open) | wakeup.ready_margin_ns | ≥ 0 | 190.9 |  | 324.1 | ns |
+| channel_contrast (open) | wakeup.contrast_db | ≥ 3 | 9.176 |  | 18.16 | dB |
+| startup (open) | wakeup.cm_err_mv | ≤ 50 | 7.723 |  | 14 | mV |
 | cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 67.29 | 59.87 | 69.79 | deg |
-| bias_stability | stability.bias_pm_deg | ≥ 45 | 46.18 | 39.42 | 48.39 | deg |
+| bias_stability | stability.bias_pm_deg | ≥ 45 | 46.18 | 39.41 | 48.39 | deg |
 | section_q_low | stability.q_min | ≥ 0.707 | 1.515 | 1.459 | 1.374 |  |
 | section_q_high | stability.q_max | ≤ 3 | 1.555 | 1.578 | 1.504 |  |
 | envelope_full_scale | detector.env_full_mv | ≥ 20 | 165.7 | 169.4 | 116.9 | mV |
 | envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 1.598 | 2.706 | 0.6394 | mV |
+| envelope_idle | detector.env_idle_mv | ≤ 0.5 | 0.08631 | 0.03127 | 0.2077 | mV |
+| envelope_offset | detector.env_offset_mv | ≤ 0.5 | 0.08632 | 0.03128 | 0.2077 | mV |
 <!-- end results -->
 
 ## Use
@@ -45,7 +54,7 @@ Two commands on a fresh machine, from the project's root:
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45, Yosys with read_slang, Icarus Verilog 13, Python 3 with NumPy, pytest and Matplotlib, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`.
 
-CI_TIME
+`.ci/run` in a fresh clone with an empty HOME took 1731 s (29 minutes) of wall time for `make test` on 8 cores. Most of it goes to the 30 mismatch samples of the tuning bench and the three whole-circuit wake-up runs, about 10 minutes each on one thread.
 
 ## Files
 
