@@ -54,7 +54,7 @@ Two commands on a fresh machine, from the project's root:
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45, Yosys with read_slang, Icarus Verilog 13, Python 3 with NumPy, pytest and Matplotlib, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`.
 
-`.ci/run` in a fresh clone with an empty HOME took 1731 s (29 minutes) of wall time for `make test` on 8 cores. Most of it goes to the 30 mismatch samples of the tuning bench and the three whole-circuit wake-up runs, about 10 minutes each on one thread.
+`.ci/run` in a fresh clone with an empty HOME took 1731 s and 3372 s of wall time for `make test` on 8 cores, in two runs of nearly the same commit. Most of it goes to the 30 mismatch samples of the tuning bench, some of which search for their operating point until the 30-minute limit of a run, and to the three whole-circuit wake-up runs of about 10 minutes each on one thread.
 
 ## Files
 
