@@ -13,7 +13,7 @@ xbias_n gate_n input_bias VSS rppd w=0.5u l=200u
 * FOLLOWERS
 * Resistor loads are used instead of PMOS current sources because they add
 * less noise current for the same headroom. A switch at each end leaves two off
-* devices in series in power-down, where one 40 um switch alone leaked 9 uA at ff, 125 C.
+* devices in series in power-down.
 xload_switch_p load_p enable_b VDDA VDDA sg13_lv_pmos w=40u l=0.13u ng=8
 xload_p load_p OUTP VSS rppd w=2u l=30u $ 3.9 kohm, 120 uA at tt
 xfollower_p foot_p gate_p OUTP OUTP sg13_lv_pmos w=160u l=0.13u ng=32
