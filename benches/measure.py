@@ -137,8 +137,10 @@ def phase_margin(freq, forward, backward):
     """Phase margin in degrees of a negative feedback loop measured by two shunt injections.
 
     forward is v(y)/v(x) with the current injected at x, backward v(x)/v(y) with it injected at y.
-    For blocks that are unilateral their product is the loop's return, L = -T. The margin is read where
-    |T| first falls through 1, with the phase of T unwrapped from its low-frequency value.
+    For blocks that are unilateral their product is the loop's return, L = -T. The phase of T is
+    unwrapped from its low-frequency value and read at every frequency where |T| passes 1, in either
+    direction, and the worst of those margins is returned with its frequency. A loop still above
+    unity at the last frequency has a crossing outside the sweep, and fails.
     """
     freq, forward = checked_sweep(freq, np.asarray(forward, dtype=complex), "phase margin")
     backward = np.asarray(backward, dtype=complex)
@@ -150,16 +152,23 @@ def phase_margin(freq, forward, backward):
         raise MeasureError("phase margin: the loop gain is under 1 at the first frequency")
     if abs(np.angle(loop[0], deg=True)) > 90:
         raise MeasureError("phase margin: the loop is positive feedback at low frequency")
-    crossing = np.nonzero(magnitude < 1)[0]
-    if crossing.size == 0:
-        raise MeasureError("phase margin: the loop gain never falls to 1 within the sweep")
-    k = int(crossing[0])
+    if magnitude[-1] >= 1:
+        raise MeasureError("phase margin: the loop gain is still 1 or more at the last frequency")
+    if np.any(magnitude == 0):
+        raise MeasureError("phase margin: the loop gain is zero at some frequency")
+
     phase = np.unwrap(np.angle(loop))
-    x0, x1 = math.log10(freq[k - 1]), math.log10(freq[k])
-    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
-    share = (0 - y0) / (y1 - y0)
-    at_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
-    return float(180 + math.degrees(at_unity)), float(10 ** (x0 + share * (x1 - x0)))
+    above = magnitude >= 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    margins = []
+    for k in crossings:
+        x0, x1 = math.log10(freq[k]), math.log10(freq[k + 1])
+        y0, y1 = math.log10(magnitude[k]), math.log10(magnitude[k + 1])
+        share = (0 - y0) / (y1 - y0)
+        at_unity = phase[k] + share * (phase[k + 1] - phase[k])
+        margins.append((180 + math.degrees(at_unity), 10 ** (x0 + share * (x1 - x0))))
+    margin, unity = min(margins)
+    return float(margin), float(unity)
 
 
 def section_shape(freq, response):
@@ -195,6 +204,25 @@ def tone_amplitude(time, signal, freq, cycles):
     sampled = np.interp(grid, time, signal)
     phase = 2 * math.pi * freq * grid
     return float(2 * abs(np.mean(sampled * np.exp(-1j * phase))))
+
+
+def tone_frequency(time, signal):
+    """Frequency of a single tone from its rising crossings of the level midway between its extremes.
+
+    Every period between crossings must agree within 1%, so a signal that is not one steady tone fails.
+    """
+    time, signal = checked_sweep(time, signal, "tone frequency")
+    level = (np.max(signal) + np.min(signal)) / 2
+    above = signal > level
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    if edges.size < 3 or np.max(signal) == np.min(signal):
+        raise MeasureError("tone frequency: fewer than three rising crossings in the run")
+    share = (level - signal[edges]) / (signal[edges + 1] - signal[edges])
+    crossings = time[edges] + share * (time[edges + 1] - time[edges])
+    periods = np.diff(crossings)
+    if np.max(periods) - np.min(periods) > 0.01 * np.mean(periods):
+        raise MeasureError("tone frequency: the periods of the signal differ by more than 1%")
+    return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
 
 
 def compression_1db(amplitudes, outputs):
@@ -234,23 +262,46 @@ def dynamic_range(compression_amplitude, noise_rms):
     return float(20 * math.log10(compression_amplitude / math.sqrt(2) / noise_rms))
 
 
-# WAKE-UP
+# WINDOWS AND SETTLING
 
-def final_value(time, signal, window=0.5e-6, drift=0.01):
-    """Mean of the last window of a run. It fails where that differs by more than drift from the window before."""
+def window_mean(time, signal, start, stop):
+    """Mean of the piecewise-linear signal from start to stop, which must lie inside the run."""
+    time, signal = checked_sweep(time, signal, "window mean")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window mean: {start:g} to {stop:g} lies outside the run")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    return float(np.trapezoid(np.interp(grid, time, signal), grid) / (stop - start))
+
+
+def final_value(time, signal, window=0.5e-6, drift=0.01, floor=0.0):
+    """Mean of the last window of a run, where the signal has come within a tolerance of where it is going.
+
+    The tolerance is drift times that mean, or floor where that is larger. The means of the last three
+    windows give two steps, and a last step under a tenth of the tolerance counts as flat. A larger last
+    step may be half the tolerance at most, and the steps must shrink as an exponential tail does, with
+    the rest of that tail, d2 r / (1 - r) for r = d2 / d1, within the tolerance. Note that a tail so slow
+    that it moves less than a tenth of the tolerance a window can't be told from a level.
+    """
     time, signal = checked_sweep(time, signal, "final value")
-    if time[-1] - time[0] < 2 * window:
-        raise MeasureError("final value: the run is shorter than two windows")
-    last = _window_mean(time, signal, time[-1] - window, time[-1])
-    before = _window_mean(time, signal, time[-1] - 2 * window, time[-1] - window)
-    if abs(last - before) > drift * abs(last):
-        raise MeasureError(f"final value: the signal drifts by {abs(last - before) / abs(last) * 100:.2g}% between the last two windows")
+    end = time[-1]
+    if end - time[0] < 3 * window:
+        raise MeasureError("final value: the run is shorter than three windows")
+    means = [window_mean(time, signal, end - k * window, end - (k - 1) * window) for k in (3, 2, 1)]
+    last = means[-1]
+    first_step, second_step = means[1] - means[0], means[2] - means[1]
+    tolerance = max(drift * abs(last), floor)
+    if abs(second_step) <= tolerance / 10:
+        return last
+    if abs(second_step) > tolerance / 2:
+        raise MeasureError(f"final value: the signal still moves by {second_step:.3g} a window, more than {tolerance / 2:.3g}")
+    ratio = second_step / first_step if first_step != 0 else math.inf
+    if ratio >= 1:
+        raise MeasureError(f"final value: the signal moves by {second_step:.3g} a window and is not slowing down")
+    rest = second_step * ratio / (1 - ratio) if ratio > 0 else 0.0
+    if abs(rest) > tolerance:
+        raise MeasureError(f"final value: an exponential tail through the last windows has {abs(rest):.3g} still to go, more than {tolerance:.3g}")
     return last
-
-
-def _window_mean(time, signal, start, stop):
-    grid = np.linspace(start, stop, 2001)
-    return float(np.mean(np.interp(grid, time, signal)))
 
 
 def settle_time(time, signal, final, band=0.1):
@@ -269,6 +320,22 @@ def settle_time(time, signal, final, band=0.1):
     return float(time[k] + share * (time[k + 1] - time[k]))
 
 
+def worst_deviation(time, signal, reference, window):
+    """Largest |signal - reference| over the last window of a run, both sampled on one time axis."""
+    time, signal = checked_sweep(time, signal, "worst deviation")
+    reference = np.asarray(reference)
+    if reference.shape != signal.shape or not np.all(np.isfinite(reference)):
+        raise MeasureError("worst deviation: the reference differs in length or holds bad values")
+    start = time[-1] - window
+    if not time[0] <= start < time[-1]:
+        raise MeasureError("worst deviation: the window lies outside the run")
+    error = signal - reference
+    inside = time > start
+    return float(max(np.max(np.abs(error[inside])), abs(np.interp(start, time, error))))
+
+
+# EDGES
+
 def crossing_time(time, signal, level, rising=True):
     """First time the signal crosses level in the given direction."""
     time, signal = checked_sweep(time, signal, "crossing")
@@ -281,17 +348,31 @@ def crossing_time(time, signal, level, rising=True):
     return float(time[k] + share * (time[k + 1] - time[k]))
 
 
-def wakeup(time, envelopes, release, ready):
-    """Wake-up time and READY margin from the tap envelopes of one run.
+def held_rise(time, signal, level):
+    """First rise through level of a signal that must then stay above level to the end of the run."""
+    rise = crossing_time(time, signal, level, rising=True)
+    time, signal = np.asarray(time), np.asarray(signal)
+    low = np.nonzero((time > rise) & (signal <= level))[0]
+    if low.size:
+        raise MeasureError(f"held rise: the signal rises through {level:g} at {rise:.4g} s and is back under it at {time[low[0]]:.4g} s")
+    return rise
 
-    Returns the time from release until the last tap settles within 10% of its final value,
-    READY's rise less that moment (negative where READY came first), and the final values.
+
+# WAKE-UP
+
+def wakeup(time, envelopes, release, ready):
+    """Wake-up time and READY margin from the tap envelopes and the READY waveform of one run.
+
+    ready is READY over the supply, 0 to 1. Returns the time from release until the last tap settles
+    within 10% of its final value, READY's rise less that moment (negative where READY came first),
+    and the final values. A READY that falls again before the end of the run fails.
     """
     if len(envelopes) != TAPS:
         raise MeasureError(f"wake-up: need {TAPS} envelopes")
     finals = [final_value(time, envelope) for envelope in envelopes]
     settled = max(settle_time(time, envelope, final) for envelope, final in zip(envelopes, finals))
-    return settled - release, ready - settled, finals
+    ready_time = held_rise(time, ready, 0.5)
+    return settled - release, ready_time - settled, finals
 
 
 def contrast_db(finals):
@@ -299,3 +380,14 @@ def contrast_db(finals):
     if len(finals) != TAPS or finals[0] <= 0 or finals[-1] <= 0:
         raise MeasureError("contrast: need positive final envelopes of every tap")
     return float(20 * math.log10(finals[-1] / finals[0]))
+
+
+# DETECTOR
+
+def injected_offset(time, tap, minimum, window=0.3e-6):
+    """DC level of a tap over the last window of a run that injects an offset; under minimum in magnitude fails."""
+    time, tap = checked_sweep(time, tap, "injected offset")
+    level = window_mean(time, tap, time[-1] - window, time[-1])
+    if abs(level) < minimum:
+        raise MeasureError(f"injected offset: the tap sits at {level * 1e3:.3g} mV, under the {minimum * 1e3:.3g} mV the case needs")
+    return level

@@ -14,6 +14,10 @@ import measure
 from measure import MeasureError, TAPS
 
 CM_NODES = ("a", "b")
+CM_WINDOW = 0.5e-6         # last part of the wake-up run held to the common-mode limit
+PD_WINDOW = 100e-9         # five clock periods, so the clock's charge falls evenly in each window
+PD_TOLERANCE = 0.2e-6      # current still to come after the run, 2% of the power-down limit
+OFFSET_MINIMUM = 3e-3      # tap offset that shows the detector's offset case took effect
 
 
 def say(name, value):
@@ -81,14 +85,19 @@ def dynrange(folder):
     steps = sorted(folder.glob("dynrange_tran*"), key=lambda path: int(path.name[len("dynrange_tran"):]))
     if len(steps) < 5:
         raise MeasureError(f"dynrange: {len(steps)} compression steps written, at least 5 needed")
-    amplitudes, outputs = [], []
+    amplitudes, outputs, tones = [], [], []
     for path in steps:
         run = measure.read_wrdata(path)
-        time = measure.column(run, "time")
-        amplitudes.append(measure.tone_amplitude(time, measure.column(run, "source"), best, 10))
-        outputs.append(measure.tone_amplitude(time, measure.column(run, "tap3"), best, 10))
+        time, source = measure.column(run, "time"), measure.column(run, "source")
+        tone = measure.tone_frequency(time, source)
+        tones.append(tone)
+        amplitudes.append(measure.tone_amplitude(time, source, tone, 10))
+        outputs.append(measure.tone_amplitude(time, measure.column(run, "tap3"), tone, 10))
+    if max(tones) - min(tones) > 1e-3 * min(tones):
+        raise MeasureError("dynrange: the compression steps were run at different frequencies")
     compression = measure.compression_1db(np.array(amplitudes), np.array(outputs))
     say("bf3_mhz", best / 1e6)
+    say("tone_mhz", tones[0] / 1e6)
     say("band_low_mhz", low / 1e6)
     say("band_high_mhz", high / 1e6)
     say("noise_uv", noise_rms * 1e6)
@@ -99,8 +108,13 @@ def dynrange(folder):
 def detector(folder):
     for name in ("full", "weak", "idle", "offset"):
         say(f"env_{name}_mv", _settled(folder / f"detector_{name}.txt", "env") * 1e3)
-    # the DC offset that the offset case put on the tap, to show it was there
-    say("tap_offset_mv", _settled(folder / "detector_offset.txt", "tap1") * 1e3)
+    say("tap_offset_mv", tap_offset(folder / "detector_offset.txt") * 1e3)
+
+
+def tap_offset(path, name="tap1"):
+    """DC offset that an offset case put on its tap; a case that left the tap near zero fails."""
+    data = measure.read_wrdata(path)
+    return measure.injected_offset(measure.column(data, "time"), measure.column(data, name), OFFSET_MINIMUM)
 
 
 def _settled(path, name):
@@ -112,9 +126,8 @@ def wakeup(folder):
     data = measure.read_wrdata(folder / "wakeup.txt")
     time = measure.column(data, "time")
     release = measure.crossing_time(time, measure.column(data, "pd"), 0.5, rising=False)
-    ready = measure.crossing_time(time, measure.column(data, "ready"), 0.5, rising=True)
     envelopes = [measure.column(data, f"env{k}") for k in range(1, TAPS + 1)]
-    wake, margin, finals = measure.wakeup(time, envelopes, release, ready)
+    wake, margin, finals = measure.wakeup(time, envelopes, release, measure.column(data, "ready"))
     for k, level in enumerate(finals, 1):
         say(f"env{k}_mv", level * 1e3)
     say("wake_us", wake * 1e6)
@@ -122,26 +135,20 @@ def wakeup(folder):
     say("contrast_db", measure.contrast_db(finals))
 
     levels = measure.read_wrdata(folder / "wakeup_end.txt")
-    reference = measure.column(levels, "vcm")[-1]
-    errors = [abs(measure.column(levels, f"cm{k}{node}")[-1] - reference) for k in range(1, TAPS + 1) for node in CM_NODES]
+    time, reference = measure.column(levels, "time"), measure.column(levels, "vcm")
+    errors = [measure.worst_deviation(time, measure.column(levels, f"cm{k}{node}"), reference, CM_WINDOW)
+              for k in range(1, TAPS + 1) for node in CM_NODES]
     say("cm_err_mv", max(errors) * 1e3)
     supply = measure.read_wrdata(folder / "wakeup_supply.txt")
-    say("active_ma", _mean_after(supply, supply["time"][-1] - 0.5e-6) * 1e3)
+    time = measure.column(supply, "time")
+    say("active_ma", measure.window_mean(time, measure.column(supply, "current"), time[-1] - 0.5e-6, time[-1]) * 1e3)
 
 
 def powerdown(folder):
     supply = measure.read_wrdata(folder / "powerdown.txt")
-    say("pd_ua", _mean_after(supply, supply["time"][-1] / 2) * 1e6)
-
-
-def _mean_after(data, start):
-    """Mean supply current after start, from the vector 'current' of a transient."""
-    time, current = measure.column(data, "time"), measure.column(data, "current")
-    time, current = measure.checked_sweep(time, current, "supply current")
-    if not time[0] <= start < time[-1]:
-        raise MeasureError("supply current: the window lies outside the run")
-    grid = np.linspace(start, time[-1], 4001)
-    return float(np.mean(np.interp(grid, time, current)))
+    current = measure.final_value(measure.column(supply, "time"), measure.column(supply, "current"),
+                                  window=PD_WINDOW, drift=0, floor=PD_TOLERANCE)
+    say("pd_ua", current * 1e6)
 
 
 BENCHES = {name: globals()[name] for name in ("tuning", "stability", "dynrange", "detector", "wakeup", "powerdown")}

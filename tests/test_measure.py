@@ -185,6 +185,40 @@ def test_phase_margin_three_poles_is_lower():
     assert margin == pytest.approx(180 + math.degrees(np.unwrap(np.angle(loop))[k]), abs=1.0)
 
 
+def shaped_loop(freq, magnitude, phase):
+    """A loop given as log10 |T| and phase in degrees, each piecewise linear in log10 f through (log f, value) points."""
+    logf = np.log10(freq)
+    gain = np.interp(logf, *zip(*magnitude))
+    return 10 ** gain * np.exp(1j * np.radians(np.interp(logf, *zip(*phase))))
+
+
+# |T| falls through 1 at 10 MHz, comes back above it at 10^9.133 Hz and falls again at 10^9.5 Hz
+RETURNING = [(3, 2), (9, -1), (9.4, 0.2), (9.6, -0.2), (10, -1)]
+
+
+def test_phase_margin_takes_a_late_crossing_that_is_worse():
+    freq = np.logspace(3, 10, 7001)
+    loop = shaped_loop(freq, RETURNING, [(3, -89.9), (7, -90.1), (9, -235), (10, -235)])
+    margin, unity = measure.phase_margin(freq, -loop, np.ones_like(freq))
+    assert margin == pytest.approx(-55, abs=1e-6)
+    assert 10 ** 9.13 < unity < 10 ** 9.51
+
+
+def test_phase_margin_keeps_a_first_crossing_that_is_worse():
+    freq = np.logspace(3, 10, 7001)
+    loop = shaped_loop(freq, RETURNING, [(3, -90), (7, -140), (9, -120), (10, -120)])
+    margin, unity = measure.phase_margin(freq, -loop, np.ones_like(freq))
+    assert margin == pytest.approx(40, abs=1e-6)
+    assert unity == pytest.approx(1e7, rel=1e-6)
+
+
+def test_phase_margin_of_a_loop_above_unity_at_the_end_fails():
+    freq = np.logspace(3, 10, 7001)
+    loop = shaped_loop(freq, [(3, 2), (9, -1), (10, 0.2)], [(3, -90), (10, -120)])
+    with pytest.raises(MeasureError):
+        measure.phase_margin(freq, -loop, np.ones_like(freq))
+
+
 # LINEARITY AND NOISE
 
 def test_tone_amplitude_of_a_sine_with_offset_and_harmonic():
@@ -197,6 +231,23 @@ def test_tone_amplitude_needs_the_cycles():
     time = np.linspace(0, 50e-9, 501)
     with pytest.raises(MeasureError):
         measure.tone_amplitude(time, np.sin(2 * math.pi * 55e6 * time), 55e6, 10)
+
+
+def test_tone_frequency_of_a_sine_on_an_uneven_grid():
+    rng = np.random.default_rng(7)
+    time = np.sort(np.concatenate(([0, 300e-9], rng.uniform(0, 300e-9, 20000))))
+    signal = 0.3 + 0.01 * np.sin(2 * math.pi * 55.2e6 * time + 1.0)
+    assert measure.tone_frequency(time, signal) == pytest.approx(55.2e6, rel=1e-5)
+
+
+def test_tone_frequency_of_no_tone_or_two_tones_fails():
+    time = np.linspace(0, 300e-9, 20001)
+    with pytest.raises(MeasureError):
+        measure.tone_frequency(time, np.full_like(time, 0.3))
+    with pytest.raises(MeasureError):
+        measure.tone_frequency(time, np.sin(2 * math.pi * 55.2e6 * time) + 0.8 * np.sin(2 * math.pi * 41e6 * time))
+    with pytest.raises(MeasureError):
+        measure.tone_frequency(time[:100], np.sin(2 * math.pi * 55.2e6 * time[:100]))
 
 
 def test_compression_of_a_tanh_stage():
@@ -241,6 +292,27 @@ def envelope(time, start, tau, level):
     return np.where(time < start, 0.0, level * (1 - np.exp(-(time - start) / np.where(time < start, 1, tau))))
 
 
+def test_window_mean_of_a_ramp_and_a_triangle():
+    time = np.array([0, 1e-6, 2e-6, 3e-6, 4e-6])
+    assert measure.window_mean(time, 2 * time / 1e-6, 0.5e-6, 2.5e-6) == pytest.approx(3.0)
+    assert measure.window_mean(time, np.array([0, 1, 0, 0, 0.0]), 0, 2e-6) == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, time, 3e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, time, 2e-6, 1e-6)
+
+
+def test_worst_deviation_over_the_last_window():
+    time = np.linspace(0, 3e-6, 3001)
+    signal = np.where(time > 2.7e-6, 0.02, 0.0) + np.where(time < 2.4e-6, 0.5, 0.0)
+    assert measure.worst_deviation(time, signal, np.zeros_like(time), 0.5e-6) == pytest.approx(0.02)
+    assert measure.worst_deviation(time, -signal, np.zeros_like(time), 0.5e-6) == pytest.approx(0.02)
+    with pytest.raises(MeasureError):
+        measure.worst_deviation(time, signal, np.zeros(10), 0.5e-6)
+    with pytest.raises(MeasureError):
+        measure.worst_deviation(time, signal, np.zeros_like(time), 4e-6)
+
+
 def test_settle_time_of_an_exponential():
     time = np.linspace(0, 4e-6, 40001)
     signal = envelope(time, 0.5e-6, 150e-9, 0.02)
@@ -270,17 +342,21 @@ def test_signal_leaving_its_window_at_the_end_fails():
         measure.settle_time(time, signal, 0.02)
 
 
+def step(time, at):
+    return np.where(time < at, 0.0, 1.0)
+
+
 def test_wakeup_takes_the_slowest_tap_in_either_order():
     time = np.linspace(0, 4e-6, 40001)
     taus = [100e-9] * 8
     taus[2] = 250e-9
     envelopes = [envelope(time, 0.4e-6, tau, 0.01 * (k + 1)) for k, tau in enumerate(taus)]
-    wake, margin, finals = measure.wakeup(time, envelopes, 0.2e-6, 1.5e-6)
+    wake, margin, finals = measure.wakeup(time, envelopes, 0.2e-6, step(time, 1.5e-6))
     assert wake == pytest.approx(0.2e-6 + 250e-9 * math.log(10), rel=1e-3)
     assert margin == pytest.approx(1.5e-6 - (0.4e-6 + 250e-9 * math.log(10)), rel=1e-3)
-    wake_reversed, _, _ = measure.wakeup(time, envelopes[::-1], 0.2e-6, 1.5e-6)
+    wake_reversed, _, _ = measure.wakeup(time, envelopes[::-1], 0.2e-6, step(time, 1.5e-6))
     assert wake_reversed == pytest.approx(wake)
-    early, margin_early, _ = measure.wakeup(time, envelopes, 0.2e-6, 0.6e-6)
+    early, margin_early, _ = measure.wakeup(time, envelopes, 0.2e-6, step(time, 0.6e-6))
     assert margin_early < 0
 
 
@@ -289,7 +365,75 @@ def test_wakeup_with_a_tap_that_never_settles_fails():
     envelopes = [envelope(time, 0.4e-6, 100e-9, 0.01) for _ in range(8)]
     envelopes[5] = 0.01 * np.sin(2 * math.pi * 1e6 * time) + 0.02
     with pytest.raises(MeasureError):
-        measure.wakeup(time, envelopes, 0.2e-6, 1.5e-6)
+        measure.wakeup(time, envelopes, 0.2e-6, step(time, 1.5e-6))
+
+
+def slow_tail(time, start, level, share, tau):
+    """An envelope that settles with 150 ns except for a share that creeps in with tau."""
+    late = np.maximum(time - start, 0)
+    return np.where(time < start, 0.0, level * (1 - (1 - share) * np.exp(-late / 150e-9) - share * np.exp(-late / tau)))
+
+
+def test_wakeup_with_a_slow_tail_on_one_tap_fails():
+    # 15% of tap 6 comes in with 10 us: the last window is 11% short of final, drifting 0.6% a window
+    time = np.linspace(0, 3.1e-6, 31001)
+    envelopes = [envelope(time, 1.0e-6, 150e-9, 0.01 * (k + 1)) for k in range(8)]
+    envelopes[5] = slow_tail(time, 1.0e-6, 0.06, 0.15, 10e-6)
+    with pytest.raises(MeasureError):
+        measure.wakeup(time, envelopes, 0.1e-6, step(time, 1.8e-6))
+    with pytest.raises(MeasureError):
+        measure.wakeup(time, envelopes[::-1], 0.1e-6, step(time, 1.8e-6))
+
+
+def test_final_value_of_a_slow_creep_fails():
+    # detector settings; creeping with 5 us toward 0.7 mV, the last window reads 0.46 mV
+    time = np.linspace(0, 1.3e-6, 13001)
+    signal = slow_tail(time, 0.1e-6, 0.7e-3, 0.45, 5e-6)
+    with pytest.raises(MeasureError):
+        measure.final_value(time, signal, window=0.3e-6, drift=0.05)
+
+
+def test_final_value_gate_passes_a_settled_tail_with_ripple():
+    # 150 ns settling, 25 MHz ripple of 2% and a 0.5% creep that is nearly done
+    time = np.linspace(0, 3.1e-6, 31001)
+    signal = slow_tail(time, 1.0e-6, 0.05, 0.005, 300e-9) * (1 + 0.02 * np.sin(2 * math.pi * 25e6 * time))
+    assert measure.final_value(time, signal) == pytest.approx(0.05, rel=2e-3)
+
+
+def test_final_value_fits_a_tail_that_is_still_moving_but_nearly_done():
+    # 4% with 400 ns: the last step is 0.11%, over the flat limit, and the tail fit leaves 0.04%
+    time = np.linspace(0, 3.1e-6, 31001)
+    signal = slow_tail(time, 1.0e-6, 0.05, 0.04, 400e-9)
+    assert measure.final_value(time, signal) == pytest.approx(0.05, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.final_value(time, signal, drift=0.002)
+
+
+def test_final_value_of_a_damped_ring_uses_its_last_step():
+    time = np.linspace(0, 3e-6, 30001)
+    ring = 0.02 * (1 + 0.05 * np.exp(-time / 0.4e-6) * np.cos(2 * math.pi * 1e6 * time))
+    assert measure.final_value(time, ring) == pytest.approx(0.02, rel=1e-3)
+    with pytest.raises(MeasureError):
+        measure.final_value(time, 0.02 * (1 + 0.2 * np.cos(2 * math.pi * 0.7e6 * time)))
+
+
+def test_ready_that_falls_again_fails():
+    time = np.linspace(0, 3.1e-6, 31001)
+    envelopes = [envelope(time, 1.0e-6, 150e-9, 0.01 * (k + 1)) for k in range(8)]
+    dropping = step(time, 1.8e-6) - step(time, 2.5e-6)
+    with pytest.raises(MeasureError):
+        measure.wakeup(time, envelopes, 0.1e-6, dropping)
+    with pytest.raises(MeasureError):
+        measure.wakeup(time, envelopes, 0.1e-6, dropping + step(time, 2.8e-6))
+    with pytest.raises(MeasureError):
+        measure.wakeup(time, envelopes, 0.1e-6, np.zeros_like(time))
+
+
+def test_held_rise_of_a_step():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.held_rise(time, step(time, 0.3e-6), 0.5) == pytest.approx(0.3e-6, abs=2e-9)
+    with pytest.raises(MeasureError):
+        measure.held_rise(time, step(time, 0.3e-6) - step(time, 1e-6), 0.5)
 
 
 def test_crossing_times_and_edges():
@@ -387,3 +531,151 @@ def test_detector_figures_from_known_waveforms(tmp_path, capsys):
     assert figures["env_weak_mv"] == pytest.approx(2, rel=5e-3)
     assert figures["env_offset_mv"] == pytest.approx(0.2, rel=5e-3)
     assert figures["tap_offset_mv"] == pytest.approx(-6, rel=1e-3)
+
+
+def write_wrdata(path, columns):
+    """A wrdata file from named columns; a complex column takes two, under one name."""
+    names, values = [], []
+    for name, value in columns.items():
+        value = np.asarray(value)
+        parts = (value.real, value.imag) if value.dtype.kind == "c" else (value,)
+        names += [name] * len(parts)
+        values += list(parts)
+    write_columns(path, names, values)
+
+
+def figures_of(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def wakeup_case(folder, cm):
+    time = np.linspace(0, 3.1e-6, 31001)
+    levels = [0.01 * (k + 1) for k in range(8)]
+    write_columns(folder / "wakeup.txt", ["time", "pd", "ready"] + [f"env{k}" for k in range(1, 9)],
+                  [time, 1 - step(time, 0.1e-6), step(time, 1.8e-6)] + [envelope(time, 1.0e-6, 150e-9, level) for level in levels])
+    names = [f"cm{k}{node}" for node in ("a", "b") for k in range(1, 9)]
+    write_columns(folder / "wakeup_end.txt", ["time", "vcm"] + names, [time, np.full_like(time, 0.66)] + [0.66 + error(time) for error in cm])
+    write_columns(folder / "wakeup_supply.txt", ["time", "current"], [time, np.where(time < 2.6e-6, 1e-3, 2.4e-3)])
+
+
+@pytest.mark.parametrize("worst", [0, 15])
+def test_common_mode_error_is_the_worst_over_the_last_window(tmp_path, capsys, worst):
+    import post
+    # 80 mV of common-mode ringing at 10 MHz that passes through zero at the last sample
+    cm = [lambda time: np.full_like(time, 0.001)] * 16
+    cm[worst] = lambda time: 0.08 * np.sin(2 * math.pi * 10e6 * time)
+    cm[15 - worst] = lambda time: np.full_like(time, -0.004)
+    wakeup_case(tmp_path, cm)
+    post.wakeup(tmp_path)
+    assert figures_of(capsys)["cm_err_mv"] == pytest.approx(80, rel=1e-3)
+
+
+def test_wakeup_with_ready_falling_again_fails(tmp_path):
+    import post
+    wakeup_case(tmp_path, [lambda time: np.full_like(time, 0.001)] * 16)
+    data = measure.read_wrdata(tmp_path / "wakeup.txt")
+    time = data["time"]
+    names = list(data)
+    data["ready"] = step(time, 1.8e-6) - step(time, 2.2e-6)
+    write_columns(tmp_path / "wakeup.txt", names, [data[name] for name in names])
+    with pytest.raises(MeasureError):
+        post.wakeup(tmp_path)
+
+
+def clock_spikes(time, level, height, width=0.2e-9, period=20e-9):
+    """level plus a triangle of height and half-width at every clock edge; it adds height * width / period."""
+    phase = np.mod(time - 5e-9, period)
+    distance = np.minimum(phase, period - phase)
+    return level + height * np.maximum(0, 1 - distance / width)
+
+
+def test_powerdown_current_of_a_settled_leak(tmp_path, capsys):
+    import post
+    time = np.arange(0, 400e-9 + 1e-12, 0.05e-9)
+    write_columns(tmp_path / "powerdown.txt", ["time", "current"], [time, clock_spikes(time, 4.5e-6, 50e-6)])
+    post.powerdown(tmp_path)
+    assert figures_of(capsys)["pd_ua"] == pytest.approx(4.5 + 50 * 0.2 / 20, rel=1e-3)
+
+
+def test_powerdown_current_still_climbing_fails(tmp_path):
+    import post
+    time = np.arange(0, 400e-9 + 1e-12, 0.05e-9)
+    for current in (1.3e-6 + 5e-6 * time / 1e-6, 1.3e-6 + 2e-6 * (1 - np.exp(-time / 300e-9))):
+        write_columns(tmp_path / "powerdown.txt", ["time", "current"], [time, clock_spikes(time, current, 50e-6)])
+        with pytest.raises(MeasureError):
+            post.powerdown(tmp_path)
+
+
+def loop_files(folder, name, margin):
+    """Shunt-injection files of a loop that crosses unity at 10 MHz with the given phase margin."""
+    freq = np.logspace(3, 10, 701)
+    loop = shaped_loop(freq, [(3, 2), (10, -1.5)], [(3, 0), (5, margin - 180), (10, margin - 180)])
+    write_wrdata(folder / f"{name}_x.txt", {"frequency": freq, "x": np.ones_like(loop), "y": -loop})
+    write_wrdata(folder / f"{name}_y.txt", {"frequency": freq, "x": np.ones_like(loop), "y": np.ones_like(loop)})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stability_picks_the_worst_in_either_order(tmp_path, capsys, order):
+    import post
+    freq = sweep(1e5, 1e9, 4001)
+    qualities = [1.2, 1.3, 1.4, 1.45, 1.5, 1.55, 1.6, 1.7][::order]
+    columns, tap = {"frequency": freq, "buf": np.full(freq.shape, 0.9 + 0j)}, np.full(freq.shape, 0.9 + 0j)
+    for k, q in enumerate(qualities, 1):
+        tap = tap * biquad(freq, 100e6 / 1.346 ** k, q)
+        columns[f"tap{k}"] = tap
+    write_wrdata(tmp_path / "sections.txt", columns)
+    margins = [70 - k for k in range(16)][::order]
+    for k in range(1, 9):
+        for j, node in enumerate(("a", "b")):
+            loop_files(tmp_path, f"cmfb{k}{node}", margins[2 * (k - 1) + j])
+    loop_files(tmp_path, "linetop", 60 if order == 1 else 48)
+    loop_files(tmp_path, "linebottom", 52)
+    post.stability(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["q_min"] == pytest.approx(1.2, rel=5e-3)
+    assert figures["q_max"] == pytest.approx(1.7, rel=5e-3)
+    assert figures["q1"] == pytest.approx(qualities[0], rel=5e-3)
+    assert figures["cmfb_pm_deg"] == pytest.approx(55, abs=1e-6)
+    assert figures["cmfb1a_pm_deg"] == pytest.approx(margins[0], abs=1e-6)
+    assert figures["bias_pm_deg"] == pytest.approx(52 if order == 1 else 48, abs=1e-6)
+
+
+def test_dynrange_reads_the_tone_at_the_frequency_applied(tmp_path, capsys):
+    import post
+    freq = sweep(2e6, 500e6, 2001)
+    write_wrdata(tmp_path / "dynrange_ac.txt", {"frequency": freq, "tap3": 2 * biquad(freq, 57e6, 3.0)})
+    write_wrdata(tmp_path / "dynrange_noise.txt", {"frequency": freq, "inoise_spectrum": np.full_like(freq, 20e-9)})
+    # the tone sits 10% under the response's peak, and the stage limits at 40 mV
+    tone, limit, gain = 50e6, 0.04, 2.0
+    amplitudes = np.array([0.5, 1, 2, 4, 6, 8, 11, 15, 20, 28]) * 1e-3
+    theta = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
+    for k, amplitude in enumerate(amplitudes):
+        time = np.arange(0, 15 / tone, 1 / tone / 64)
+        source = amplitude * np.sin(2 * math.pi * tone * time)
+        write_wrdata(tmp_path / f"dynrange_tran{k}", {"time": time, "source": source, "tap3": limit * np.tanh(gain * source / limit)})
+    post.dynrange(tmp_path)
+    figures = figures_of(capsys)
+    first_harmonic = [2 * abs(np.mean(limit * np.tanh(gain * a * np.sin(theta) / limit) * np.sin(theta))) for a in amplitudes]
+    expected = measure.compression_1db(amplitudes, np.array(first_harmonic))
+    assert figures["p1db_mv"] == pytest.approx(expected * 1e3, rel=2e-3)
+    assert figures["tone_mhz"] == pytest.approx(50, rel=1e-5)
+    assert figures["bf3_mhz"] == pytest.approx(57e6 * math.sqrt(1 - 1 / 18) / 1e6, rel=2e-3)
+
+
+@pytest.mark.parametrize("offset", [-0.006, 0.004])
+def test_tap_offset_of_the_offset_case(tmp_path, offset):
+    import post
+    time = np.linspace(0, 1.3e-6, 13001)
+    write_columns(tmp_path / "detector_offset.txt", ["time", "env", "tap1"], [time, np.zeros_like(time), np.full_like(time, offset)])
+    assert post.tap_offset(tmp_path / "detector_offset.txt") == pytest.approx(offset, rel=1e-6)
+
+
+@pytest.mark.parametrize("offset", [0.0, 0.002, -0.0025])
+def test_offset_case_without_an_offset_fails(tmp_path, offset):
+    import post
+    time = np.linspace(0, 1.3e-6, 13001)
+    for name, level in (("full", 0.15), ("weak", 0.002), ("idle", 0.0001), ("offset", 0.0002)):
+        write_columns(tmp_path / f"detector_{name}.txt", ["time", "env", "tap1"],
+                      [time, envelope(time, 0.1e-6, 150e-9, level), np.full_like(time, offset if name == "offset" else 0.0)])
+    with pytest.raises(MeasureError):
+        post.detector(tmp_path)
