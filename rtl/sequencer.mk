@@ -4,7 +4,7 @@ SEQUENCER_CELLS  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 SEQUENCER_LIB    := $(SEQUENCER_CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 .PHONY: sequencer
-sequencer: $(SEQUENCER_BUILD)/sequencer.spice $(SEQUENCER_BUILD)/sequencer.vvp
+sequencer: $(SEQUENCER_BUILD)/sequencer.spice $(SEQUENCER_BUILD)/sequencer_logic.vvp
 
 $(SEQUENCER_BUILD):
 	mkdir -p $@
@@ -49,10 +49,11 @@ $(SEQUENCER_BUILD)/sequencer.spice: $(SEQUENCER_SOURCE) $(SEQUENCER_BUILD)/sg13g
 	mv $@.tmp $@
 
 # COSIMULATION MODEL
-# Only the clock gate is taken from the kit's models. Icarus prints a warning for every
-# edge-sensitive ifnone path in the full library, and none of those cells is used here.
+# Icarus runs sequencer_logic, without the output buffers, which the wake-up bench adds as kit
+# cells in SPICE. Only the clock gate is taken from the kit's models. Icarus prints a warning for
+# every edge-sensitive ifnone path in the full library, and none of those cells is used here.
 $(SEQUENCER_BUILD)/sg13g2_lgcp_1.v: $(SEQUENCER_CELLS)/verilog/sg13g2_stdcell.v | $(SEQUENCER_BUILD)
 	awk '/^`timescale/ && !done { print; done = 1 } /^module sg13g2_lgcp_1 /, /^endmodule/' $< > $@
 
-$(SEQUENCER_BUILD)/sequencer.vvp: $(SEQUENCER_SOURCE) $(SEQUENCER_BUILD)/sg13g2_lgcp_1.v
-	iverilog -g2012 -s sequencer -o $@ $^ $(SEQUENCER_CELLS)/verilog/sg13g2_udp.v
+$(SEQUENCER_BUILD)/sequencer_logic.vvp: $(SEQUENCER_SOURCE) $(SEQUENCER_BUILD)/sg13g2_lgcp_1.v
+	iverilog -g2012 -s sequencer_logic -o $@ $^ $(SEQUENCER_CELLS)/verilog/sg13g2_udp.v

@@ -1,10 +1,18 @@
 // Wake-up sequencer that enables the bias line, then CMFB, then releases the detectors.
 `timescale 1ns / 1ps
 
+// COUNTS
+// Both modules take their defaults from here, because the wake-up bench runs sequencer_logic alone.
+package sequencer_counts;
+  localparam int BIAS   = 25;  // bias loops and VCM settle in about 460 ns
+  localparam int CMFB   = 20;  // tap 8 common mode settles in about 370 ns
+  localparam int SETTLE = 40;  // envelope RC to within 10% at slow
+endpackage
+
 module sequencer #(
-    parameter int BIAS_CLOCKS   = 25,  // bias loops and VCM settle in about 460 ns
-    parameter int CMFB_CLOCKS   = 20,  // tap 8 common mode settles in about 370 ns
-    parameter int SETTLE_CLOCKS = 40   // envelope RC to within 10% at slow
+    parameter int BIAS_CLOCKS   = sequencer_counts::BIAS,
+    parameter int CMFB_CLOCKS   = sequencer_counts::CMFB,
+    parameter int SETTLE_CLOCKS = sequencer_counts::SETTLE
 ) (
     input  logic CLK,
     input  logic PD,
@@ -12,6 +20,46 @@ module sequencer #(
     output logic CMFB_EN,
     output logic DET_RST,
     output logic READY
+);
+
+  logic bias_enable;
+  logic cmfb_enable;
+  logic detector_reset;
+  logic envelopes_valid;
+
+  sequencer_logic #(
+      .BIAS_CLOCKS  (BIAS_CLOCKS),
+      .CMFB_CLOCKS  (CMFB_CLOCKS),
+      .SETTLE_CLOCKS(SETTLE_CLOCKS)
+  ) control (
+      .CLK            (CLK),
+      .PD             (PD),
+      .bias_enable    (bias_enable),
+      .cmfb_enable    (cmfb_enable),
+      .detector_reset (detector_reset),
+      .envelopes_valid(envelopes_valid)
+  );
+
+  // OUTPUT BUFFERS
+  // The wake-up bench runs sequencer_logic in Icarus and adds these same cells in SPICE.
+  sg13g2_buf_4 bias_buffer  (.X(BIAS_EN), .A(bias_enable));      // bias line switches, up to 0.2 pF
+  sg13g2_buf_4 cmfb_buffer  (.X(CMFB_EN), .A(cmfb_enable));      // 16 CMFB switches, up to 0.2 pF
+  sg13g2_buf_4 reset_buffer (.X(DET_RST), .A(detector_reset));   // eight detectors and wire, 0.2 pF
+  sg13g2_buf_8 ready_buffer (.X(READY),   .A(envelopes_valid));  // macro pin, 0.5 pF
+
+endmodule
+
+module sequencer_logic #(
+    parameter int BIAS_CLOCKS   = sequencer_counts::BIAS,
+    parameter int CMFB_CLOCKS   = sequencer_counts::CMFB,
+    parameter int SETTLE_CLOCKS = sequencer_counts::SETTLE
+) (
+    input  logic CLK,
+    input  logic PD,
+    output logic bias_enable,
+    output logic cmfb_enable,
+    output logic detector_reset,
+    output logic envelopes_valid
 );
 
   // STATE CODES
@@ -103,15 +151,15 @@ module sequencer #(
 
   // OUTPUT DECODE
   always_comb begin
-    BIAS_EN = 1'b0;
-    CMFB_EN = 1'b0;
-    DET_RST = 1'b1;
-    READY   = 1'b0;
+    bias_enable     = 1'b0;
+    cmfb_enable     = 1'b0;
+    detector_reset  = 1'b1;
+    envelopes_valid = 1'b0;
     case (state)
-      S_BIAS: BIAS_EN = 1'b1;
-      S_CMFB: {BIAS_EN, CMFB_EN} = 2'b11;
-      S_SETTLE: {BIAS_EN, CMFB_EN, DET_RST} = 3'b110;
-      S_READY: {BIAS_EN, CMFB_EN, DET_RST, READY} = 4'b1101;
+      S_BIAS: bias_enable = 1'b1;
+      S_CMFB: {bias_enable, cmfb_enable} = 2'b11;
+      S_SETTLE: {bias_enable, cmfb_enable, detector_reset} = 3'b110;
+      S_READY: {bias_enable, cmfb_enable, detector_reset, envelopes_valid} = 4'b1101;
       default: ;
     endcase
   end
