@@ -374,11 +374,16 @@ def slow_tail(time, start, level, share, tau):
     return np.where(time < start, 0.0, level * (1 - (1 - share) * np.exp(-late / 150e-9) - share * np.exp(-late / tau)))
 
 
-def test_wakeup_with_a_slow_tail_on_one_tap_fails():
-    # 15% of tap 6 comes in with 10 us: the last window is 11% short of final, drifting 0.6% a window
+SLOW_TAIL_MISS = pytest.mark.xfail(strict=True, reason="a 20 us tail moves 0.42% a window, under the step bound, "
+                                    "and the 150 ns settling in the first window hides it from the tail fit")
+
+
+@pytest.mark.parametrize("tau", [7e-6, 10e-6, pytest.param(20e-6, marks=SLOW_TAIL_MISS)])
+def test_wakeup_with_a_slow_tail_on_one_tap_fails(tau):
+    # 15% of tap 6 comes in with tau, so the run ends 11 to 14% short of final
     time = np.linspace(0, 3.1e-6, 31001)
     envelopes = [envelope(time, 1.0e-6, 150e-9, 0.01 * (k + 1)) for k in range(8)]
-    envelopes[5] = slow_tail(time, 1.0e-6, 0.06, 0.15, 10e-6)
+    envelopes[5] = slow_tail(time, 1.0e-6, 0.06, 0.15, tau)
     with pytest.raises(MeasureError):
         measure.wakeup(time, envelopes, 0.1e-6, step(time, 1.8e-6))
     with pytest.raises(MeasureError):
