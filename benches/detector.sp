@@ -12,26 +12,30 @@ vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror
 vbias_en bias_en 0 {vdd}
 vcmfb_en cmfb_en 0 {vdd}
-vdet_rst rst_src 0 pulse({vdd} 0 100n 1n 1n 10u 20u)
+
+* RESET, TWICE
+* The first release happens with the full tone present, the second with no tone.
+vdet_rst rst_src 0 pwl(0 {vdd} 200n {vdd} 201n 0 1.4u 0 1.401u {vdd} 1.7u {vdd} 1.701u 0)
 rdet_rst rst_src det_rst 50
 
-* INPUT
-vin sp 0 dc 0 ac 1 sin(0 0 100meg)
-einv sn 0 sp 0 -1
+* TONE AT TAP 1'S BEST FREQUENCY
+* Amplitude steps: full scale through the first reset, off for the second, full scale from
+* 1.8 us, 30 dB down from 3.2 us, off from 5.2 us. The levels are set after the .ac run.
+.param full=10m weak=0.3m freq=100meg
+vac sp sp_tone dc 0 ac 1
+bsp sp_tone 0 v = pwl(time, 0,{full}, 1.4u,{full}, 1.401u,0, 1.8u,0, 1.801u,{full}, 3.2u,{full}, 3.201u,{weak}, 5.2u,{weak}, 5.201u,0, 10u,0) * sin(2*pi*{freq}*time)
+bsn sn 0 v = -v(sp)
 rsp sp inp 50
 rsn sn inn 50
-
-* OFFSET INJECTION
-* A differential current into tap 1 sets a DC offset there, about what eight sections add up to.
-ioffp 0 tap1p dc 0
-ioffn tap1n 0 dc 0
 
 * BUFFER, SECTION 1 AND SECTION 2 AS LOAD
 xbias ibias bias_en vb1 vb2 vb3 vb4 vb5 vb6 vb7 vb8 vcm vbp vdda 0 bias
 xbuf inp inn tap0p tap0n vcm vbp bias_en vdda 0 buffer
 * sections 1 and 2, sized as in the core
-xs1 tap0p tap0n tap1p tap1n envp1 envn1 vb1 vcm cmfb_en det_rst vdda 0 section wscale=1.00000 cap=0.91p
-xs2 tap1p tap1n tap2p tap2n envp2 envn2 vb2 vcm cmfb_en det_rst vdda 0 section wscale=0.74294 cap=1.11p
+xs1 tap0p tap0n tap1p tap1n envp1 envn1 vb1 vb1 vcm cmfb_en det_rst vdda 0 section
++ wscale=1.00000 cap=0.91p dscale=1.00000 cfilter=0.90p dunits=3
+xs2 tap1p tap1n tap2p tap2n envp2 envn2 vb2 vb2 vcm cmfb_en det_rst vdda 0 section
++ wscale=0.74294 cap=1.11p dscale=0.74294 cfilter=0.90p dunits=3
 * wire loads as in the core
 xwvb1 vb1 0 cparasitic c=8f
 xwvb2 vb2 0 cparasitic c=8f
@@ -57,8 +61,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-
 * FULL SCALE AT THE TAP
+* The operating point has DET_RST high, so every ENVN is tied to its ENVP.
 ac dec 100 10meg 1g
 let tap1 = v(tap1p) - v(tap1n)
 let magnitude = abs(tap1)
@@ -67,36 +71,20 @@ meas ac bf1 when dmag=0 fall=1
 meas ac peak1 max magnitude
 let full = 17.5m / peak1
 let weak = full / 31.62
-* Control vectors belong to their plot, so the figures that later runs need are kept as variables.
 set bf1 = $&bf1
 set full = $&full
 set weak = $&weak
+echo "bf1 = $bf1"
 
-* ENVELOPES
+* ONE TRANSIENT, AMPLITUDE STEPPED
+alterparam full = $full
+alterparam weak = $weak
+alterparam freq = $bf1
+reset
 save tap1p tap1n envp1 envn1
-alter @vin[sin] = [ 0 $full $bf1 ]
-tran 0.1n 1.3u
+tran 0.25n 6.8u
 let env = v(envp1) - v(envn1)
 let tap1 = v(tap1p) - v(tap1n)
-wrdata detector_full.txt env tap1
-
-alter @vin[sin] = [ 0 $weak $bf1 ]
-tran 0.1n 1.3u
-let env = v(envp1) - v(envn1)
-let tap1 = v(tap1p) - v(tap1n)
-wrdata detector_weak.txt env tap1
-
-alter @vin[sin] = [ 0 0 $bf1 ]
-tran 0.1n 1.3u
-let env = v(envp1) - v(envn1)
-let tap1 = v(tap1p) - v(tap1n)
-wrdata detector_idle.txt env tap1
-
-alter ioffp dc=10u
-alter ioffn dc=10u
-tran 0.1n 1.3u
-let env = v(envp1) - v(envn1)
-let tap1 = v(tap1p) - v(tap1n)
-wrdata detector_offset.txt env tap1
+wrdata detector_tones.txt env tap1
 .endc
 .end

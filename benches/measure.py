@@ -387,7 +387,56 @@ def contrast_db(finals):
 def injected_offset(time, tap, minimum, window=0.3e-6):
     """DC level of a tap over the last window of a run that injects an offset; under minimum in magnitude fails."""
     time, tap = checked_sweep(time, tap, "injected offset")
-    level = window_mean(time, tap, time[-1] - window, time[-1])
+    return offset_between(time, tap, time[-1] - window, time[-1], minimum)
+
+
+def offset_between(time, tap, start, stop, minimum):
+    """DC level of a tap from start to stop; under minimum in magnitude fails, so a case that injected nothing can't pass."""
+    level = window_mean(time, tap, start, stop)
     if abs(level) < minimum:
         raise MeasureError(f"injected offset: the tap sits at {level * 1e3:.3g} mV, under the {minimum * 1e3:.3g} mV the case needs")
     return level
+
+
+def settled_level(time, signal, start, stop, drift=0.02, floor=20e-6):
+    """Mean from start to stop of a signal that has settled by start.
+
+    The mean of the half window before start must agree with it within drift of the level or floor,
+    whichever is larger, or the signal is still moving and the level fails.
+    """
+    level = window_mean(time, signal, start, stop)
+    before = window_mean(time, signal, start - (stop - start) / 2, start)
+    if abs(before - level) > max(drift * abs(level), floor):
+        raise MeasureError(f"settled level: the signal moves from {before:.4g} to {level:.4g} into the window at {start:.4g} s")
+    return level
+
+
+def worst_magnitude(values):
+    """Largest magnitude of a list of levels, such as the idle envelopes of every tap."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("worst magnitude: no levels, or a level that is not finite")
+    return float(np.max(np.abs(values)))
+
+
+def spread_db(levels):
+    """Ratio of the largest to the smallest of positive levels, in dB."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.size < 2 or not np.all(np.isfinite(levels)) or np.any(levels <= 0):
+        raise MeasureError("spread: need two or more positive levels")
+    return float(20 * math.log10(np.max(levels) / np.min(levels)))
+
+
+def level_ratio_db(first, second):
+    """first over second in dB, for two positive envelope levels."""
+    if not (first > 0 and second > 0):
+        raise MeasureError("level ratio: both levels must be positive")
+    return float(20 * math.log10(first / second))
+
+
+def peak_tap(finals):
+    """Tap number, 1 to 8, whose final envelope is the largest."""
+    finals = np.asarray(finals, dtype=float)
+    if finals.shape != (TAPS,) or not np.all(np.isfinite(finals)):
+        raise MeasureError(f"peak tap: need {TAPS} final envelopes")
+    return int(np.argmax(finals)) + 1

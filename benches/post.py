@@ -105,21 +105,57 @@ def dynrange(folder):
     say("dr_db", measure.dynamic_range(compression, noise_rms))
 
 
+# Windows in s, set by the amplitude steps and the reset of benches/detector.sp
+DETECTOR_WINDOWS = {"through_reset": (1.1e-6, 1.4e-6), "full": (2.9e-6, 3.2e-6),
+                    "weak": (4.9e-6, 5.2e-6), "idle": (6.5e-6, 6.8e-6)}
+FULL_SCALE = 17.5e-3       # tap amplitude that the detector bench must apply
+# Windows in s of benches/idle.sp: idle after release, with the tap offset, 100 us into the hold
+IDLE_WINDOWS = {"idle": (1.5e-6, 2.0e-6), "offset": (3.5e-6, 4.0e-6), "hold": (100.3e-6, 100.8e-6)}
+CONVERSION_WINDOW = (1.1e-6, 1.6e-6)
+
+
 def detector(folder):
-    for name in ("full", "weak", "idle", "offset"):
-        say(f"env_{name}_mv", _settled(folder / f"detector_{name}.txt", "env") * 1e3)
-    say("tap_offset_mv", tap_offset(folder / "detector_offset.txt") * 1e3)
+    data = measure.read_wrdata(folder / "detector_tones.txt")
+    time, env, tap = (measure.column(data, name) for name in ("time", "env", "tap1"))
+    levels = {name: measure.settled_level(time, env, *window) for name, window in DETECTOR_WINDOWS.items()}
+
+    # the full tone must reach the tap at full scale, or the figures below mean nothing
+    start, stop = DETECTOR_WINDOWS["full"]
+    inside = (time >= start) & (time <= stop)
+    freq = measure.tone_frequency(time[inside], tap[inside])
+    amplitude = measure.tone_amplitude(time[inside], tap[inside], freq, int((stop - start) * freq))
+    if abs(amplitude / FULL_SCALE - 1) > 0.1:
+        raise MeasureError(f"detector: the full tone reached the tap at {amplitude * 1e3:.3g} mV, not {FULL_SCALE * 1e3:g} mV")
+
+    say("tap_full_mv", amplitude * 1e3)
+    say("env_full_mv", levels["full"] * 1e3)
+    say("env_weak_mv", (levels["weak"] - levels["idle"]) * 1e3)
+    say("env_after_mv", levels["idle"] * 1e3)
+    say("reset_tone_db", abs(measure.level_ratio_db(levels["through_reset"], levels["full"])))
 
 
-def tap_offset(path, name="tap1"):
-    """DC offset that an offset case put on its tap; a case that left the tap near zero fails."""
-    data = measure.read_wrdata(path)
-    return measure.injected_offset(measure.column(data, "time"), measure.column(data, name), OFFSET_MINIMUM)
+def idle(folder):
+    data = measure.read_wrdata(folder / "idle.txt")
+    time = measure.column(data, "time")
+    envelopes = [measure.column(data, f"env{k}") for k in range(1, TAPS + 1)]
+    figures = {}
+    for name, window in IDLE_WINDOWS.items():
+        levels = [measure.settled_level(time, envelope, *window) for envelope in envelopes]
+        figures[name] = measure.worst_magnitude(levels)
+    offset = measure.offset_between(time, measure.column(data, "offset"), *IDLE_WINDOWS["offset"], OFFSET_MINIMUM)
+    say("env_idle_mv", figures["idle"] * 1e3)
+    say("tap_offset_mv", offset * 1e3)
+    say("env_offset_mv", figures["offset"] * 1e3)
+    say("hold_mv", figures["hold"] * 1e3)
 
 
-def _settled(path, name):
-    data = measure.read_wrdata(path)
-    return measure.final_value(measure.column(data, "time"), measure.column(data, name), window=0.3e-6, drift=0.05)
+def conversion(folder):
+    data = measure.read_wrdata(folder / "conversion.txt")
+    time = measure.column(data, "time")
+    levels = [measure.settled_level(time, measure.column(data, f"env{k}"), *CONVERSION_WINDOW) for k in range(1, TAPS + 1)]
+    for k, level in enumerate(levels, 1):
+        say(f"env{k}_mv", level * 1e3)
+    say("spread_db", measure.spread_db(levels))
 
 
 def wakeup(folder):
@@ -133,6 +169,7 @@ def wakeup(folder):
     say("wake_us", wake * 1e6)
     say("ready_margin_ns", margin * 1e9)
     say("contrast_db", measure.contrast_db(finals))
+    say("peak_tap", measure.peak_tap(finals))
 
     levels = measure.read_wrdata(folder / "wakeup_end.txt")
     time, reference = measure.column(levels, "time"), measure.column(levels, "vcm")
@@ -151,7 +188,7 @@ def powerdown(folder):
     say("pd_ua", current * 1e6)
 
 
-BENCHES = {name: globals()[name] for name in ("tuning", "stability", "dynrange", "detector", "wakeup", "powerdown")}
+BENCHES = {name: globals()[name] for name in ("tuning", "stability", "dynrange", "detector", "idle", "conversion", "wakeup", "powerdown")}
 
 
 def main(argv):

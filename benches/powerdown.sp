@@ -10,6 +10,11 @@ TIACS power-down current, synthesised sequencer on kit cells, clock running
 .include build/rtl/sequencer.spice
 .include benches/fixture.inc
 
+* A 100 Gohm shunt on every node lets the power-down operating point converge. In power-down
+* every detector's held reference hangs on a switch that barely conducts, and eight of them stop
+* gmin stepping. The shunt moves a held level by under 10 uV in these runs.
+.option rshunt=1e11
+
 * SUPPLIES
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
@@ -31,6 +36,7 @@ rsn 0 inn 50
 xdut inp inn ibias clk pd ready
 + envp1 envn1 envp2 envn2 envp3 envn3 envp4 envn4 envp5 envn5 envp6 envn6 envp7 envn7 envp8 envn8
 + vdda vddd 0 tiacs
+cready ready 0 0.5p
 xload envp1 envn1 envp2 envn2 envp3 envn3 envp4 envn4 envp5 envn5 envp6 envn6 envp7 envn7 envp8 envn8 0 envelope_loads
 
 .control

@@ -17,6 +17,11 @@ TIACS wake-up, whole circuit from PD release on a 12.5 MHz tone
 xcosim CLK PD BIAS_EN CMFB_EN DET_RST READY VDD VSS sequencer_cosim
 .ends sequencer
 
+* A 100 Gohm shunt on every node lets the power-down operating point converge. In power-down
+* every detector's held reference hangs on a switch that barely conducts, and eight of them stop
+* gmin stepping. The shunt moves a held level by under 10 uV in these runs.
+.option rshunt=1e11
+
 * SUPPLIES
 * VDDD and the IBIAS mirror are metered apart; all sit on one supply.
 vdda vdda 0 {vdd}
@@ -41,6 +46,7 @@ rsn sn inn 50
 xdut inp inn ibias clk pd ready
 + envp1 envn1 envp2 envn2 envp3 envn3 envp4 envn4 envp5 envn5 envp6 envn6 envp7 envn7 envp8 envn8
 + vdda vddd 0 tiacs
+cready ready 0 0.5p
 xload envp1 envn1 envp2 envn2 envp3 envn3 envp4 envn4 envp5 envn5 envp6 envn6 envp7 envn7 envp8 envn8 0 envelope_loads
 
 .control

@@ -1,5 +1,5 @@
 .subckt section INP INN OUTP OUTN ENVP ENVN VB VBD VCM CMFB_EN DET_RST VDDA VSS wscale=1 cap=1p
-+ dscale=1 cfilter=0.9p
++ dscale=1 cfilter=0.9p dunits=2
 
 * P1 INPUT PAIR
 xm1p an INP tin VSS sg13_lv_nmos w={48u*wscale} l=0.5u ng=4 $ 1 uA/um in every pair, VGS 0.2 V at ff 125 C
@@ -39,8 +39,9 @@ xcma ap an VCM ga VB CMFB_EN VDDA VSS cmfb wscale={wscale}
 xcmb OUTP OUTN VCM gb VB CMFB_EN VDDA VSS cmfb wscale={wscale}
 
 * DETECTOR
-* VBD and dscale give the detector its own current, which falls by two taps for every three.
-xdet OUTP OUTN ENVP ENVN VBD VCM DET_RST VDDA VSS detector wscale={dscale} cfilter={cfilter}
+* VBD, dscale and dunits give the detector its own current, which falls more slowly than the
+* section's.
+xdet OUTP OUTN ENVP ENVN VBD VCM DET_RST VDDA VSS detector wscale={dscale} bscale={wscale} cfilter={cfilter} units={dunits}
 
 * WIRE LOADS
 xwap ap VSS cparasitic c=10f

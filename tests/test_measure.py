@@ -523,21 +523,6 @@ def test_wakeup_figures_from_known_waveforms(tmp_path, capsys):
     assert figures["active_ma"] == pytest.approx(2.4, rel=1e-3)
 
 
-def test_detector_figures_from_known_waveforms(tmp_path, capsys):
-    import post
-    time = np.linspace(0, 1.3e-6, 13001)
-    for name, level in (("full", 0.15), ("weak", 0.002), ("idle", 0.0001), ("offset", 0.0002)):
-        write_columns(tmp_path / f"detector_{name}.txt", ["time", "env", "tap1"],
-                      [time, envelope(time, 0.1e-6, 150e-9, level), np.full_like(time, -0.006 if name == "offset" else 0.0)])
-    post.detector(tmp_path)
-    # the last 0.3 us window still holds 0.1% of the exponential
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
-    assert figures["env_full_mv"] == pytest.approx(150, rel=5e-3)
-    assert figures["env_weak_mv"] == pytest.approx(2, rel=5e-3)
-    assert figures["env_offset_mv"] == pytest.approx(0.2, rel=5e-3)
-    assert figures["tap_offset_mv"] == pytest.approx(-6, rel=1e-3)
-
-
 def write_wrdata(path, columns):
     """A wrdata file from named columns; a complex column takes two, under one name."""
     names, values = [], []
@@ -667,20 +652,160 @@ def test_dynrange_reads_the_tone_at_the_frequency_applied(tmp_path, capsys):
     assert figures["bf3_mhz"] == pytest.approx(57e6 * math.sqrt(1 - 1 / 18) / 1e6, rel=2e-3)
 
 
-@pytest.mark.parametrize("offset", [-0.006, 0.004])
-def test_tap_offset_of_the_offset_case(tmp_path, offset):
-    import post
-    time = np.linspace(0, 1.3e-6, 13001)
-    write_columns(tmp_path / "detector_offset.txt", ["time", "env", "tap1"], [time, np.zeros_like(time), np.full_like(time, offset)])
-    assert post.tap_offset(tmp_path / "detector_offset.txt") == pytest.approx(offset, rel=1e-6)
+# DETECTOR, IDLE AND CONVERSION BENCHES
+
+def detector_case(folder, levels, tap_amplitude=17.5e-3, freq=100e6):
+    """The detector bench's data with envelope levels through reset, full, weak and idle."""
+    time = np.linspace(0, 6.8e-6, 27201)
+    env = np.zeros_like(time)
+    for (start, stop), level in zip(((0.2e-6, 1.7e-6), (1.7e-6, 3.2e-6), (3.2e-6, 5.2e-6), (5.2e-6, 6.9e-6)), levels):
+        inside = (time >= start) & (time < stop)
+        before = env[np.nonzero(inside)[0][0] - 1]
+        env[inside] = level + (before - level) * np.exp(-(time[inside] - start) / 50e-9)
+    tap = np.where((time >= 1.8e-6) & (time < 3.2e-6), tap_amplitude, 0.0) * np.sin(2 * math.pi * freq * time)
+    write_columns(folder / "detector_tones.txt", ["time", "env", "tap1"], [time, env, tap])
 
 
-@pytest.mark.parametrize("offset", [0.0, 0.002, -0.0025])
-def test_offset_case_without_an_offset_fails(tmp_path, offset):
+def test_detector_figures_from_known_levels(tmp_path, capsys):
     import post
-    time = np.linspace(0, 1.3e-6, 13001)
-    for name, level in (("full", 0.15), ("weak", 0.002), ("idle", 0.0001), ("offset", 0.0002)):
-        write_columns(tmp_path / f"detector_{name}.txt", ["time", "env", "tap1"],
-                      [time, envelope(time, 0.1e-6, 150e-9, level), np.full_like(time, offset if name == "offset" else 0.0)])
+    detector_case(tmp_path, (0.152, 0.150, 0.0031, 0.0001))
+    post.detector(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["env_full_mv"] == pytest.approx(150, rel=1e-3)
+    assert figures["env_weak_mv"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["reset_tone_db"] == pytest.approx(20 * math.log10(152 / 150), rel=1e-2)
+    assert figures["tap_full_mv"] == pytest.approx(17.5, rel=1e-2)
+
+
+@pytest.mark.parametrize("through, after", [(0.150, 0.165), (0.165, 0.150)])
+def test_detector_reset_tone_either_way(tmp_path, capsys, through, after):
+    import post
+    detector_case(tmp_path, (through, after, 0.003, 0.0))
+    post.detector(tmp_path)
+    assert figures_of(capsys)["reset_tone_db"] == pytest.approx(20 * math.log10(0.165 / 0.150), rel=1e-2)
+
+
+def test_detector_weak_tone_is_taken_above_the_idle_level(tmp_path, capsys):
+    import post
+    detector_case(tmp_path, (0.15, 0.15, 0.0012, 0.0009))
+    post.detector(tmp_path)
+    assert figures_of(capsys)["env_weak_mv"] == pytest.approx(0.3, rel=1e-2)
+
+
+@pytest.mark.parametrize("amplitude", [8.75e-3, 35e-3, 0.0])
+def test_detector_fails_without_a_full_scale_tap(tmp_path, amplitude):
+    import post
+    detector_case(tmp_path, (0.15, 0.15, 0.003, 0.0), tap_amplitude=amplitude)
     with pytest.raises(MeasureError):
         post.detector(tmp_path)
+
+
+def test_detector_fails_on_a_missing_file(tmp_path):
+    import post
+    detector_case(tmp_path, (0.15, 0.15, 0.003, 0.0))
+    (tmp_path / "detector_tones.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.detector(tmp_path)
+
+
+def idle_case(folder, idle, offset, hold, tap_offset=6e-3):
+    """The idle bench's data: envelope levels of every tap in its three windows, and the tap offset."""
+    time = np.concatenate((np.arange(0, 4.5e-6, 1e-9), np.arange(4.5e-6, 101e-6, 20e-9)))
+    columns = []
+    for k in range(8):
+        env = np.where(time < 2.05e-6, idle[k], np.where(time < 50e-6, offset[k], hold[k]))
+        columns.append(env)
+    tap = np.where(time < 2.0e-6, 0.0, tap_offset)
+    write_columns(folder / "idle.txt", ["time"] + [f"env{k}" for k in range(1, 9)] + ["offset"], [time] + columns + [tap])
+
+
+def test_idle_figures_take_the_worst_tap(tmp_path, capsys):
+    import post
+    idle = [0.0001] * 8
+    idle[4] = -0.0004
+    offset = [0.0002] * 8
+    offset[7] = 0.0003
+    hold = [0.0001] * 8
+    hold[0] = -0.00035
+    idle_case(tmp_path, idle, offset, hold)
+    post.idle(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["env_idle_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["env_offset_mv"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["hold_mv"] == pytest.approx(0.35, rel=1e-3)
+    assert figures["tap_offset_mv"] == pytest.approx(6, rel=1e-3)
+
+
+@pytest.mark.parametrize("tap_offset", [0.0, 2e-3, -2.5e-3])
+def test_idle_fails_when_the_offset_case_put_no_offset(tmp_path, tap_offset):
+    import post
+    idle_case(tmp_path, [0.0] * 8, [0.0] * 8, [0.0] * 8, tap_offset=tap_offset)
+    with pytest.raises(MeasureError):
+        post.idle(tmp_path)
+
+
+def test_idle_fails_on_an_envelope_still_moving(tmp_path):
+    import post
+    idle_case(tmp_path, [0.0] * 8, [0.0] * 8, [0.0] * 8)
+    data = measure.read_wrdata(tmp_path / "idle.txt")
+    time = data["time"]
+    data["env3"] = data["env3"] + 0.002 * np.exp(-time / 1e-6)
+    write_columns(tmp_path / "idle.txt", list(data), list(data.values()))
+    with pytest.raises(MeasureError):
+        post.idle(tmp_path)
+
+
+def conversion_case(folder, levels):
+    time = np.linspace(0, 1.6e-6, 6401)
+    columns = [level * (1 - np.exp(-np.maximum(time - 0.3e-6, 0) / 150e-9)) for level in levels]
+    write_columns(folder / "conversion.txt", ["time"] + [f"env{k}" for k in range(1, 9)], [time] + columns)
+
+
+@pytest.mark.parametrize("low, high", [(0, 7), (7, 0)])
+def test_conversion_spread_either_order(tmp_path, capsys, low, high):
+    import post
+    levels = [0.1] * 8
+    levels[low], levels[high] = 0.08, 0.12
+    conversion_case(tmp_path, levels)
+    post.conversion(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["spread_db"] == pytest.approx(20 * math.log10(1.5), rel=2e-3)
+    assert figures[f"env{low + 1}_mv"] == pytest.approx(80, rel=2e-3)
+
+
+def test_conversion_fails_on_a_dead_tap(tmp_path):
+    import post
+    levels = [0.1] * 8
+    levels[3] = 0.0
+    conversion_case(tmp_path, levels)
+    with pytest.raises(MeasureError):
+        post.conversion(tmp_path)
+
+
+@pytest.mark.parametrize("peak", [1, 5, 8])
+def test_peak_tap_finds_the_largest(peak):
+    finals = [0.01 * k for k in range(1, 9)]
+    finals[peak - 1] = 1.0
+    assert measure.peak_tap(finals) == peak
+
+
+def test_peak_tap_needs_eight_taps():
+    with pytest.raises(MeasureError):
+        measure.peak_tap([0.1] * 7)
+
+
+def test_settled_level_of_a_known_step():
+    time = np.linspace(0, 2e-6, 20001)
+    signal = 0.05 * (1 - np.exp(-time / 100e-9))
+    assert measure.settled_level(time, signal, 1.5e-6, 2e-6) == pytest.approx(0.05, rel=1e-5)
+    with pytest.raises(MeasureError):
+        measure.settled_level(time, signal, 0.2e-6, 0.4e-6)
+
+
+def test_spread_and_worst_magnitude_fail_on_bad_levels():
+    with pytest.raises(MeasureError):
+        measure.spread_db([0.1, -0.1])
+    with pytest.raises(MeasureError):
+        measure.worst_magnitude([0.1, float("nan")])
+    assert measure.worst_magnitude([0.1, -0.3, 0.2]) == pytest.approx(0.3)
+    assert measure.spread_db([0.2, 0.1]) == pytest.approx(20 * math.log10(2))
