@@ -14,16 +14,18 @@ vbias_en bias_en 0 {vdd}
 vcmfb_en cmfb_en 0 {vdd}
 
 * RESET, TWICE
-* The first release happens with the full tone present, the second with no tone.
-vdet_rst rst_src 0 pwl(0 {vdd} 200n {vdd} 201n 0 1.4u 0 1.401u {vdd} 1.7u {vdd} 1.701u 0)
+* The first release happens with the full tone present, the second with no tone after a quiet
+* microsecond, as after a wake-up; in use DET_RST never rises while a tone is being read.
+vdet_rst rst_src 0 pwl(0 {vdd} 200n {vdd} 201n 0 2.5u 0 2.501u {vdd} 2.8u {vdd} 2.801u 0)
 rdet_rst rst_src det_rst 50
 
 * TONE AT TAP 1'S BEST FREQUENCY
-* Amplitude steps: full scale through the first reset, off for the second, full scale from
-* 1.8 us, 30 dB down from 3.2 us, off from 5.2 us. The levels are set after the .ac run.
+* Amplitude steps: full scale through the first reset, off from 1.4 us and through the second,
+* full scale from 2.9 us, 30 dB down from 4.3 us, off from 6.3 us. The levels are set after the
+* .ac run.
 .param full=10m weak=0.3m freq=100meg
 vac sp sp_tone dc 0 ac 1
-bsp sp_tone 0 v = pwl(time, 0,{full}, 1.4u,{full}, 1.401u,0, 1.8u,0, 1.801u,{full}, 3.2u,{full}, 3.201u,{weak}, 5.2u,{weak}, 5.201u,0, 10u,0) * sin(2*pi*{freq}*time)
+bsp sp_tone 0 v = pwl(time, 0,{full}, 1.4u,{full}, 1.401u,0, 2.9u,0, 2.901u,{full}, 4.3u,{full}, 4.301u,{weak}, 6.3u,{weak}, 6.301u,0, 10u,0) * sin(2*pi*{freq}*time)
 bsn sn 0 v = -v(sp)
 rsp sp inp 50
 rsn sn inn 50
@@ -32,10 +34,10 @@ rsn sn inn 50
 xbias ibias bias_en vb1 vb2 vb3 vb4 vb5 vb6 vb7 vb8 vcm vbp vdda 0 bias
 xbuf inp inn tap0p tap0n vcm vbp bias_en vdda 0 buffer
 * sections 1 and 2, sized as in the core
-xs1 tap0p tap0n tap1p tap1n envp1 envn1 vb1 vb1 vcm cmfb_en det_rst vdda 0 section
-+ wscale=1.00000 cap=0.91p dscale=1.00000 cfilter=0.90p dunits=3
-xs2 tap1p tap1n tap2p tap2n envp2 envn2 vb2 vb2 vcm cmfb_en det_rst vdda 0 section
-+ wscale=0.74294 cap=1.11p dscale=0.74294 cfilter=0.90p dunits=3
+xs1 tap0p tap0n tap1p tap1n envp1 envn1 vb1 vb1 vcm bias_en cmfb_en det_rst vdda 0 section
++ wscale=1.00000 cap=0.91p dscale=1.00000 cfilter=0.25p dunits=3
+xs2 tap1p tap1n tap2p tap2n envp2 envn2 vb2 vb2 vcm bias_en cmfb_en det_rst vdda 0 section
++ wscale=0.74294 cap=1.11p dscale=0.74294 cfilter=0.25p dunits=3
 * wire loads as in the core
 xwvb1 vb1 0 cparasitic c=8f
 xwvb2 vb2 0 cparasitic c=8f
@@ -82,7 +84,7 @@ alterparam weak = $weak
 alterparam freq = $bf1
 reset
 save tap1p tap1n envp1 envn1
-tran 0.25n 6.8u
+tran 0.25n 7.9u
 let env = v(envp1) - v(envn1)
 let tap1 = v(tap1p) - v(tap1n)
 wrdata detector_tones.txt env tap1

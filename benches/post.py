@@ -106,12 +106,13 @@ def dynrange(folder):
 
 
 # Windows in s, set by the amplitude steps and the reset of benches/detector.sp
-DETECTOR_WINDOWS = {"through_reset": (1.1e-6, 1.4e-6), "full": (2.9e-6, 3.2e-6),
-                    "weak": (4.9e-6, 5.2e-6), "idle": (6.5e-6, 6.8e-6)}
+DETECTOR_WINDOWS = {"through_reset": (1.1e-6, 1.4e-6), "full": (4.0e-6, 4.3e-6),
+                    "weak": (6.0e-6, 6.3e-6), "idle": (7.6e-6, 7.9e-6)}
 FULL_SCALE = 17.5e-3       # tap amplitude that the detector bench must apply
 # Windows in s of benches/idle.sp: idle after release, with the tap offset, 100 us into the hold
-IDLE_WINDOWS = {"idle": (1.5e-6, 2.0e-6), "offset": (3.5e-6, 4.0e-6), "hold": (100.3e-6, 100.8e-6)}
-CONVERSION_WINDOW = (1.1e-6, 1.6e-6)
+IDLE_WINDOWS = {"idle": (2.5e-6, 3.0e-6), "offset": (5.5e-6, 6.0e-6), "hold": (100.3e-6, 100.8e-6)}
+IDLE_FLOOR = 50e-6         # settling allowed in a window, a tenth of the idle limit
+CONVERSION_WINDOW = (1.5e-6, 2.0e-6)
 
 
 def detector(folder):
@@ -140,7 +141,7 @@ def idle(folder):
     envelopes = [measure.column(data, f"env{k}") for k in range(1, TAPS + 1)]
     figures = {}
     for name, window in IDLE_WINDOWS.items():
-        levels = [measure.settled_level(time, envelope, *window) for envelope in envelopes]
+        levels = [measure.settled_level(time, envelope, *window, floor=IDLE_FLOOR) for envelope in envelopes]
         figures[name] = measure.worst_magnitude(levels)
     offset = measure.offset_between(time, measure.column(data, "offset"), *IDLE_WINDOWS["offset"], OFFSET_MINIMUM)
     say("env_idle_mv", figures["idle"] * 1e3)

@@ -36,8 +36,10 @@ rclk clk_src clk 50
 vpd pd_src 0 pwl(0 {vdd} 100n {vdd} 101n 0)
 rpd pd_src pd 50
 
-* INPUT TONE, 5 MV DIFFERENTIAL
-vin sp 0 dc 0 sin(0 2.5m 12.5meg)
+* INPUT TONE, 1.5 MV DIFFERENTIAL
+* Tap 8 sees about 4.5 mV, 12 dB below full scale, where the envelope law still separates the
+* taps; 5 mV put taps 4 to 8 into the limiting range, all near 125 mV.
+vin sp 0 dc 0 sin(0 0.75m 12.5meg)
 einv sn 0 sp 0 -1
 rsp sp inp 50
 rsn sn inn 50

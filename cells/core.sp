@@ -13,22 +13,22 @@ xbuf INP INN tap0p tap0n vcm vbp BIAS_EN VDDA VSS buffer
 * own capacitance and can't grow by the full 8:1. These choices hold the envelope of a tone
 * 10 dB below full scale within 2 dB across the taps. cfilter keeps each offset-loop corner
 * near BF/4.
-xs1 tap0p tap0n tap1p tap1n ENVP1 ENVN1 vb1 vb1 vcm CMFB_EN DET_RST VDDA VSS section
-+ wscale=1.00000 cap=0.91p dscale=1.00000 cfilter=0.90p dunits=3
-xs2 tap1p tap1n tap2p tap2n ENVP2 ENVN2 vb2 vb2 vcm CMFB_EN DET_RST VDDA VSS section
-+ wscale=0.74294 cap=1.11p dscale=0.74294 cfilter=0.90p dunits=3
-xs3 tap2p tap2n tap3p tap3n ENVP3 ENVN3 vb3 vb2 vcm CMFB_EN DET_RST VDDA VSS section
-+ wscale=0.55196 cap=1.25p dscale=0.74294 cfilter=1.21p dunits=2
-xs4 tap3p tap3n tap4p tap4n ENVP4 ENVN4 vb4 vb3 vcm CMFB_EN DET_RST VDDA VSS section
-+ wscale=0.41008 cap=1.34p dscale=0.55196 cfilter=1.21p dunits=2
-xs5 tap4p tap4n tap5p tap5n ENVP5 ENVN5 vb5 vb4 vcm CMFB_EN DET_RST VDDA VSS section
-+ wscale=0.30466 cap=1.40p dscale=0.41008 cfilter=1.21p dunits=2
-xs6 tap5p tap5n tap6p tap6n ENVP6 ENVN6 vb6 vb4 vcm CMFB_EN DET_RST VDDA VSS section
-+ wscale=0.22635 cap=1.45p dscale=0.41008 cfilter=1.63p dunits=2
-xs7 tap6p tap6n tap7p tap7n ENVP7 ENVN7 vb7 vb5 vcm CMFB_EN DET_RST VDDA VSS section
-+ wscale=0.16816 cap=1.48p dscale=0.30466 cfilter=1.63p dunits=2
-xs8 tap7p tap7n tap8p tap8n ENVP8 ENVN8 vb8 vb5 vcm CMFB_EN DET_RST VDDA VSS section
-+ wscale=0.12494 cap=1.51p dscale=0.30466 cfilter=2.19p dunits=2
+xs1 tap0p tap0n tap1p tap1n ENVP1 ENVN1 vb1 vb1 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
++ wscale=1.00000 cap=0.91p dscale=1.00000 cfilter=0.25p dunits=3
+xs2 tap1p tap1n tap2p tap2n ENVP2 ENVN2 vb2 vb2 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
++ wscale=0.74294 cap=1.11p dscale=0.74294 cfilter=0.25p dunits=3
+xs3 tap2p tap2n tap3p tap3n ENVP3 ENVN3 vb3 vb2 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
++ wscale=0.55196 cap=1.25p dscale=0.74294 cfilter=0.34p dunits=2
+xs4 tap3p tap3n tap4p tap4n ENVP4 ENVN4 vb4 vb3 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
++ wscale=0.41008 cap=1.34p dscale=0.55196 cfilter=0.34p dunits=2
+xs5 tap4p tap4n tap5p tap5n ENVP5 ENVN5 vb5 vb4 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
++ wscale=0.30466 cap=1.40p dscale=0.41008 cfilter=0.34p dunits=2
+xs6 tap5p tap5n tap6p tap6n ENVP6 ENVN6 vb6 vb4 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
++ wscale=0.22635 cap=1.45p dscale=0.41008 cfilter=0.45p dunits=2
+xs7 tap6p tap6n tap7p tap7n ENVP7 ENVN7 vb7 vb5 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
++ wscale=0.16816 cap=1.48p dscale=0.30466 cfilter=0.45p dunits=2
+xs8 tap7p tap7n tap8p tap8n ENVP8 ENVN8 vb8 vb5 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
++ wscale=0.12494 cap=1.51p dscale=0.30466 cfilter=0.61p dunits=2
 
 * WIRE LOADS
 * Base lines and VCM run the length of the cascade, about 40 um a tap in Metal2.

@@ -1,8 +1,10 @@
-.subckt detector INP INN ENVP ENVN VB VCM DET_RST VDDA VSS wscale=1 bscale=1 cfilter=0.9p units=2 swing=1
+.subckt detector INP INN ENVP ENVN VB VCM BIAS_EN DET_RST VDDA VSS wscale=1 bscale=1 cfilter=0.25p units=2
 
-* RESET
+* RESET AND ENABLE
 xreset_p reset_b DET_RST VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 xreset_n reset_b DET_RST VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
+xenable_p enable_b BIAS_EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
+xenable_n enable_b BIAS_EN VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1
 
 * INPUT COUPLING
 * The corner sits at BF/4 of the tap (bscale is the section's own scale) and blocks the DC
@@ -17,8 +19,8 @@ xbias_n in1n VCM VSS rppd w=0.5u l={61u/bscale}
 * sets VCM with the tail's VCE.
 xpair1_p out1n in1p tail1 VSS sg13_lv_nmos w={max(1.2u*wscale*units,1.2u)} l=0.3u ng=1
 xpair1_n out1p in1n tail1 VSS sg13_lv_nmos w={max(1.2u*wscale*units,1.2u)} l=0.3u ng=1
-xload1_p VDDA out1p VSS rppd w=0.5u l={0.4/((2*units+2)*1e-6*wscale)/5.2e8} $ 0.4 V with the correction pair's share, 50 kohm at tap 1
-xload1_n VDDA out1n VSS rppd w=0.5u l={0.4/((2*units+2)*1e-6*wscale)/5.2e8}
+xload1_p VDDA out1p VSS rppd w=0.5u l={0.4/(2*units*1e-6*wscale)/5.2e8} $ 0.4 V, 67 kohm at tap 1
+xload1_n VDDA out1n VSS rppd w=0.5u l={0.4/(2*units*1e-6*wscale)/5.2e8}
 xtail1 tail1 VB VSS VSS npn13G2 Nx=1 selft=0 m={units}
 
 * NEUTRALISATION
@@ -30,23 +32,30 @@ xneut_n out1n in1n out1n VSS sg13_lv_nmos w={max(0.6u*wscale*units,0.6u)} l=0.3u
 
 * RESET STEERING
 * While DET_RST is high this pair takes the whole tail of stage 1 and leaves the input pair
-* cut off, so a live tap reaches the sampled reference about 40 dB down. The load current and
-* the offset loop are the same as after release.
+* cut off, so a live tap can't reach the sampled reference. Stage 1 keeps its load current.
 xsteer_p out1p DET_RST tail1 VSS sg13_lv_nmos w={max(2u*wscale,0.5u)} l=0.13u ng=1
 xsteer_n out1n DET_RST tail1 VSS sg13_lv_nmos w={max(2u*wscale,0.5u)} l=0.13u ng=1
 
+* COUPLING TO STAGE 2
+* Stage 1's own offset differs between reset, when the steering pair carries its tail, and the
+* run. The coupling keeps it out of the chain.
+xcouple2_p out1p in2p cap_cmim w=11.5u l=11.5u $ 200 fF
+xcouple2_n out1n in2n cap_cmim w=11.5u l=11.5u
+xbias2_p in2p ref2 VSS rppd w=0.5u l={92u/bscale} $ 48 kohm at tap 1, corner BF/6
+xbias2_n in2n ref2 VSS rppd w=0.5u l={92u/bscale}
+
 * OFFSET CORRECTION
-* The filtered chain output steers this pair against stage 1, a high-pass near BF/4. A long
-* pair keeps the loop gain near 10, so one filter pole is dominant and the capacitor stays small.
-xcorrect_p out1p filter_p tailc VSS sg13_lv_nmos w=0.5u l={2u/wscale} ng=1
-xcorrect_n out1n filter_n tailc VSS sg13_lv_nmos w=0.5u l={2u/wscale} ng=1
+* The filtered output of stage 3 steers this pair against stage 2. The loop runs the same in
+* reset as after release, so the offset it leaves is the same in both and the sample cancels it.
+xcorrect_p out2p filter_p tailc VSS sg13_lv_nmos w=0.5u l={2u/wscale} ng=1
+xcorrect_n out2n filter_n tailc VSS sg13_lv_nmos w=0.5u l={2u/wscale} ng=1
 xtailc tailc VB VSS VSS npn13G2 Nx=1 selft=0 m=1
 
 * GAIN STAGE 2
-xpair2_p out2n out1p tail2 VSS sg13_lv_nmos w={max(1.33u*wscale*units,1.5u)} l=0.13u ng=1 $ 1.5 uA/um, VGS over 5 UT at fast
-xpair2_n out2p out1n tail2 VSS sg13_lv_nmos w={max(1.33u*wscale*units,1.5u)} l=0.13u ng=1
-xload2_p VDDA out2p VSS rppd w=0.5u l={0.4/(2*units*1e-6*wscale)/5.2e8} $ 0.4 V, 67 kohm at tap 1
-xload2_n VDDA out2n VSS rppd w=0.5u l={0.4/(2*units*1e-6*wscale)/5.2e8}
+xpair2_p out2n in2p tail2 VSS sg13_lv_nmos w={max(1.33u*wscale*units,1.5u)} l=0.13u ng=1 $ 1.5 uA/um, VGS over 5 UT at fast
+xpair2_n out2p in2n tail2 VSS sg13_lv_nmos w={max(1.33u*wscale*units,1.5u)} l=0.13u ng=1
+xload2_p VDDA out2p VSS rppd w=0.5u l={0.4/((2*units+2)*1e-6*wscale)/5.2e8} $ 0.4 V with the correction pair's share, 50 kohm at tap 1
+xload2_n VDDA out2n VSS rppd w=0.5u l={0.4/((2*units+2)*1e-6*wscale)/5.2e8}
 xtail2 tail2 VB VSS VSS npn13G2 Nx=1 selft=0 m={units}
 
 * GAIN STAGE 3
@@ -57,21 +66,31 @@ xload3_n VDDA out3n VSS rppd w=0.5u l={0.4/(2*units*1e-6*wscale)/5.2e8}
 xtail3 tail3 VB VSS VSS npn13G2 Nx=1 selft=0 m={units}
 
 * GAIN STAGE 4
-* Outside the offset loop, so it has a low gain and a wide pair: its own offset reaches the
-* rectifier uncorrected.
-xpair4_p out4n out3p tail4 VSS sg13_lv_nmos w={max(4u*wscale,1u)} l=0.2u ng=1
-xpair4_n out4p out3n tail4 VSS sg13_lv_nmos w={max(4u*wscale,1u)} l=0.2u ng=1
-xload4_p VDDA out4p VSS rppd w=0.5u l={96u*swing/wscale} $ 0.2 V, 50 kohm at tap 1
-xload4_n VDDA out4n VSS rppd w=0.5u l={96u*swing/wscale}
+* Outside the offset loop, so its gain is kept low by a dense pair: its own offset reaches the
+* rectifier uncorrected. Its 0.4 V drop sets ENVP near 0.2 V at slow, low enough for the NMOS
+* sampling switch to conduct well at every corner.
+xpair4_p out4n out3p tail4 VSS sg13_lv_nmos w={max(1u*wscale,0.5u)} l=0.2u ng=1 $ 4 uA/um, a gain near 4
+xpair4_n out4p out3n tail4 VSS sg13_lv_nmos w={max(1u*wscale,0.5u)} l=0.2u ng=1
+xload4_p VDDA out4p VSS rppd w=0.5u l={192u/wscale} $ 0.4 V, 100 kohm at tap 1
+xload4_n VDDA out4n VSS rppd w=0.5u l={192u/wscale}
 xtail4 tail4 VB VSS VSS npn13G2 Nx=1 selft=0 m=2
 
 * RECTIFIER
-* One shared load gives this pair no differential gain and no Miller load on stage 4, while
-* its drains stay at the level of the gain stages.
+* The pair's tail follows the larger gate. Its drains go straight to the supply, so the tail
+* pulls ENVP and ENVN up from their power-down level in tens of ns.
 xpairr_p drainr out4p tailr VSS sg13_lv_nmos w={4u*wscale} l=0.13u ng=1 $ weak inversion, square law
 xpairr_n drainr out4n tailr VSS sg13_lv_nmos w={4u*wscale} l=0.13u ng=1
-xloadr VDDA drainr VSS rppd w=0.5u l={96u/wscale} $ 50 kohm, 0.2 V
+xdrainr_sw drainr enable_b VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
 xtailr tailr VB VSS VSS npn13G2 Nx=1 selft=0 m=1
+
+* STAGE 2 BIAS LEVEL
+xref_load VDDA ref2 VSS rppd w=0.5u l={192u/wscale} $ 0.4 V, the drop of every stage
+xref_tail ref2 VB VSS VSS npn13G2 Nx=1 selft=0 m=1
+
+* POWER-DOWN LEVEL
+* In power-down the rectifier's drains are cut and its tail held at VSS, so ENVP and ENVN start
+* low. Pulled down from VDDA by the small npn current, they took microseconds to settle.
+xtailr_pd tailr enable_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * OFFSET SENSE AND LOOP FILTER
 * A small pair of its own senses stage 3, so the filter loads no signal node. Its linear range
@@ -99,5 +118,5 @@ xhold_p ENVP VDDA cap_cmim w=25.8u l=25.8u $ 1 pF, 150 ns with the pin load
 xhold_n ENVN VDDA cap_cmim w=25.8u l=25.8u
 * An NMOS alone conducts at every corner, because ENVP stays below 0.7 V. A PMOS half added
 * the leakage of its well junction and pulled the held level up by 14 uV/us at fast.
-xsample ENVP DET_RST ENVN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, 0.1 mV of injection
+xsample ENVP DET_RST ENVN VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ 0.2 mV of injection at fast
 .ends

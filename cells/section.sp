@@ -1,4 +1,4 @@
-.subckt section INP INN OUTP OUTN ENVP ENVN VB VBD VCM CMFB_EN DET_RST VDDA VSS wscale=1 cap=1p
+.subckt section INP INN OUTP OUTN ENVP ENVN VB VBD VCM BIAS_EN CMFB_EN DET_RST VDDA VSS wscale=1 cap=1p
 + dscale=1 cfilter=0.9p dunits=2
 
 * P1 INPUT PAIR
@@ -41,7 +41,7 @@ xcmb OUTP OUTN VCM gb VB CMFB_EN VDDA VSS cmfb wscale={wscale}
 * DETECTOR
 * VBD, dscale and dunits give the detector its own current, which falls more slowly than the
 * section's.
-xdet OUTP OUTN ENVP ENVN VBD VCM DET_RST VDDA VSS detector wscale={dscale} bscale={wscale} cfilter={cfilter} units={dunits}
+xdet OUTP OUTN ENVP ENVN VBD VCM BIAS_EN DET_RST VDDA VSS detector wscale={dscale} bscale={wscale} cfilter={cfilter} units={dunits}
 
 * WIRE LOADS
 xwap ap VSS cparasitic c=10f

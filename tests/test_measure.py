@@ -656,13 +656,13 @@ def test_dynrange_reads_the_tone_at_the_frequency_applied(tmp_path, capsys):
 
 def detector_case(folder, levels, tap_amplitude=17.5e-3, freq=100e6):
     """The detector bench's data with envelope levels through reset, full, weak and idle."""
-    time = np.linspace(0, 6.8e-6, 27201)
+    time = np.linspace(0, 7.9e-6, 31601)
     env = np.zeros_like(time)
-    for (start, stop), level in zip(((0.2e-6, 1.7e-6), (1.7e-6, 3.2e-6), (3.2e-6, 5.2e-6), (5.2e-6, 6.9e-6)), levels):
+    for (start, stop), level in zip(((0.2e-6, 2.8e-6), (2.8e-6, 4.3e-6), (4.3e-6, 6.3e-6), (6.3e-6, 8.0e-6)), levels):
         inside = (time >= start) & (time < stop)
         before = env[np.nonzero(inside)[0][0] - 1]
         env[inside] = level + (before - level) * np.exp(-(time[inside] - start) / 50e-9)
-    tap = np.where((time >= 1.8e-6) & (time < 3.2e-6), tap_amplitude, 0.0) * np.sin(2 * math.pi * freq * time)
+    tap = np.where((time >= 2.9e-6) & (time < 4.3e-6), tap_amplitude, 0.0) * np.sin(2 * math.pi * freq * time)
     write_columns(folder / "detector_tones.txt", ["time", "env", "tap1"], [time, env, tap])
 
 
@@ -710,12 +710,12 @@ def test_detector_fails_on_a_missing_file(tmp_path):
 
 def idle_case(folder, idle, offset, hold, tap_offset=6e-3):
     """The idle bench's data: envelope levels of every tap in its three windows, and the tap offset."""
-    time = np.concatenate((np.arange(0, 4.5e-6, 1e-9), np.arange(4.5e-6, 101e-6, 20e-9)))
+    time = np.concatenate((np.arange(0, 6.5e-6, 1e-9), np.arange(6.5e-6, 101e-6, 20e-9)))
     columns = []
     for k in range(8):
-        env = np.where(time < 2.05e-6, idle[k], np.where(time < 50e-6, offset[k], hold[k]))
+        env = np.where(time < 3.05e-6, idle[k], np.where(time < 50e-6, offset[k], hold[k]))
         columns.append(env)
-    tap = np.where(time < 2.0e-6, 0.0, tap_offset)
+    tap = np.where(time < 3.0e-6, 0.0, tap_offset)
     write_columns(folder / "idle.txt", ["time"] + [f"env{k}" for k in range(1, 9)] + ["offset"], [time] + columns + [tap])
 
 
@@ -749,14 +749,14 @@ def test_idle_fails_on_an_envelope_still_moving(tmp_path):
     idle_case(tmp_path, [0.0] * 8, [0.0] * 8, [0.0] * 8)
     data = measure.read_wrdata(tmp_path / "idle.txt")
     time = data["time"]
-    data["env3"] = data["env3"] + 0.002 * np.exp(-time / 1e-6)
+    data["env3"] = data["env3"] + 0.004 * np.exp(-time / 1e-6)
     write_columns(tmp_path / "idle.txt", list(data), list(data.values()))
     with pytest.raises(MeasureError):
         post.idle(tmp_path)
 
 
 def conversion_case(folder, levels):
-    time = np.linspace(0, 1.6e-6, 6401)
+    time = np.linspace(0, 2.0e-6, 8001)
     columns = [level * (1 - np.exp(-np.maximum(time - 0.3e-6, 0) / 150e-9)) for level in levels]
     write_columns(folder / "conversion.txt", ["time"] + [f"env{k}" for k in range(1, 9)], [time] + columns)
 

@@ -41,3 +41,19 @@ Failures met while designing, each with its cause and the fix now in the design.
 - **No-signal envelope of -1.2 mV at tap 8.** Follower and tail rectifiers sat 14 mV apart, which put DC current through the summing resistors. Every rectifier is now a pair tail with its drains at one level.
 - **Mismatch samples of the core found no operating point.** The reset switches tied both envelope capacitors to the replica tail in all eight detectors. Reset now shorts ENVP to ENVN, and the tuning and stability benches hold DET_RST high so that no coupled node floats at DC.
 - **Tap 8 envelope of -94 mV in the whole circuit.** DET_RST fell 400 ns after BIAS_EN, before the bias (460 ns) and the tap 8 common mode (370 ns after CMFB_EN) had settled. The stage outputs kept moving after release and pulled the floating nodes 0.3 V low, which cut two of the rectifier pairs off. The sequencer waited 25 clocks in BIAS and 20 in CMFB, which mended tt and fast. At slow taps 6 to 8 still read -11 to -13 mV. With both counts at 30, taps 1 to 7 read 27 to 77 mV at slow but tap 8 stayed at -12 mV, and at tt and fast the envelopes had not settled within the 3.1 us run, so the counts went back to 25 and 20. The wake-up rows are open at slow. The floating nodes need a level that does not depend on every stage having settled at release.
+
+## Detector, second design
+
+The first detector is replaced by a DC-coupled limiting chain: an AC-coupled input, four gain stages, an offset loop around stages 2 and 3, and one rectifier pair whose tail feeds the envelope filter. ENVN samples ENVP's own idle level while DET_RST is high and holds it. These failures were met on the way, each in a dev copy of the detector bench with buffer and sections replaced by a source of the tap's output resistance.
+
+- **27 dB of chain gain.** Three stages with 0.2 V on their loads gave a weak tone 0.13 mV of envelope at fast. The loads now drop 0.4 V, which the tails still clear at slow (VCE 0.21 V at -40 C), and a fourth stage of low gain follows the loop.
+- **Series input switch.** A transmission gate at VCM barely conducts at slow (1.08 V, VCM 0.56 V), and with the input pair it made a 35 MHz pole. Reset now steers the stage 1 tail into a pair whose gates sit on DET_RST, which cuts the input pair off without a switch in the signal path.
+- **Loop filter in two places.** A 1 Mohm rhigh in series after the sense loads left the load node's own pole (442 kohm and about 40 fF at tap 8) near the loop crossover, and tap 8 peaked. The capacitor now sits across the sense loads and is the one pole.
+- **Two rectifier tails summed.** Stage 3's tail and the rectifier tail sit 40 mV apart, so the reset bypass carried DC current and moved the idle level by -5 to -11 mV between reset and release. ENVP now comes from the rectifier tail alone and has no DC path but that one.
+- **Tap offset through a DC-coupled input.** A 6 mV offset on the tap left 23 mV at stage 3 with a loop gain of 20, and the envelope read 1.7 mV. The input is AC coupled with its corner at BF/4, so the loop sees only the chain's own offsets, which are there in reset too.
+- **PMOS half of the sampling switch.** Its well junction pulled ENVN up by 14 uV/us at fast, 1.4 mV after 100 us. The switch is one NMOS.
+- **Fourth stage inside the loop.** The loop peaked by 12 dB at tap 1 and tap 8 oscillated. The stage now follows the loop, with a low gain and a wide pair.
+- **Tone in the sampled reference.** With the higher gain, the 40 dB of the steering let a full-scale tone present during reset put 1 to 2.5 mV into ENVN. Half-width devices from each input to the opposite output cancel the feedthrough of the cut-off pair, about 98 dB at tap 1.
+- **Conversion across taps.** With detector k on its own line node the envelope at 10 dB below full scale fell from 78 mV at tap 1 to 53 mV at tap 4, because the long load resistors of the low taps carry their own capacitance. The detectors now run from line nodes 1, 2, 2, 3, 4, 4, 5, 5, stage 4 has two units and the top two detectors three units a stage.
+- **Power-down operating point.** Eight held references on a switch that barely conducts in power-down stopped gmin stepping and the transient fallback of the wake-up and power-down benches. Those benches now carry a 100 Gohm node shunt, as tuning and stability did.
+- **Second reset after a full tone.** A bench that re-entered reset right after a full-scale tone read -4.3 mV of idle, because the chain was still recovering and a 0.15 um sampling switch had not settled in 300 ns. The switch is 0.3 um, and the bench waits a quiet microsecond before the second reset, as a wake-up would.
