@@ -115,3 +115,176 @@ reading of the plan added findings 15 and 16.
      - Gain stages AC coupled, the coupled nodes preset to VCM while DET_RST is high.
      - detector bench (envelope_idle, envelope_offset with about 6 mV of offset injected at the tap);
        a whole-core mismatch run with no input is not built yet and is listed as pending
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was read against the specification and the plan, and its benches,
+copies of them and the README gave the failing cases below. Figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Three mismatch seeds of buffer, sections 1 and 2 and detector 1 gave an idle envelope of 6.1,
+       -3.1 and 12.4 mV at tt and up to 15.7 mV at fast, because the stored offsets missed the
+       rectifier pair and its replica.
+     - serious
+     - ENVN samples ENVP's own idle level while DET_RST is high and holds it.
+     - idle bench (envelope_idle at every corner, envelope_idle_mismatch with 30 samples at tt)
+   * - R2
+     - Floating coupled nodes stored a wrong level at slow (taps 6 to 8 at -10 to -11 mV), and 6 of
+       30 whole-core mismatch samples found no operating point.
+     - serious
+     - No coupled node floats: every coupling has a bias resistor, the offset loop is continuous, and
+       only ENVN is held after release.
+     - wakeup at slow, tuning (bf_ratio_mismatch, 30 samples)
+   * - R3
+     - On the 12.5 MHz tone at tt tap 8 read 113 mV and tap 7 144 mV although tap 8 has 2.7 dB more
+       gain there; the low taps' load resistors carry their own capacitance.
+     - serious
+     - Detector current falls by less than the section's (line nodes 1, 2, 2, 3, 4, 4, 5, 5), so the
+       low taps' resistors stay short.
+     - conversion (conversion_spread at every corner), wakeup (peak_tap)
+   * - R4
+     - A tone 30 dB below full scale gave 0.64 mV at fast, 0.21 mV of it idle level.
+     - serious
+     - Four gain stages ahead of one rectifier pair; the weak tone is measured over the idle level.
+     - detector bench (envelope_weak_tone at every corner)
+   * - R5
+     - The top line loop had 39.4 degrees at slow.
+     - serious
+     - A zero in the top loop's compensation.
+     - stability (bias_stability)
+   * - R6
+     - Measurement code passed failing circuits: the first unity crossing only, the last sample of
+       the common mode, a power-down mean with no settling check, a drift gate on slope, READY's
+       first rise.
+     - serious
+     - Each mended with a test that fails on the old code.
+     - tests/test_measure.py
+   * - R7
+     - The synthesised sequencer drove the core from a nand2b_1 and an inv_1 and read its loaded
+       outputs back, while the wake-up bench had buffers the netlist lacked.
+     - moderate
+     - Kit buffers placed in the RTL, the decode reads unbuffered nets, the bench uses the same cells.
+     - tests/test_sequencer.py, wakeup
+   * - R8
+     - ``make`` in a fresh clone with an empty HOME ran 15 minutes and then failed on matplotlib.
+     - moderate
+     - ``make`` and ``make test`` install pinned packages into build/python first.
+     - .ci/run in a fresh clone
+   * - R9
+     - About 500 rppd vmax warnings at the crossings.
+     - moderate
+     - See doc/crossings.md.
+     - ``make crossings``, outside CI
+
+Second round on the plan
+------------------------
+
+Before the detector was rebuilt, its revision of the plan was reviewed by one reviewer with only
+the specification and the plan, by hand calculation from the first cut's netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Through 75 kohm and 2 pF the envelope RC is 176 ns at slow, so a reference sampled with the
+       first cut's counts is 3 to 31 mV off, and 8 tau pushes READY past 2 us.
+     - serious
+     - A tenth of the envelope resistor is switched in during reset, ENVP and ENVN start from a low
+       power-down level, and the sampling switch is small.
+     - idle, wakeup at every corner
+   * - D2
+     - A 1 um shunt at the detector input passes a 100 MHz tap at -9 dB into the sample, so a
+       full-scale tap reads 15 dB low.
+     - serious
+     - Reset steers stage 1's tail into a pair on DET_RST, and neutralising devices cancel the cut-off
+       pair's feedthrough.
+     - detector (envelope_reset_tone)
+   * - D3
+     - Megohm bias resistors on the low taps' signal nodes are mostly capacitance.
+     - serious
+     - The offset loop hangs on its own sense pair; couplings use 200 fF so their resistors stay
+       under 500 kohm.
+     - conversion (conversion_spread)
+   * - D4
+     - Equal conversion gain needs equal node capacitance, which the load resistors' own capacitance
+       breaks at tap 8.
+     - serious
+     - Detector bias from line nodes 1, 2, 2, 3, 4, 4, 5, 5.
+     - conversion (conversion_spread)
+   * - D5
+     - Four 2 us transients at 0.1 ns take 46 minutes a mismatch sample.
+     - serious
+     - The mismatch row runs the idle bench: eight detectors, no tone, a 20 ns maximum step.
+     - CI wall time in the README
+
+Review of the rebuilt detector
+------------------------------
+
+The rebuilt detector was then reviewed by a reviewer with no part in its design, working concrete
+cases with short simulations of a copy. Its findings and what became of each:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Idle bench with 3 mismatch samples: -107 to +52 mV at tt. In reset the steering pair carried
+       stage 1's tail, so the offset left by the loop differed between the sample and the run.
+     - serious
+     - Stage 1 AC coupled to stage 2 and the loop moved after the coupling, so the loop and every
+       stage it sees run alike in reset and after release. Three samples then read 0.168 to 0.174 mV.
+     - idle (envelope_idle_mismatch, 30 samples)
+   * - N2
+     - From power-down ENVN starts near 1.15 V and the NMOS sampling switch and the 1.2 uA rectifier
+       tail could not bring it down within reset: -319 to -594 mV at READY (tt).
+     - serious
+     - In power-down the rectifier drains are cut and its tail held at VSS, so ENVP and ENVN start
+       low and the follower pulls them up; the switch is 0.3 um.
+     - wakeup at every corner (wake_us, contrast_db, peak_tap)
+   * - N3
+     - Estimated from .noise: stage 4 carries 57 mV rms in reset and 112 mV rms after release, which
+       the rectifier would turn into about 16 to 18 mV of idle level that the sample misses.
+     - serious
+     - Not mended. Transient benches are noiseless, so no row sees it.
+     - listed in signoff/pending (detector-noise-floor)
+   * - N4
+     - The offset loop has 31.7 degrees at slow at tap 8, and no bench shows it.
+     - moderate
+     - The loop no longer includes stage 2 and has lower gain; its margin is not yet measured.
+     - listed in signoff/pending (offset-loop-stability)
+   * - N5
+     - The steering pair sat in triode at fast (VDS 38 mV) and cut the loop gain in reset.
+     - moderate
+     - The loop no longer passes through stage 1.
+     - idle (envelope_idle_mismatch)
+   * - N6
+     - A 10 mV supply step after the sample moved the envelope by 2.1 mV.
+     - moderate
+     - Not mended; the datasheet states it.
+     - listed in signoff/pending (envelope-supply)
+   * - N7
+     - The idle bench's offset window caught the step response of the 6 mV offset.
+     - moderate
+     - The offset ramps in over 1 us and the windows moved later.
+     - idle
