@@ -12,19 +12,20 @@ load section3
 box 0 0 0 0
 
 # PLAN
-set track_pitch 0.6
+set track_pitch 1.0
 set row_gap 2.0
-set trunk_pitch 0.9
+set trunk_pitch 1.0
+# Signal trunks alternate with quiet ones, to keep the coupling between the two
+# sides of a node pair low.
 set trunks {
-    INP INN OUTP OUTN VB VCM CMFB_EN VDDA
-    ap an tin tq tf t5 t6 ga gb
+    VSS ap VCM an VDDA OUTP CMFB_EN OUTN VB INP tin INN
+    tq tf t5 t6 ga gb
     xcma_enb xcma_vbl xcma_sd xcma_dd xcma_ss xcma_tp xcma_tn
     xcmb_enb xcmb_vbl xcmb_sd xcmb_dd xcmb_ss xcmb_tp xcmb_tn
-    VSS
 }
-set channel_x 0.0
-set caps_x [expr {$channel_x + [llength $trunks] * $trunk_pitch + 4.0}]
-set rows_x [expr {$caps_x + 34.0}]
+set caps_x 2.0
+set channel_x [expr {$caps_x + 34.0}]
+set rows_x [expr {$channel_x + [llength $trunks] * $trunk_pitch + 1.0}]
 set stubs {}
 
 # PRIMITIVES
@@ -244,6 +245,8 @@ foreach cm {xcma xcmb} g {ga gb} {
     set y [npn_row [expr {$y + $row_gap + 3.33}] ${cm}_vbl [list ${cm}_tp $g $g ${cm}_tn $g $g]]
 }
 
+set caps_bottom [expr {$y + $row_gap}]
+
 # CMFB AMPLIFIERS
 foreach cm {xcma xcmb} g {ga gb} p {ap OUTP} n {an OUTN} {
     set y [mos_row nmos [expr {$y + $row_gap}] [list \
@@ -267,12 +270,20 @@ foreach cm {xcma xcmb} g {ga gb} p {ap OUTP} n {an OUTN} {
 }
 
 # INPUT PAIRS
-# Each pair is drawn as A B B A, so both halves share one centroid.
+# Each pair is drawn as A B B A, so both halves share one centroid. Two-finger
+# units put the tail on the outer strips and share the drain strip between the
+# fingers, which keeps the drain junction off the integrating nodes.
 proc pair {w nf a b tail} {
-    lassign $a drain_a gate_a
-    lassign $b drain_b gate_b
-    set unit_a [list a $w 0.5 $nf $drain_a $gate_a $tail]
-    set unit_b [list b $w 0.5 $nf $drain_b $gate_b $tail]
+    set units {}
+    foreach side [list $a $b] {
+        lassign $side drain gate
+        if {$nf == 2} {
+            lappend units [list unit $w 0.5 $nf $tail $gate $drain]
+        } else {
+            lappend units [list unit $w 0.5 $nf $drain $gate $tail]
+        }
+    }
+    lassign $units unit_a unit_b
     return [list $unit_a $unit_b $unit_b $unit_a]
 }
 set y [mos_row nmos [expr {$y + $row_gap}] [pair 5.80 2 {OUTP OUTP} {OUTN OUTN} t6]]
@@ -289,18 +300,20 @@ set top [expr {$y + 2.0}]
 # INTEGRATING CAPACITORS
 # Bottom plates go to VSS; each top plate leaves on TopMetal1 to its trunk.
 set cap [magic::gencell_makecell sg13g2::cap_cmim w 28.87 l 28.87 doports 0]
-set cap_y 4.0
+set cap_y $caps_bottom
 foreach net {ap an OUTP OUTN} {
     set cx [expr {$caps_x + 15.035}]
     set cy [expr {$cap_y + 15.035}]
     place $cap $cx $cy
     set trunk_x [expr {$channel_x + [lsearch $trunks $net] * $trunk_pitch}]
-    rect metal6 [expr {$trunk_x - 0.85}] [expr {$cy + 8.0}] [expr {$cx - 10.0}] [expr {$cy + 9.7}]
+    rect metal6 [expr {$cx + 10.0}] [expr {$cy + 8.0}] [expr {$trunk_x + 0.85}] [expr {$cy + 9.7}]
     rect via5 [expr {$trunk_x - 0.5}] [expr {$cy + 8.35}] [expr {$trunk_x + 0.5}] [expr {$cy + 9.35}]
     rect via4 [expr {$trunk_x - 0.15}] [expr {$cy + 8.55}] [expr {$trunk_x + 0.15}] [expr {$cy + 8.85}]
+    lappend stubs [list $net $trunk_x [expr {$cy + 8.7}] plate]
     set vss_x [expr {$channel_x + [lsearch $trunks VSS] * $trunk_pitch}]
-    rect metal5 [expr {$vss_x - 0.5}] [expr {$cy - 10.0}] [expr {$cx - 14.0}] [expr {$cy - 8.0}]
+    rect metal5 [expr {$cx + 14.0}] [expr {$cy - 10.0}] [expr {$vss_x + 0.5}] [expr {$cy - 8.0}]
     rect via4 [expr {$vss_x - 0.15}] [expr {$cy - 9.15}] [expr {$vss_x + 0.15}] [expr {$cy - 8.85}]
+    lappend stubs [list VSS $vss_x [expr {$cy - 9.0}] plate]
     set cap_y [expr {$cap_y + 33.0}]
 }
 
@@ -310,17 +323,16 @@ foreach net $trunks {
     set low 1e9
     set high -1e9
     foreach s $stubs {
-        lassign $s name sx sy
+        lassign $s name sx sy kind
         if {$name ne $net} continue
-        hwire metal3 [expr {$x - 0.16}] $sx $sy
-        via 3 $x $sy
         set low [expr {min($low, $sy)}]
         set high [expr {max($high, $sy)}]
+        if {$kind eq "plate"} continue
+        hwire metal3 [expr {$x - 0.16}] $sx $sy
+        via 3 $x $sy
     }
-    if {$net in {ap an OUTP OUTN}} {set low [expr {min($low, 4.0)}]}
-    if {$net eq "VSS"} {set low [expr {min($low, 4.0)}]}
     if {$low > $high} {error "net $net has no stub"}
-    vwire metal4 $x [expr {$low - 0.16}] $top 0.32
+    vwire metal4 $x [expr {$low - 0.2}] $top 0.32
 }
 
 # PORTS
