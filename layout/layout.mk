@@ -1,7 +1,7 @@
 LAYOUT_BUILD := build/layout
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: layout section3-netlist section3-check
+.PHONY: layout section3-netlist section3-check layout-tests
 
 layout: $(LAYOUT_BUILD)/section3.gds
 
@@ -22,3 +22,11 @@ section3-check:
 	$(PYTHON) layout/section3_netlist.py cells/section.sp cells/cmfb.sp $(LAYOUT_BUILD)/section3.sp
 	diff -u cells/section3.sp $(LAYOUT_BUILD)/section3.sp \
 	    || { echo "cells/section3.sp differs from cells/section.sp; run make section3-netlist"; exit 1; }
+
+# PLOT
+doc/section3_layout.png: $(LAYOUT_BUILD)/section3.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
+# TESTS OF THE SECTION BENCH SCRIPT
+layout-tests:
+	$(PYTHON) -m pytest -q layout

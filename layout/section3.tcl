@@ -295,7 +295,6 @@ set y [mos_row nmos [expr {$y + $row_gap}] [pair 6.62 2 {an INP} {ap INN} tin]]
 # LOADS
 set loads [concat [pair 6.32 2 {ap ga} {an ga} VDDA] [pair 3.86 2 {OUTP gb} {OUTN gb} VDDA]]
 set y [mos_row pmos [expr {$y + $row_gap}] $loads]
-set top [expr {$y + 2.0}]
 
 # INTEGRATING CAPACITORS
 # Bottom plates go to VSS; each top plate leaves on TopMetal1 to its trunk.
@@ -332,14 +331,16 @@ foreach net $trunks {
         via 3 $x $sy
     }
     if {$low > $high} {error "net $net has no stub"}
-    vwire metal4 $x [expr {$low - 0.2}] $top 0.32
+    vwire metal4 $x [expr {$low - 0.2}] [expr {$high + 0.2}] 0.32
+    set trunk_top($net) $high
 }
 
 # PORTS
 set index 1
 foreach net {INP INN OUTP OUTN VB VCM CMFB_EN VDDA VSS} {
     set x [expr {$channel_x + [lsearch $trunks $net] * $trunk_pitch}]
-    box [expr {$x - 0.16}]um [expr {$top - 0.5}]um [expr {$x + 0.16}]um ${top}um
+    set high $trunk_top($net)
+    box [expr {$x - 0.16}]um [expr {$high - 0.2}]um [expr {$x + 0.16}]um [expr {$high + 0.2}]um
     label $net c metal4
     port make $index
     incr index
