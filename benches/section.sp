@@ -27,10 +27,11 @@ etap1p tap1p vcm drive 0 0.5
 etap1n tap1n vcm drive 0 -0.5
 
 * SECTIONS 2 TO 4
-xs2 tap1p tap1n tap2p tap2n envp2 envn2 vb2 vcm cmfb_en det_rst vdda 0 section wscale=0.74294 cap=1.11p
-xs3 tap2p tap2n tap3p tap3n vb3 vcm cmfb_en vdda 0 section3
-xd3 tap3p tap3n envp3 envn3 vb3 vcm det_rst vdda 0 detector wscale=0.55196
-xs4 tap3p tap3n tap4p tap4n envp4 envn4 vb4 vcm cmfb_en det_rst vdda 0 section wscale=0.41008 cap=1.34p
+xs2 tap1p tap1n tap2p tap2n envp2 envn2 vb2 vb2 vcm cmfb_en det_rst vdda 0 section
++ wscale=0.74294 cap=1.11p dscale=0.74294 cfilter=0.90p
+xs3 tap2p tap2n tap3p tap3n envp3 envn3 vb3 vb2 vcm cmfb_en det_rst vdda 0 section3
+xs4 tap3p tap3n tap4p tap4n envp4 envn4 vb4 vb3 vcm cmfb_en det_rst vdda 0 section
++ wscale=0.41008 cap=1.34p dscale=0.55196 cfilter=1.21p
 
 * CASCADE WIRES AND PIN LOADS
 xwtap2p tap2p 0 cparasitic c=4f

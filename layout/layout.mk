@@ -6,20 +6,20 @@ MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: $(LAYOUT_BUILD)/section3.gds
 
 # Magic runs in the build folder so that its .mag files stay out of the tree.
-$(LAYOUT_BUILD)/section3.gds: layout/section3.tcl
+$(LAYOUT_BUILD)/section3.gds: layout/section3.tcl layout/extblock.py
 	mkdir -p $(LAYOUT_BUILD)
 	cd $(LAYOUT_BUILD) && magic -dnull -noconsole -rcfile $(MAGIC_RC) \
-	    $(CURDIR)/layout/section3.tcl section3.gds > magic.log 2>&1 \
+	    $(CURDIR)/layout/section3.tcl section3_magic.gds > magic.log 2>&1 \
 	    || { tail -20 magic.log; exit 1; }
-	test -s $@
+	$(PYTHON_EXE) layout/extblock.py $(LAYOUT_BUILD)/section3_magic.gds $@
 
 # SCHEMATIC FOR LVS
 section3-netlist:
-	$(PYTHON) layout/section3_netlist.py cells/section.sp cells/cmfb.sp cells/section3.sp
+	$(PYTHON) layout/section3_netlist.py cells/section.sp cells/cmfb.sp cells/detector.sp cells/section3.sp
 
 section3-check:
 	mkdir -p $(LAYOUT_BUILD)
-	$(PYTHON) layout/section3_netlist.py cells/section.sp cells/cmfb.sp $(LAYOUT_BUILD)/section3.sp
+	$(PYTHON) layout/section3_netlist.py cells/section.sp cells/cmfb.sp cells/detector.sp $(LAYOUT_BUILD)/section3.sp
 	diff -u cells/section3.sp $(LAYOUT_BUILD)/section3.sp \
 	    || { echo "cells/section3.sp differs from cells/section.sp; run make section3-netlist"; exit 1; }
 

@@ -15,13 +15,17 @@ box 0 0 0 0
 set track_pitch 1.0
 set row_gap 2.0
 set trunk_pitch 1.0
-# Signal trunks alternate with quiet ones, to keep the coupling between the two
-# sides of a node pair low.
+# Trunks of the integrating nodes lie next to the rows, and each alternates with
+# a quiet one to keep the coupling between the two sides of a node pair low.
 set trunks {
-    VSS ap VCM an VDDA OUTP CMFB_EN OUTN VB INP tin INN
-    tq tf t5 t6 ga gb
+    VSS VDDA ENVP ENVN
+    xdet_filter_p xdet_filter_n xdet_reset_b xdet_tail1 xdet_tailc xdet_tail2
+    xdet_tail3 xdet_tail4 xdet_tails xdet_out1p xdet_out1n xdet_out2p xdet_out2n
+    xdet_out3p xdet_out3n xdet_drain4 xdet_fast
     xcma_enb xcma_vbl xcma_sd xcma_dd xcma_ss xcma_tp xcma_tn
     xcmb_enb xcmb_vbl xcmb_sd xcmb_dd xcmb_ss xcmb_tp xcmb_tn
+    tq tf t5 t6 tin VBD DET_RST INP INN ga gb
+    VB ap VCM an CMFB_EN OUTP OUTN
 }
 set caps_x 2.0
 set channel_x [expr {$caps_x + 34.0}]
@@ -153,25 +157,27 @@ proc mos_row {type y devices} {
         set x [expr {$x + $half + 0.8}]
     }
 
-    # body tie along the row, joined to the supply track at both ends
+    # body ties along the row, joined to the supply track at both ends; an NMOS
+    # row has one below and one above, to keep every device within the latch-up
+    # distance of a tie
     set tie_type [expr {$type eq "nmos" ? "psc" : "nsc"}]
-    if {$type eq "nmos"} {
-        set tie_y [expr {$diff_y($supply) - 1.0}]
-    } else {
-        set tie_y [expr {$gate_y([lindex $gate_nets end]) + 1.0}]
+    set tie_diff [expr {$type eq "nmos" ? "psd" : "nsd"}]
+    set above [expr {$gate_y([lindex $gate_nets end]) + 1.0}]
+    set ties [expr {$type eq "nmos" ? [list [expr {$diff_y($supply) - 1.0}] $above] : [list $above]}]
+    foreach tie_y $ties {
+        rect $tie_diff $x_left [expr {$tie_y - 0.15}] $x_right [expr {$tie_y + 0.15}]
+        rect $tie_type [expr {$x_left + 0.07}] [expr {$tie_y - 0.08}] [expr {$x_right - 0.07}] [expr {$tie_y + 0.08}]
+        rect metal1 $x_left [expr {$tie_y - 0.15}] $x_right [expr {$tie_y + 0.15}]
+        foreach tx [list [expr {$x_left + 0.5}] [expr {$x_right - 0.5}]] {
+            via 1 $tx $tie_y
+            vwire metal2 $tx $tie_y $diff_y($supply)
+            via 2 $tx $diff_y($supply)
+        }
     }
-    rect [expr {$type eq "nmos" ? "psd" : "nsd"}] $x_left [expr {$tie_y - 0.15}] $x_right [expr {$tie_y + 0.15}]
-    rect $tie_type [expr {$x_left + 0.07}] [expr {$tie_y - 0.08}] [expr {$x_right - 0.07}] [expr {$tie_y + 0.08}]
-    rect metal1 $x_left [expr {$tie_y - 0.15}] $x_right [expr {$tie_y + 0.15}]
-    foreach tx [list [expr {$x_left + 0.5}] [expr {$x_right - 0.5}]] {
-        via 1 $tx $tie_y
-        vwire metal2 $tx $tie_y $diff_y($supply)
-        via 2 $tx $diff_y($supply)
-    }
-    set row_top [expr {$gate_y([lindex $gate_nets end]) + 0.5}]
+    set row_top [expr {$above + 0.5}]
     if {$type eq "pmos"} {
-        rect nwell [expr {$x_left - 0.5}] [expr {$diff_y($supply) - 0.2}] [expr {$x_right + 0.5}] [expr {$tie_y + 0.6}]
-        set row_top [expr {$tie_y + 0.6}]
+        rect nwell [expr {$x_left - 0.5}] [expr {$diff_y($supply) - 0.2}] [expr {$x_right + 0.5}] [expr {$above + 0.6}]
+        set row_top [expr {$above + 0.6}]
     }
     return $row_top
 }
@@ -213,6 +219,69 @@ proc npn_row {y base collectors} {
     return [expr {max($y + 3.78, $track_y([lindex $nets end]) + 0.5)}]
 }
 
+# RESISTORS
+# Each resistor is {first last segment_length segments}. Long rppd resistors are
+# straight kit segments joined in series by Metal2, because LVS merges series
+# resistors and a bent one that no PCell drew reads long. The first end rises
+# to a track above the block; the last one leaves above or below.
+proc res_block {y resistors} {
+    global rows_x track_pitch
+    set pitch 1.6
+    set longest 0.0
+    set top_nets {}
+    set bottom_nets {}
+    set count 0
+    foreach resistor $resistors {
+        lassign $resistor first last length segments
+        set longest [expr {max($longest, $length)}]
+        if {[lsearch $top_nets $first] < 0} {lappend top_nets $first}
+        set end_nets [expr {$segments % 2 ? "bottom_nets" : "top_nets"}]
+        if {[lsearch [set $end_nets] $last] < 0} {lappend $end_nets $last}
+        incr count $segments
+    }
+    set x_left $rows_x
+    set x_right [expr {$rows_x + 3.0 + $count * $pitch}]
+    set centre [expr {$y + [llength $bottom_nets] * $track_pitch + $longest / 2.0 + 1.5}]
+    foreach net $bottom_nets {
+        set bottom_y($net) [expr {$centre - $longest / 2.0 - 1.0 - [lsearch $bottom_nets $net] * $track_pitch}]
+        hwire metal3 $x_left $x_right $bottom_y($net)
+        stub $net $x_left $bottom_y($net)
+    }
+    foreach net $top_nets {
+        set top_y($net) [expr {$centre + $longest / 2.0 + 1.0 + [lsearch $top_nets $net] * $track_pitch}]
+        hwire metal3 $x_left $x_right $top_y($net)
+        stub $net $x_left $top_y($net)
+    }
+
+    set x [expr {$x_left + 1.5}]
+    foreach resistor $resistors {
+        lassign $resistor first last length segments
+        set cell [magic::gencell_makecell sg13g2::rppd w 0.5 l $length nx 1 snake 0 \
+            guard 0 bar 0 doports 0]
+        set reach [expr {$length / 2.0 + 0.24}]
+        for {set k 0} {$k < $segments} {incr k} {
+            set sx [expr {$x + $k * $pitch}]
+            place $cell $sx $centre
+            if {$k < $segments - 1} {
+                set side [expr {$k % 2 ? 1 : -1}]
+                hwire metal2 $sx [expr {$sx + $pitch}] [expr {$centre + $side * $reach}] 0.37
+            }
+        }
+        vwire metal2 $x [expr {$centre + $reach}] [expr {$top_y($first) + 0.15}] 0.36
+        via 2 $x $top_y($first)
+        set end_x [expr {$x + ($segments - 1) * $pitch}]
+        if {$segments % 2} {
+            vwire metal2 $end_x [expr {$centre - $reach}] [expr {$bottom_y($last) - 0.15}] 0.36
+            via 2 $end_x $bottom_y($last)
+        } else {
+            vwire metal2 $end_x [expr {$centre + $reach}] [expr {$top_y($last) + 0.15}] 0.36
+            via 2 $end_x $top_y($last)
+        }
+        set x [expr {$x + $segments * $pitch}]
+    }
+    return [expr {$top_y([lindex $top_nets end]) + 0.5}]
+}
+
 # Spreads the units of every tail evenly along one sequence
 proc interleave {counts} {
     set total 0
@@ -245,7 +314,49 @@ foreach cm {xcma xcmb} g {ga gb} {
     set y [npn_row [expr {$y + $row_gap + 3.33}] ${cm}_vbl [list ${cm}_tp $g $g ${cm}_tn $g $g]]
 }
 
+# DETECTOR TAILS
+set y [npn_row [expr {$y + $row_gap + 3.33}] VBD [list \
+    xdet_tail1 xdet_tail2 xdet_tail3 xdet_tailc xdet_tail1 xdet_tail2 \
+    xdet_tail3 xdet_tail4 xdet_tail1 xdet_tail2 xdet_tail3 xdet_tails]]
 set caps_bottom [expr {$y + $row_gap}]
+
+# DETECTOR
+set y [mos_row nmos [expr {$y + $row_gap}] {
+    {xreset_n 0.30 0.5 1 xdet_reset_b DET_RST VSS}
+    {xpair1_p 2.67 0.3 1 xdet_out1n OUTP xdet_tail1}
+    {xsteer_p 1.49 0.13 1 xdet_out1p DET_RST xdet_tail1}
+    {xsteer_n 1.49 0.13 1 xdet_out1n DET_RST xdet_tail1}
+    {xpair1_n 2.67 0.3 1 xdet_out1p OUTN xdet_tail1}
+    {xcorrect_p 0.50 2.70 1 xdet_out1p xdet_filter_p xdet_tailc}
+    {xcorrect_n 0.50 2.70 1 xdet_out1n xdet_filter_n xdet_tailc}
+    {xpair2_p 2.97 0.13 1 xdet_out2n xdet_out1p xdet_tail2}
+    {xpair2_n 2.97 0.13 1 xdet_out2p xdet_out1n xdet_tail2}
+    {xpair3_p 2.97 0.13 1 xdet_out3n xdet_out2p xdet_tail3}
+    {xpair3_n 2.97 0.13 1 xdet_out3p xdet_out2n xdet_tail3}
+    {xpair4_p 8.92 0.13 1 xdet_drain4 xdet_out3p xdet_tail4}
+    {xpair4_n 8.92 0.13 1 xdet_drain4 xdet_out3n xdet_tail4}
+    {xsense_p 0.30 1.35 1 xdet_filter_n xdet_out3p xdet_tails}
+    {xsense_n 0.30 1.35 1 xdet_filter_p xdet_out3n xdet_tails}
+    {xfast_sw 1.00 0.13 1 xdet_tail4 DET_RST xdet_fast}
+    {xsample_n 0.30 0.13 1 ENVP DET_RST ENVN}
+}]
+set y [mos_row pmos [expr {$y + $row_gap}] {
+    {xreset_p 0.50 0.13 1 xdet_reset_b DET_RST VDDA}
+    {xsample_p 0.30 0.13 1 ENVP xdet_reset_b ENVN}
+}]
+set y [res_block [expr {$y + $row_gap}] {
+    {xdet_out1p VDDA 32.30 3}
+    {xdet_out1n VDDA 32.30 3}
+    {xdet_out2p VDDA 32.30 4}
+    {xdet_out2n VDDA 32.30 4}
+    {xdet_out3p VDDA 32.30 4}
+    {xdet_out3n VDDA 32.30 4}
+    {xdet_drain4 VDDA 32.30 6}
+    {xdet_filter_p VDDA 32.30 8}
+    {xdet_filter_n VDDA 32.30 8}
+    {xdet_tail4 ENVP 32.00 6}
+    {xdet_fast ENVP 19.20 1}
+}]
 
 # CMFB AMPLIFIERS
 foreach cm {xcma xcmb} g {ga gb} p {ap OUTP} n {an OUTN} {
@@ -296,24 +407,35 @@ set y [mos_row nmos [expr {$y + $row_gap}] [pair 6.62 2 {an INP} {ap INN} tin]]
 set loads [concat [pair 6.32 2 {ap ga} {an ga} VDDA] [pair 3.86 2 {OUTP gb} {OUTN gb} VDDA]]
 set y [mos_row pmos [expr {$y + $row_gap}] $loads]
 
-# INTEGRATING CAPACITORS
-# Bottom plates go to VSS; each top plate leaves on TopMetal1 to its trunk.
-set cap [magic::gencell_makecell sg13g2::cap_cmim w 28.87 l 28.87 doports 0]
-set cap_y $caps_bottom
-foreach net {ap an OUTP OUTN} {
+# CAPACITORS
+# The detector's capacitors sit beside the tail array, the integrating ones
+# beside the section rows. Each top plate leaves on TopMetal1 to its trunk and
+# each bottom plate on Metal5.
+proc capacitor {cap_y size top bottom} {
+    global caps_x channel_x trunks trunk_pitch stubs
+    set cap [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 0]
+    set half [expr {$size / 2.0 + 0.6}]
     set cx [expr {$caps_x + 15.035}]
-    set cy [expr {$cap_y + 15.035}]
+    set cy [expr {$cap_y + $half}]
     place $cap $cx $cy
-    set trunk_x [expr {$channel_x + [lsearch $trunks $net] * $trunk_pitch}]
-    rect metal6 [expr {$cx + 10.0}] [expr {$cy + 8.0}] [expr {$trunk_x + 0.85}] [expr {$cy + 9.7}]
-    rect via5 [expr {$trunk_x - 0.5}] [expr {$cy + 8.35}] [expr {$trunk_x + 0.5}] [expr {$cy + 9.35}]
-    rect via4 [expr {$trunk_x - 0.15}] [expr {$cy + 8.55}] [expr {$trunk_x + 0.15}] [expr {$cy + 8.85}]
-    lappend stubs [list $net $trunk_x [expr {$cy + 8.7}] plate]
-    set vss_x [expr {$channel_x + [lsearch $trunks VSS] * $trunk_pitch}]
-    rect metal5 [expr {$cx + 14.0}] [expr {$cy - 10.0}] [expr {$vss_x + 0.5}] [expr {$cy - 8.0}]
-    rect via4 [expr {$vss_x - 0.15}] [expr {$cy - 9.15}] [expr {$vss_x + 0.15}] [expr {$cy - 8.85}]
-    lappend stubs [list VSS $vss_x [expr {$cy - 9.0}] plate]
-    set cap_y [expr {$cap_y + 33.0}]
+    set top_x [expr {$channel_x + [lsearch $trunks $top] * $trunk_pitch}]
+    rect metal6 [expr {$cx + $half - 5.0}] [expr {$cy + 8.0}] [expr {$top_x + 0.85}] [expr {$cy + 9.7}]
+    rect via5 [expr {$top_x - 0.5}] [expr {$cy + 8.35}] [expr {$top_x + 0.5}] [expr {$cy + 9.35}]
+    rect via4 [expr {$top_x - 0.15}] [expr {$cy + 8.55}] [expr {$top_x + 0.15}] [expr {$cy + 8.85}]
+    lappend stubs [list $top $top_x [expr {$cy + 8.7}] plate]
+    set bottom_x [expr {$channel_x + [lsearch $trunks $bottom] * $trunk_pitch}]
+    rect metal5 [expr {$cx + $half - 1.0}] [expr {$cy - 10.0}] [expr {$bottom_x + 0.5}] [expr {$cy - 8.0}]
+    rect via4 [expr {$bottom_x - 0.15}] [expr {$cy - 9.15}] [expr {$bottom_x + 0.15}] [expr {$cy - 8.85}]
+    lappend stubs [list $bottom $bottom_x [expr {$cy - 9.0}] plate]
+    return [expr {$cap_y + 2.0 * $half + 3.0}]
+}
+set cap_y 4.0
+set cap_y [capacitor $cap_y 25.8 ENVP VDDA]
+set cap_y [capacitor $cap_y 25.8 ENVN VDDA]
+set cap_y [capacitor $cap_y 28.40 xdet_filter_p xdet_filter_n]
+set cap_y [expr {max($cap_y, $caps_bottom)}]
+foreach net {ap an OUTP OUTN} {
+    set cap_y [capacitor $cap_y 28.87 $net VSS]
 }
 
 # CHANNEL
@@ -337,7 +459,7 @@ foreach net $trunks {
 
 # PORTS
 set index 1
-foreach net {INP INN OUTP OUTN VB VCM CMFB_EN VDDA VSS} {
+foreach net {INP INN OUTP OUTN ENVP ENVN VB VBD VCM CMFB_EN DET_RST VDDA VSS} {
     set x [expr {$channel_x + [lsearch $trunks $net] * $trunk_pitch}]
     set high $trunk_top($net)
     box [expr {$x - 0.16}]um [expr {$high - 0.2}]um [expr {$x + 0.16}]um [expr {$high + 0.2}]um
