@@ -33,6 +33,6 @@ while not layer.at_end():
         props.dither_pattern = 1 if colour in (0x808080, 0x604020) else 5
     view.set_layer_properties(layer, props)
     layer.next()
-view.zoom_fit()
-box = view.box()
-view.save_image(png, 600, int(600 * box.height() / box.width()))
+box = view.active_cellview().layout().top_cell().dbbox().enlarged(2, 2)
+view.zoom_box(box)
+view.save_image(png, 360, int(360 * box.height() / box.width()))

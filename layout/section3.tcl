@@ -1,5 +1,3 @@
-# Run as: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/section3.tcl OUT.gds
-
 set out [lindex $argv end]
 set pr $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 
@@ -24,8 +22,8 @@ set trunks {
     xdet_out3p xdet_out3n xdet_drain4 xdet_fast
     xcma_enb xcma_vbl xcma_sd xcma_dd xcma_ss xcma_tp xcma_tn
     xcmb_enb xcmb_vbl xcmb_sd xcmb_dd xcmb_ss xcmb_tp xcmb_tn
-    tq tf t5 t6 tin VBD DET_RST INP INN ga gb
-    VB ap VCM an CMFB_EN OUTP OUTN
+    tq tf t5 t6 tin VBD INP ga INN gb
+    VB ap VCM an CMFB_EN OUTP DET_RST OUTN
 }
 set caps_x 2.0
 set channel_x [expr {$caps_x + 34.0}]
@@ -318,9 +316,25 @@ foreach cm {xcma xcmb} g {ga gb} {
 set y [npn_row [expr {$y + $row_gap + 3.33}] VBD [list \
     xdet_tail1 xdet_tail2 xdet_tail3 xdet_tailc xdet_tail1 xdet_tail2 \
     xdet_tail3 xdet_tail4 xdet_tail1 xdet_tail2 xdet_tail3 xdet_tails]]
-set caps_bottom [expr {$y + $row_gap}]
 
 # DETECTOR
+set y [res_block [expr {$y + $row_gap}] {
+    {xdet_out1p VDDA 32.30 3}
+    {xdet_out1n VDDA 32.30 3}
+    {xdet_out2p VDDA 32.30 4}
+    {xdet_out2n VDDA 32.30 4}
+    {xdet_out3p VDDA 32.30 4}
+    {xdet_out3n VDDA 32.30 4}
+    {xdet_drain4 VDDA 32.30 6}
+    {xdet_filter_p VDDA 32.30 8}
+    {xdet_filter_n VDDA 32.30 8}
+    {xdet_tail4 ENVP 32.00 6}
+    {xdet_fast ENVP 19.20 1}
+}]
+set y [mos_row pmos [expr {$y + $row_gap}] {
+    {xreset_p 0.50 0.13 1 xdet_reset_b DET_RST VDDA}
+    {xsample_p 0.30 0.13 1 ENVP xdet_reset_b ENVN}
+}]
 set y [mos_row nmos [expr {$y + $row_gap}] {
     {xreset_n 0.30 0.5 1 xdet_reset_b DET_RST VSS}
     {xpair1_p 2.67 0.3 1 xdet_out1n OUTP xdet_tail1}
@@ -340,26 +354,10 @@ set y [mos_row nmos [expr {$y + $row_gap}] {
     {xfast_sw 1.00 0.13 1 xdet_tail4 DET_RST xdet_fast}
     {xsample_n 0.30 0.13 1 ENVP DET_RST ENVN}
 }]
-set y [mos_row pmos [expr {$y + $row_gap}] {
-    {xreset_p 0.50 0.13 1 xdet_reset_b DET_RST VDDA}
-    {xsample_p 0.30 0.13 1 ENVP xdet_reset_b ENVN}
-}]
-set y [res_block [expr {$y + $row_gap}] {
-    {xdet_out1p VDDA 32.30 3}
-    {xdet_out1n VDDA 32.30 3}
-    {xdet_out2p VDDA 32.30 4}
-    {xdet_out2n VDDA 32.30 4}
-    {xdet_out3p VDDA 32.30 4}
-    {xdet_out3n VDDA 32.30 4}
-    {xdet_drain4 VDDA 32.30 6}
-    {xdet_filter_p VDDA 32.30 8}
-    {xdet_filter_n VDDA 32.30 8}
-    {xdet_tail4 ENVP 32.00 6}
-    {xdet_fast ENVP 19.20 1}
-}]
 
 # CMFB AMPLIFIERS
-foreach cm {xcma xcmb} g {ga gb} p {ap OUTP} n {an OUTN} {
+proc cmfb_rows {y cm g p n} {
+    global row_gap
     set y [mos_row nmos [expr {$y + $row_gap}] [list \
         [list xinvn 0.30 0.13 1 ${cm}_enb CMFB_EN VSS] \
         [list xbpn 1.00 0.13 1 VB CMFB_EN ${cm}_vbl] \
@@ -370,7 +368,7 @@ foreach cm {xcma xcmb} g {ga gb} p {ap OUTP} n {an OUTN} {
         [list xm4 1.10 0.5 1 $g VCM ${cm}_tn] \
         [list xm3 1.10 0.5 1 ${cm}_sd $n ${cm}_tn] \
     ]]
-    set y [mos_row pmos [expr {$y + $row_gap}] [list \
+    return [mos_row pmos [expr {$y + $row_gap}] [list \
         [list xinvp 0.50 0.13 1 ${cm}_enb CMFB_EN VDDA] \
         [list xbpp 1.00 0.13 1 VB ${cm}_enb ${cm}_vbl] \
         [list xmd 3.70 0.5 1 ${cm}_dd $g VDDA] \
@@ -379,6 +377,11 @@ foreach cm {xcma xcmb} g {ga gb} p {ap OUTP} n {an OUTN} {
         [list xmss 0.55 0.13 1 ${cm}_ss ${cm}_enb VDDA] \
     ]]
 }
+
+# The B amplifier sits below the pairs and the A amplifier above the loads, so
+# each integrating node's trunk spans only the rows it joins.
+set caps_bottom [expr {$y + $row_gap}]
+set y [cmfb_rows $y xcmb gb OUTP OUTN]
 
 # INPUT PAIRS
 # Each pair is drawn as A B B A, so both halves share one centroid. Two-finger
@@ -406,6 +409,7 @@ set y [mos_row nmos [expr {$y + $row_gap}] [pair 6.62 2 {an INP} {ap INN} tin]]
 # LOADS
 set loads [concat [pair 6.32 2 {ap ga} {an ga} VDDA] [pair 3.86 2 {OUTP gb} {OUTN gb} VDDA]]
 set y [mos_row pmos [expr {$y + $row_gap}] $loads]
+set y [cmfb_rows $y xcma ga ap an]
 
 # CAPACITORS
 # The detector's capacitors sit beside the tail array, the integrating ones
