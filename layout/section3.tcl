@@ -13,21 +13,7 @@ box 0 0 0 0
 set track_pitch 1.0
 set row_gap 2.0
 set trunk_pitch 1.0
-# Trunks of the integrating nodes lie next to the rows, and each alternates with
-# a quiet one to keep the coupling between the two sides of a node pair low.
-set trunks {
-    VSS VDDA ENVP ENVN
-    xdet_filter_p xdet_filter_n xdet_reset_b xdet_tail1 xdet_tailc xdet_tail2
-    xdet_tail3 xdet_tail4 xdet_tails xdet_out1p xdet_out1n xdet_out2p xdet_out2n
-    xdet_out3p xdet_out3n xdet_drain4 xdet_fast
-    xcma_enb xcma_vbl xcma_sd xcma_dd xcma_ss xcma_tp xcma_tn
-    xcmb_enb xcmb_vbl xcmb_sd xcmb_dd xcmb_ss xcmb_tp xcmb_tn
-    tq tf t5 t6 tin VBD INP ga INN gb
-    VB ap VCM an CMFB_EN OUTP DET_RST OUTN
-}
-set caps_x 2.0
-set channel_x [expr {$caps_x + 34.0}]
-set rows_x [expr {$channel_x + [llength $trunks] * $trunk_pitch + 1.0}]
+set rows_x 0.0
 set stubs {}
 
 # PRIMITIVES
@@ -411,61 +397,109 @@ set loads [concat [pair 6.32 2 {ap ga} {an ga} VDDA] [pair 3.86 2 {OUTP gb} {OUT
 set y [mos_row pmos [expr {$y + $row_gap}] $loads]
 set y [cmfb_rows $y xcma ga ap an]
 
+# CHANNEL
+# Each net gets one Metal4 trunk, left of the rows, spanning its stubs. The
+# integrating nodes take the columns next to the rows, each between two quiet
+# nets, to keep the coupling between the two sides of a node pair low. The
+# other nets share columns where their spans leave a gap.
+set caps [list \
+    {25.8 ENVP VDDA} {25.8 ENVN VDDA} {28.40 xdet_filter_p xdet_filter_n} \
+    {28.87 ap VSS} {28.87 an VSS} {28.87 OUTP VSS} {28.87 OUTN VSS}]
+set cap_y 4.0
+set placed {}
+foreach cap $caps {
+    lassign $cap size top bottom
+    if {$top eq "ap"} {set cap_y [expr {max($cap_y, $caps_bottom)}]}
+    set half [expr {$size / 2.0 + 0.6}]
+    set cy [expr {$cap_y + $half}]
+    lappend stubs [list $top 0 [expr {$cy + 8.7}] plate] [list $bottom 0 [expr {$cy - 9.0}] plate]
+    lappend placed [list $cy {*}$cap]
+    set cap_y [expr {$cap_y + 2.0 * $half + 3.0}]
+}
+
+proc span {net} {
+    set low 1e9
+    set high -1e9
+    foreach s $::stubs {
+        lassign $s name - sy
+        if {$name ne $net} continue
+        set low [expr {min($low, $sy)}]
+        set high [expr {max($high, $sy)}]
+    }
+    if {$low > $high} {error "net $net has no stub"}
+    return [list $low $high]
+}
+
+set nets {}
+foreach s $stubs {
+    set net [lindex $s 0]
+    if {[lsearch $nets $net] < 0} {lappend nets $net}
+}
+set fixed {VB ap VCM an CMFB_EN OUTP DET_RST OUTN}
+set column_top {}
+foreach net [lreverse $fixed] {
+    set column($net) [llength $column_top]
+    lappend column_top [lindex [span $net] 1]
+}
+set rest {}
+foreach net $nets {
+    if {$net ni $fixed} {lappend rest [list $net {*}[span $net]]}
+}
+foreach entry [lsort -real -index 1 $rest] {
+    lassign $entry net low high
+    set found -1
+    for {set c [llength $fixed]} {$c < [llength $column_top]} {incr c} {
+        if {[lindex $column_top $c] + 1.5 < $low} {set found $c; break}
+    }
+    if {$found < 0} {
+        set found [llength $column_top]
+        lappend column_top $high
+    } else {
+        lset column_top $found $high
+    }
+    set column($net) $found
+}
+proc trunk_x {net} {
+    return [expr {$::rows_x - 1.0 - $::column($net) * $::trunk_pitch}]
+}
+
+foreach net $nets {
+    set x [trunk_x $net]
+    lassign [span $net] low high
+    foreach s $stubs {
+        lassign $s name sx sy kind
+        if {$name ne $net || $kind eq "plate"} continue
+        hwire metal3 [expr {$x - 0.16}] $sx $sy
+        via 3 $x $sy
+    }
+    vwire metal4 $x [expr {$low - 0.2}] [expr {$high + 0.2}] 0.32
+}
+
 # CAPACITORS
 # The detector's capacitors sit beside the tail array, the integrating ones
 # beside the section rows. Each top plate leaves on TopMetal1 to its trunk and
 # each bottom plate on Metal5.
-proc capacitor {cap_y size top bottom} {
-    global caps_x channel_x trunks trunk_pitch stubs
-    set cap [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 0]
+set caps_x [expr {$rows_x - 1.0 - [llength $column_top] * $trunk_pitch - 34.0}]
+foreach entry $placed {
+    lassign $entry cy size top bottom
+    set cell [magic::gencell_makecell sg13g2::cap_cmim w $size l $size doports 0]
     set half [expr {$size / 2.0 + 0.6}]
     set cx [expr {$caps_x + 15.035}]
-    set cy [expr {$cap_y + $half}]
-    place $cap $cx $cy
-    set top_x [expr {$channel_x + [lsearch $trunks $top] * $trunk_pitch}]
+    place $cell $cx $cy
+    set top_x [trunk_x $top]
     rect metal6 [expr {$cx + $half - 5.0}] [expr {$cy + 8.0}] [expr {$top_x + 0.85}] [expr {$cy + 9.7}]
     rect via5 [expr {$top_x - 0.5}] [expr {$cy + 8.35}] [expr {$top_x + 0.5}] [expr {$cy + 9.35}]
     rect via4 [expr {$top_x - 0.15}] [expr {$cy + 8.55}] [expr {$top_x + 0.15}] [expr {$cy + 8.85}]
-    lappend stubs [list $top $top_x [expr {$cy + 8.7}] plate]
-    set bottom_x [expr {$channel_x + [lsearch $trunks $bottom] * $trunk_pitch}]
+    set bottom_x [trunk_x $bottom]
     rect metal5 [expr {$cx + $half - 1.0}] [expr {$cy - 10.0}] [expr {$bottom_x + 0.5}] [expr {$cy - 8.0}]
     rect via4 [expr {$bottom_x - 0.15}] [expr {$cy - 9.15}] [expr {$bottom_x + 0.15}] [expr {$cy - 8.85}]
-    lappend stubs [list $bottom $bottom_x [expr {$cy - 9.0}] plate]
-    return [expr {$cap_y + 2.0 * $half + 3.0}]
-}
-set cap_y 4.0
-set cap_y [capacitor $cap_y 25.8 ENVP VDDA]
-set cap_y [capacitor $cap_y 25.8 ENVN VDDA]
-set cap_y [capacitor $cap_y 28.40 xdet_filter_p xdet_filter_n]
-set cap_y [expr {max($cap_y, $caps_bottom)}]
-foreach net {ap an OUTP OUTN} {
-    set cap_y [capacitor $cap_y 28.87 $net VSS]
-}
-
-# CHANNEL
-foreach net $trunks {
-    set x [expr {$channel_x + [lsearch $trunks $net] * $trunk_pitch}]
-    set low 1e9
-    set high -1e9
-    foreach s $stubs {
-        lassign $s name sx sy kind
-        if {$name ne $net} continue
-        set low [expr {min($low, $sy)}]
-        set high [expr {max($high, $sy)}]
-        if {$kind eq "plate"} continue
-        hwire metal3 [expr {$x - 0.16}] $sx $sy
-        via 3 $x $sy
-    }
-    if {$low > $high} {error "net $net has no stub"}
-    vwire metal4 $x [expr {$low - 0.2}] [expr {$high + 0.2}] 0.32
-    set trunk_top($net) $high
 }
 
 # PORTS
 set index 1
 foreach net {INP INN OUTP OUTN ENVP ENVN VB VBD VCM CMFB_EN DET_RST VDDA VSS} {
-    set x [expr {$channel_x + [lsearch $trunks $net] * $trunk_pitch}]
-    set high $trunk_top($net)
+    set x [trunk_x $net]
+    set high [lindex [span $net] 1]
     box [expr {$x - 0.16}]um [expr {$high - 0.2}]um [expr {$x + 0.16}]um [expr {$high + 0.2}]um
     label $net c metal4
     port make $index
