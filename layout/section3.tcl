@@ -132,6 +132,7 @@ proc mos_row {type y devices} {
         for {set k 0} {$k <= $nf} {incr k} {
             set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
             set net [expr {$k % 2 ? $source : $drain}]
+            # a narrow device's contact pads are under the Metal1 minimum area
             if {$w < 0.6} {
                 rect metal1 [expr {$sx - 0.15}] [expr {$centre - 0.25}] [expr {$sx + 0.15}] [expr {$centre + 0.1}]
             }
@@ -171,7 +172,6 @@ proc mos_row {type y devices} {
 # Metal1 bar above it and the base on a Metal1 bar below. Rows share one
 # base bar and one emitter bar; each collector rises to its own track.
 set npn_pitch_x 6.7
-set npn_pitch_y 7.11
 
 proc npn_row {y base collectors} {
     global rows_x npn_pitch_x
