@@ -7,7 +7,8 @@ TIACS section 3 as drawn, its pole Q between sections 2 and 4
 .include cells/section3.sp
 .include benches/fixture.inc
 
-* A 100 Gohm shunt on every node gives the coupled nodes of the released detectors a DC level.
+* A 100 Gohm shunt on every node gives ENVN a DC level while its sampling switch is open.
+* Without it the operating point at slow fails.
 .option rshunt=1e11
 
 * SUPPLY AND BIAS

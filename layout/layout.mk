@@ -1,6 +1,7 @@
 LAYOUT_BUILD := build/layout
 MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE   ?= python3
+PYTHON       ?= python3
 
 .PHONY: layout section3-netlist section3-check layout-tests
 
