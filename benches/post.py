@@ -14,6 +14,10 @@ import measure
 from measure import MeasureError, TAPS
 
 CM_NODES = ("a", "b")
+CM_WINDOW = 0.5e-6         # last part of the wake-up run held to the common-mode limit
+PD_WINDOW = 100e-9         # five clock periods, so the clock's charge falls evenly in each window
+PD_TOLERANCE = 0.2e-6      # current still to come after the run, 2% of the power-down limit
+OFFSET_MINIMUM = 3e-3      # tap offset that shows the detector's offset case took effect
 
 
 def say(name, value):
@@ -81,14 +85,19 @@ def dynrange(folder):
     steps = sorted(folder.glob("dynrange_tran*"), key=lambda path: int(path.name[len("dynrange_tran"):]))
     if len(steps) < 5:
         raise MeasureError(f"dynrange: {len(steps)} compression steps written, at least 5 needed")
-    amplitudes, outputs = [], []
+    amplitudes, outputs, tones = [], [], []
     for path in steps:
         run = measure.read_wrdata(path)
-        time = measure.column(run, "time")
-        amplitudes.append(measure.tone_amplitude(time, measure.column(run, "source"), best, 10))
-        outputs.append(measure.tone_amplitude(time, measure.column(run, "tap3"), best, 10))
+        time, source = measure.column(run, "time"), measure.column(run, "source")
+        tone = measure.tone_frequency(time, source)
+        tones.append(tone)
+        amplitudes.append(measure.tone_amplitude(time, source, tone, 10))
+        outputs.append(measure.tone_amplitude(time, measure.column(run, "tap3"), tone, 10))
+    if max(tones) - min(tones) > 1e-3 * min(tones):
+        raise MeasureError("dynrange: the compression steps were run at different frequencies")
     compression = measure.compression_1db(np.array(amplitudes), np.array(outputs))
     say("bf3_mhz", best / 1e6)
+    say("tone_mhz", tones[0] / 1e6)
     say("band_low_mhz", low / 1e6)
     say("band_high_mhz", high / 1e6)
     say("noise_uv", noise_rms * 1e6)
@@ -96,55 +105,90 @@ def dynrange(folder):
     say("dr_db", measure.dynamic_range(compression, noise_rms))
 
 
+# Windows in s, set by the amplitude steps and the reset of benches/detector.sp
+DETECTOR_WINDOWS = {"through_reset": (1.1e-6, 1.4e-6), "full": (2.9e-6, 3.2e-6),
+                    "weak": (4.9e-6, 5.2e-6), "idle": (6.5e-6, 6.8e-6)}
+FULL_SCALE = 17.5e-3       # tap amplitude that the detector bench must apply
+# Windows in s of benches/idle.sp: idle after release, with the tap offset, 100 us into the hold
+IDLE_WINDOWS = {"idle": (1.5e-6, 2.0e-6), "offset": (3.5e-6, 4.0e-6), "hold": (100.3e-6, 100.8e-6)}
+CONVERSION_WINDOW = (1.1e-6, 1.6e-6)
+
+
 def detector(folder):
-    for name in ("full", "weak", "idle", "offset"):
-        say(f"env_{name}_mv", _settled(folder / f"detector_{name}.txt", "env") * 1e3)
-    # the DC offset that the offset case put on the tap, to show it was there
-    say("tap_offset_mv", _settled(folder / "detector_offset.txt", "tap1") * 1e3)
+    data = measure.read_wrdata(folder / "detector_tones.txt")
+    time, env, tap = (measure.column(data, name) for name in ("time", "env", "tap1"))
+    levels = {name: measure.settled_level(time, env, *window) for name, window in DETECTOR_WINDOWS.items()}
+
+    # the full tone must reach the tap at full scale, or the figures below mean nothing
+    start, stop = DETECTOR_WINDOWS["full"]
+    inside = (time >= start) & (time <= stop)
+    freq = measure.tone_frequency(time[inside], tap[inside])
+    amplitude = measure.tone_amplitude(time[inside], tap[inside], freq, int((stop - start) * freq))
+    if abs(amplitude / FULL_SCALE - 1) > 0.1:
+        raise MeasureError(f"detector: the full tone reached the tap at {amplitude * 1e3:.3g} mV, not {FULL_SCALE * 1e3:g} mV")
+
+    say("tap_full_mv", amplitude * 1e3)
+    say("env_full_mv", levels["full"] * 1e3)
+    say("env_weak_mv", (levels["weak"] - levels["idle"]) * 1e3)
+    say("env_after_mv", levels["idle"] * 1e3)
+    say("reset_tone_db", abs(measure.level_ratio_db(levels["through_reset"], levels["full"])))
 
 
-def _settled(path, name):
-    data = measure.read_wrdata(path)
-    return measure.final_value(measure.column(data, "time"), measure.column(data, name), window=0.3e-6, drift=0.05)
+def idle(folder):
+    data = measure.read_wrdata(folder / "idle.txt")
+    time = measure.column(data, "time")
+    envelopes = [measure.column(data, f"env{k}") for k in range(1, TAPS + 1)]
+    figures = {}
+    for name, window in IDLE_WINDOWS.items():
+        levels = [measure.settled_level(time, envelope, *window) for envelope in envelopes]
+        figures[name] = measure.worst_magnitude(levels)
+    offset = measure.offset_between(time, measure.column(data, "offset"), *IDLE_WINDOWS["offset"], OFFSET_MINIMUM)
+    say("env_idle_mv", figures["idle"] * 1e3)
+    say("tap_offset_mv", offset * 1e3)
+    say("env_offset_mv", figures["offset"] * 1e3)
+    say("hold_mv", figures["hold"] * 1e3)
+
+
+def conversion(folder):
+    data = measure.read_wrdata(folder / "conversion.txt")
+    time = measure.column(data, "time")
+    levels = [measure.settled_level(time, measure.column(data, f"env{k}"), *CONVERSION_WINDOW) for k in range(1, TAPS + 1)]
+    for k, level in enumerate(levels, 1):
+        say(f"env{k}_mv", level * 1e3)
+    say("spread_db", measure.spread_db(levels))
 
 
 def wakeup(folder):
     data = measure.read_wrdata(folder / "wakeup.txt")
     time = measure.column(data, "time")
     release = measure.crossing_time(time, measure.column(data, "pd"), 0.5, rising=False)
-    ready = measure.crossing_time(time, measure.column(data, "ready"), 0.5, rising=True)
     envelopes = [measure.column(data, f"env{k}") for k in range(1, TAPS + 1)]
-    wake, margin, finals = measure.wakeup(time, envelopes, release, ready)
+    wake, margin, finals = measure.wakeup(time, envelopes, release, measure.column(data, "ready"))
     for k, level in enumerate(finals, 1):
         say(f"env{k}_mv", level * 1e3)
     say("wake_us", wake * 1e6)
     say("ready_margin_ns", margin * 1e9)
     say("contrast_db", measure.contrast_db(finals))
+    say("peak_tap", measure.peak_tap(finals))
 
     levels = measure.read_wrdata(folder / "wakeup_end.txt")
-    reference = measure.column(levels, "vcm")[-1]
-    errors = [abs(measure.column(levels, f"cm{k}{node}")[-1] - reference) for k in range(1, TAPS + 1) for node in CM_NODES]
+    time, reference = measure.column(levels, "time"), measure.column(levels, "vcm")
+    errors = [measure.worst_deviation(time, measure.column(levels, f"cm{k}{node}"), reference, CM_WINDOW)
+              for k in range(1, TAPS + 1) for node in CM_NODES]
     say("cm_err_mv", max(errors) * 1e3)
     supply = measure.read_wrdata(folder / "wakeup_supply.txt")
-    say("active_ma", _mean_after(supply, supply["time"][-1] - 0.5e-6) * 1e3)
+    time = measure.column(supply, "time")
+    say("active_ma", measure.window_mean(time, measure.column(supply, "current"), time[-1] - 0.5e-6, time[-1]) * 1e3)
 
 
 def powerdown(folder):
     supply = measure.read_wrdata(folder / "powerdown.txt")
-    say("pd_ua", _mean_after(supply, supply["time"][-1] / 2) * 1e6)
+    current = measure.final_value(measure.column(supply, "time"), measure.column(supply, "current"),
+                                  window=PD_WINDOW, drift=0, floor=PD_TOLERANCE)
+    say("pd_ua", current * 1e6)
 
 
-def _mean_after(data, start):
-    """Mean supply current after start, from the vector 'current' of a transient."""
-    time, current = measure.column(data, "time"), measure.column(data, "current")
-    time, current = measure.checked_sweep(time, current, "supply current")
-    if not time[0] <= start < time[-1]:
-        raise MeasureError("supply current: the window lies outside the run")
-    grid = np.linspace(start, time[-1], 4001)
-    return float(np.mean(np.interp(grid, time, current)))
-
-
-BENCHES = {name: globals()[name] for name in ("tuning", "stability", "dynrange", "detector", "wakeup", "powerdown")}
+BENCHES = {name: globals()[name] for name in ("tuning", "stability", "dynrange", "detector", "idle", "conversion", "wakeup", "powerdown")}
 
 
 def main(argv):
