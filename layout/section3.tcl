@@ -106,14 +106,11 @@ proc mos_row {type y devices} {
     set x_right [expr {$rows_x + 2.0 + $width}]
     foreach net $gate_nets {
         set gate_y($net) [expr {$centre + $top + 0.3 + [lsearch $gate_nets $net] * $track_pitch}]
-        hwire metal3 $x_left $x_right $gate_y($net)
-        stub $net $x_left $gate_y($net)
     }
     foreach net $diff_nets {
         set diff_y($net) [expr {$centre - $bottom - 0.3 - [lsearch $diff_nets $net] * $track_pitch}]
-        hwire metal3 $x_left $x_right $diff_y($net)
-        stub $net $x_left $diff_y($net)
     }
+    set diff_end($supply) [expr {$x_right - 0.3}]
 
     # devices
     set x [expr {$x_left + 1.5}]
@@ -128,6 +125,7 @@ proc mos_row {type y devices} {
             set gy [expr {$centre + $w / 2.0 + [gate_contact $w $l]}]
             vwire metal2 $gx $gy [expr {$gate_y($gate) + 0.15}]
             via 2 $gx $gate_y($gate)
+            set gate_end($gate) [expr {$gx + 0.2}]
         }
         for {set k 0} {$k <= $nf} {incr k} {
             set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
@@ -138,8 +136,21 @@ proc mos_row {type y devices} {
             }
             vwire metal2 $sx $centre [expr {$diff_y($net) - 0.15}]
             via 2 $sx $diff_y($net)
+            if {![info exists diff_end($net)] || $diff_end($net) < $sx + 0.2} {
+                set diff_end($net) [expr {$sx + 0.2}]
+            }
         }
         set x [expr {$x + $half + 0.8}]
+    }
+
+    # tracks, each cut at its last contact
+    foreach net $gate_nets {
+        hwire metal3 $x_left $gate_end($net) $gate_y($net)
+        stub $net $x_left $gate_y($net)
+    }
+    foreach net $diff_nets {
+        hwire metal3 $x_left $diff_end($net) $diff_y($net)
+        stub $net $x_left $diff_y($net)
     }
 
     # body ties along the row, joined to the supply track at both ends; an NMOS
@@ -181,7 +192,6 @@ proc npn_row {y base collectors} {
     set x_right [expr {$rows_x + 1.5 + $count * $npn_pitch_x}]
     foreach net $nets {
         set track_y($net) [expr {$y + 1.75 + [lsearch $nets $net] * 0.6}]
-        hwire metal3 $x_left $x_right $track_y($net)
         stub $net $x_left $track_y($net)
     }
     hwire metal1 [expr {$x_left + 0.2}] $x_right [expr {$y - 1.14}] 0.24
@@ -199,6 +209,10 @@ proc npn_row {y base collectors} {
         via 1 $x [expr {$y + 1.19}]
         vwire metal2 $x [expr {$y + 1.19}] [expr {$track_y($net) + 0.15}] 0.4
         via 2 $x $track_y($net)
+        set track_end($net) [expr {$x + 0.2}]
+    }
+    foreach net $nets {
+        hwire metal3 $x_left $track_end($net) $track_y($net)
     }
     return [expr {max($y + 3.78, $track_y([lindex $nets end]) + 0.5)}]
 }
@@ -228,12 +242,10 @@ proc res_block {y resistors} {
     set centre [expr {$y + [llength $bottom_nets] * $track_pitch + $longest / 2.0 + 1.5}]
     foreach net $bottom_nets {
         set bottom_y($net) [expr {$centre - $longest / 2.0 - 1.0 - [lsearch $bottom_nets $net] * $track_pitch}]
-        hwire metal3 $x_left $x_right $bottom_y($net)
         stub $net $x_left $bottom_y($net)
     }
     foreach net $top_nets {
         set top_y($net) [expr {$centre + $longest / 2.0 + 1.0 + [lsearch $top_nets $net] * $track_pitch}]
-        hwire metal3 $x_left $x_right $top_y($net)
         stub $net $x_left $top_y($net)
     }
 
@@ -253,15 +265,24 @@ proc res_block {y resistors} {
         }
         vwire metal2 $x [expr {$centre + $reach}] [expr {$top_y($first) + 0.15}] 0.36
         via 2 $x $top_y($first)
+        set top_end($first) [expr {$x + 0.2}]
         set end_x [expr {$x + ($segments - 1) * $pitch}]
         if {$segments % 2} {
             vwire metal2 $end_x [expr {$centre - $reach}] [expr {$bottom_y($last) - 0.15}] 0.36
             via 2 $end_x $bottom_y($last)
+            set bottom_end($last) [expr {$end_x + 0.2}]
         } else {
             vwire metal2 $end_x [expr {$centre + $reach}] [expr {$top_y($last) + 0.15}] 0.36
             via 2 $end_x $top_y($last)
+            set top_end($last) [expr {$end_x + 0.2}]
         }
         set x [expr {$x + $segments * $pitch}]
+    }
+    foreach net $bottom_nets {
+        hwire metal3 $x_left $bottom_end($net) $bottom_y($net)
+    }
+    foreach net $top_nets {
+        hwire metal3 $x_left $top_end($net) $top_y($net)
     }
     return [expr {$top_y([lindex $top_nets end]) + 0.5}]
 }
@@ -300,45 +321,56 @@ foreach cm {xcma xcmb} g {ga gb} {
 
 # DETECTOR TAILS
 set y [npn_row [expr {$y + $row_gap + 3.33}] VBD [list \
-    xdet_tail1 xdet_tail2 xdet_tail3 xdet_tailc xdet_tail1 xdet_tail2 \
-    xdet_tail3 xdet_tail4 xdet_tail1 xdet_tail2 xdet_tail3 xdet_tails]]
+    xdet_tail1 xdet_tail2 xdet_tail3 xdet_tailc xdet_tail4 xdet_tailr \
+    xdet_tails xdet_tail1 xdet_tail2 xdet_tail3 xdet_tail4]]
 
 # DETECTOR
+# Its offset loop and the sampled reference cancel the detector's own offsets,
+# so its pairs are drawn side by side without common centroid.
 set y [res_block [expr {$y + $row_gap}] {
-    {xdet_out1p VDDA 32.30 3}
-    {xdet_out1n VDDA 32.30 3}
-    {xdet_out2p VDDA 32.30 4}
-    {xdet_out2n VDDA 32.30 4}
-    {xdet_out3p VDDA 32.30 4}
-    {xdet_out3n VDDA 32.30 4}
-    {xdet_drain4 VDDA 32.30 6}
+    {xdet_in1p VCM 27.63 4}
+    {xdet_in1n VCM 27.63 4}
+    {xdet_out1p VDDA 28.76 6}
+    {xdet_out1n VDDA 28.76 6}
+    {xdet_out2p VDDA 32.36 8}
+    {xdet_out2n VDDA 32.36 8}
+    {xdet_tailr ENVP 32.00 6}
+    {xdet_fast ENVP 19.20 1}
+}]
+set y [res_block [expr {$y + $row_gap}] {
+    {xdet_out3p VDDA 32.36 8}
+    {xdet_out3n VDDA 32.36 8}
+    {xdet_out4p VDDA 32.30 4}
+    {xdet_out4n VDDA 32.30 4}
+    {xdet_drainr VDDA 32.30 4}
     {xdet_filter_p VDDA 32.30 8}
     {xdet_filter_n VDDA 32.30 8}
-    {xdet_tail4 ENVP 32.00 6}
-    {xdet_fast ENVP 19.20 1}
 }]
 set y [mos_row pmos [expr {$y + $row_gap}] {
     {xreset_p 0.50 0.13 1 xdet_reset_b DET_RST VDDA}
-    {xsample_p 0.30 0.13 1 ENVP xdet_reset_b ENVN}
 }]
 set y [mos_row nmos [expr {$y + $row_gap}] {
     {xreset_n 0.30 0.5 1 xdet_reset_b DET_RST VSS}
-    {xpair1_p 2.67 0.3 1 xdet_out1n OUTP xdet_tail1}
+    {xpair1_p 1.78 0.3 1 xdet_out1n xdet_in1p xdet_tail1}
+    {xneut_p 0.89 0.3 1 xdet_out1p xdet_in1p xdet_out1p}
     {xsteer_p 1.49 0.13 1 xdet_out1p DET_RST xdet_tail1}
     {xsteer_n 1.49 0.13 1 xdet_out1n DET_RST xdet_tail1}
-    {xpair1_n 2.67 0.3 1 xdet_out1p OUTN xdet_tail1}
+    {xneut_n 0.89 0.3 1 xdet_out1n xdet_in1n xdet_out1n}
+    {xpair1_n 1.78 0.3 1 xdet_out1p xdet_in1n xdet_tail1}
     {xcorrect_p 0.50 2.70 1 xdet_out1p xdet_filter_p xdet_tailc}
     {xcorrect_n 0.50 2.70 1 xdet_out1n xdet_filter_n xdet_tailc}
-    {xpair2_p 2.97 0.13 1 xdet_out2n xdet_out1p xdet_tail2}
-    {xpair2_n 2.97 0.13 1 xdet_out2p xdet_out1n xdet_tail2}
-    {xpair3_p 2.97 0.13 1 xdet_out3n xdet_out2p xdet_tail3}
-    {xpair3_n 2.97 0.13 1 xdet_out3p xdet_out2n xdet_tail3}
-    {xpair4_p 8.92 0.13 1 xdet_drain4 xdet_out3p xdet_tail4}
-    {xpair4_n 8.92 0.13 1 xdet_drain4 xdet_out3n xdet_tail4}
+    {xpair2_p 1.98 0.13 1 xdet_out2n xdet_out1p xdet_tail2}
+    {xpair2_n 1.98 0.13 1 xdet_out2p xdet_out1n xdet_tail2}
+    {xpair3_p 1.98 0.13 1 xdet_out3n xdet_out2p xdet_tail3}
+    {xpair3_n 1.98 0.13 1 xdet_out3p xdet_out2n xdet_tail3}
     {xsense_p 0.30 1.35 1 xdet_filter_n xdet_out3p xdet_tails}
     {xsense_n 0.30 1.35 1 xdet_filter_p xdet_out3n xdet_tails}
-    {xfast_sw 1.00 0.13 1 xdet_tail4 DET_RST xdet_fast}
-    {xsample_n 0.30 0.13 1 ENVP DET_RST ENVN}
+    {xpair4_p 2.97 0.2 1 xdet_out4n xdet_out3p xdet_tail4}
+    {xpair4_n 2.97 0.2 1 xdet_out4p xdet_out3n xdet_tail4}
+    {xpairr_p 2.97 0.13 1 xdet_drainr xdet_out4p xdet_tailr}
+    {xpairr_n 2.97 0.13 1 xdet_drainr xdet_out4n xdet_tailr}
+    {xfast_sw 1.00 0.13 1 xdet_tailr DET_RST xdet_fast}
+    {xsample 0.15 0.13 1 ENVP DET_RST ENVN}
 }]
 
 # CMFB AMPLIFIERS
@@ -404,15 +436,23 @@ set y [cmfb_rows $y xcma ga ap an]
 # other nets share columns where their spans leave a gap.
 set caps [list \
     {25.8 ENVP VDDA} {25.8 ENVN VDDA} {28.40 xdet_filter_p xdet_filter_n} \
-    {28.87 ap VSS} {28.87 an VSS} {28.87 OUTP VSS} {28.87 OUTN VSS}]
+    {28.87 ap VSS} {28.87 an VSS} {28.87 OUTP VSS} {28.87 OUTN VSS} \
+    {11.50 OUTP xdet_in1p} {11.50 OUTN xdet_in1n}]
 set cap_y 4.0
 set placed {}
+
+# Height of the plate contacts above and below the centre
+proc plate_reach {size} {
+    return [expr {min(8.7, $size / 2.0 - 2.6)}]
+}
+
 foreach cap $caps {
     lassign $cap size top bottom
     if {$top eq "ap"} {set cap_y [expr {max($cap_y, $caps_bottom)}]}
     set half [expr {$size / 2.0 + 0.6}]
     set cy [expr {$cap_y + $half}]
-    lappend stubs [list $top 0 [expr {$cy + 8.7}] plate] [list $bottom 0 [expr {$cy - 9.0}] plate]
+    set reach [plate_reach $size]
+    lappend stubs [list $top 0 [expr {$cy + $reach}] plate] [list $bottom 0 [expr {$cy - $reach - 0.3}] plate]
     lappend placed [list $cy {*}$cap]
     set cap_y [expr {$cap_y + 2.0 * $half + 3.0}]
 }
@@ -435,11 +475,13 @@ foreach s $stubs {
     set net [lindex $s 0]
     if {[lsearch $nets $net] < 0} {lappend nets $net}
 }
-set fixed {VB ap VCM an CMFB_EN OUTP DET_RST OUTN}
+# An empty column (-) on each side of an integrating node halves its coupling
+# to the neighbouring trunks.
+set fixed {VB - ap - VCM - an - CMFB_EN - OUTP - DET_RST - OUTN}
 set column_top {}
 foreach net [lreverse $fixed] {
-    set column($net) [llength $column_top]
-    lappend column_top [lindex [span $net] 1]
+    if {$net ne "-"} {set column($net) [llength $column_top]}
+    lappend column_top 1e9
 }
 set rest {}
 foreach net $nets {
@@ -487,12 +529,14 @@ foreach entry $placed {
     set cx [expr {$caps_x + 15.035}]
     place $cell $cx $cy
     set top_x [trunk_x $top]
-    rect metal6 [expr {$cx + $half - 5.0}] [expr {$cy + 8.0}] [expr {$top_x + 0.85}] [expr {$cy + 9.7}]
-    rect via5 [expr {$top_x - 0.5}] [expr {$cy + 8.35}] [expr {$top_x + 0.5}] [expr {$cy + 9.35}]
-    rect via4 [expr {$top_x - 0.15}] [expr {$cy + 8.55}] [expr {$top_x + 0.15}] [expr {$cy + 8.85}]
+    set ty [expr {$cy + [plate_reach $size]}]
+    rect metal6 [expr {$cx + $half - 5.0}] [expr {$ty - 0.7}] [expr {$top_x + 0.85}] [expr {$ty + 1.0}]
+    rect via5 [expr {$top_x - 0.5}] [expr {$ty - 0.35}] [expr {$top_x + 0.5}] [expr {$ty + 0.65}]
+    rect via4 [expr {$top_x - 0.15}] [expr {$ty - 0.15}] [expr {$top_x + 0.15}] [expr {$ty + 0.15}]
     set bottom_x [trunk_x $bottom]
-    rect metal5 [expr {$cx + $half - 1.0}] [expr {$cy - 10.0}] [expr {$bottom_x + 0.5}] [expr {$cy - 8.0}]
-    rect via4 [expr {$bottom_x - 0.15}] [expr {$cy - 9.15}] [expr {$bottom_x + 0.15}] [expr {$cy - 8.85}]
+    set by [expr {$cy - [plate_reach $size] - 0.3}]
+    rect metal5 [expr {$cx + $half - 1.0}] [expr {$by - 1.0}] [expr {$bottom_x + 0.5}] [expr {$by + 1.0}]
+    rect via4 [expr {$bottom_x - 0.15}] [expr {$by - 0.15}] [expr {$bottom_x + 0.15}] [expr {$by + 0.15}]
 }
 
 # PORTS
