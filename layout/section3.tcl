@@ -327,24 +327,25 @@ set y [npn_row [expr {$y + $row_gap + 3.33}] VBD [list \
 # DETECTOR
 # Its offset loop and the sampled reference cancel the detector's own offsets,
 # so its pairs are drawn side by side without common centroid.
+# The input bias resistors come last, so the coupled inputs stay short.
 set y [res_block [expr {$y + $row_gap}] {
-    {xdet_in1p VCM 27.63 4}
-    {xdet_in1n VCM 27.63 4}
     {xdet_out1p VDDA 28.76 6}
     {xdet_out1n VDDA 28.76 6}
     {xdet_out2p VDDA 32.36 8}
     {xdet_out2n VDDA 32.36 8}
+    {xdet_out3p VDDA 32.36 8}
+    {xdet_out3n VDDA 32.36 8}
     {xdet_tailr ENVP 32.00 6}
     {xdet_fast ENVP 19.20 1}
 }]
 set y [res_block [expr {$y + $row_gap}] {
-    {xdet_out3p VDDA 32.36 8}
-    {xdet_out3n VDDA 32.36 8}
     {xdet_out4p VDDA 32.30 4}
     {xdet_out4n VDDA 32.30 4}
     {xdet_drainr VDDA 32.30 4}
     {xdet_filter_p VDDA 32.30 8}
     {xdet_filter_n VDDA 32.30 8}
+    {xdet_in1p VCM 27.63 4}
+    {xdet_in1n VCM 27.63 4}
 }]
 set y [mos_row pmos [expr {$y + $row_gap}] {
     {xreset_p 0.50 0.13 1 xdet_reset_b DET_RST VDDA}
@@ -434,28 +435,35 @@ set y [cmfb_rows $y xcma ga ap an]
 # integrating nodes take the columns next to the rows, each between two quiet
 # nets, to keep the coupling between the two sides of a node pair low. The
 # other nets share columns where their spans leave a gap.
-set caps [list \
-    {25.8 ENVP VDDA} {25.8 ENVN VDDA} {28.40 xdet_filter_p xdet_filter_n} \
-    {28.87 ap VSS} {28.87 an VSS} {28.87 OUTP VSS} {28.87 OUTN VSS} \
-    {11.50 OUTP xdet_in1p} {11.50 OUTN xdet_in1n}]
-set cap_y 4.0
-set placed {}
-
-# Height of the plate contacts above and below the centre
+# The capacitors are placed first, because their plate stubs count in the spans.
+# Plate contacts sit this far above and below the centre
 proc plate_reach {size} {
     return [expr {min(8.7, $size / 2.0 - 2.6)}]
 }
 
-foreach cap $caps {
-    lassign $cap size top bottom
-    if {$top eq "ap"} {set cap_y [expr {max($cap_y, $caps_bottom)}]}
-    set half [expr {$size / 2.0 + 0.6}]
-    set cy [expr {$cap_y + $half}]
-    set reach [plate_reach $size]
-    lappend stubs [list $top 0 [expr {$cy + $reach}] plate] [list $bottom 0 [expr {$cy - $reach - 0.3}] plate]
-    lappend placed [list $cy {*}$cap]
-    set cap_y [expr {$cap_y + 2.0 * $half + 3.0}]
+# Stacks capacitors upwards from y and leaves a plate stub for each
+proc stack_caps {y caps} {
+    global placed stubs
+    foreach cap $caps {
+        lassign $cap size top bottom
+        set half [expr {$size / 2.0 + 0.6}]
+        set cy [expr {$y + $half}]
+        set reach [plate_reach $size]
+        lappend stubs [list $top 0 [expr {$cy + $reach}] plate] [list $bottom 0 [expr {$cy - $reach - 0.3}] plate]
+        lappend placed [list $cy {*}$cap]
+        set y [expr {$y + 2.0 * $half + 3.0}]
+    }
+    return $y
 }
+
+# The detector's own capacitors sit beside the tail array. The coupling pair
+# ends where the B amplifier starts, next to the detector's input gates, and
+# the integrating capacitors each lie within the span of their own node's rows.
+set placed {}
+stack_caps 4.0 {{25.8 ENVP VDDA} {25.8 ENVN VDDA} {28.40 xdet_filter_p xdet_filter_n}}
+set coupling {{11.50 OUTP xdet_in1p} {11.50 OUTN xdet_in1n}}
+stack_caps [expr {$caps_bottom - 2 * (11.5 + 1.2 + 3.0)}] $coupling
+stack_caps $caps_bottom {{28.87 OUTP VSS} {28.87 OUTN VSS} {28.87 ap VSS} {28.87 an VSS}}
 
 proc span {net} {
     set low 1e9
@@ -518,9 +526,7 @@ foreach net $nets {
 }
 
 # CAPACITORS
-# The detector's capacitors sit beside the tail array, the integrating ones
-# beside the section rows. Each top plate leaves on TopMetal1 to its trunk and
-# each bottom plate on Metal5.
+# Each top plate leaves on TopMetal1 to its trunk and each bottom plate on Metal5.
 set caps_x [expr {$rows_x - 1.0 - [llength $column_top] * $trunk_pitch - 34.0}]
 foreach entry $placed {
     lassign $entry cy size top bottom
