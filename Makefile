@@ -11,11 +11,12 @@ VENV := build/python
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all wakeup test measure-tests plot-check signoff plots python-packages clean
+.PHONY: all wakeup test measure-tests plot-check signoff section-signoff plots python-packages clean
 
 all: wakeup
 
 include rtl/sequencer.mk
+include layout/layout.mk
 
 python-packages: $(VENV)/installed
 
@@ -27,13 +28,13 @@ $(VENV)/installed: tools/requirements.txt
 	touch $@
 
 # MAIN JOB
-wakeup: python-packages sequencer
+wakeup: python-packages sequencer layout
 	signoff sim $(CONFIG) wakeup --corner tt
 	$(PYTHON) tools/plot.py wakeup $(RUNS)/wakeup.txt build/wakeup_tt.png
 	@echo "envelopes plotted in build/wakeup_tt.png"
 
 # TESTS
-test: measure-tests signoff
+test: measure-tests section3-check section-signoff signoff
 
 measure-tests: python-packages sequencer
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -41,11 +42,17 @@ measure-tests: python-packages sequencer
 plot-check: python-packages
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests/test_plot.py
 
-signoff: python-packages sequencer
+# The cascade simulates the extracted section 3, so the layout is built first.
+signoff: python-packages sequencer layout
 	signoff run $(CONFIG) -j $(JOBS)
 
+section-signoff: python-packages layout
+	signoff run signoff/section.toml -j $(JOBS)
+
+section3-netlist section3-check: python-packages
+
 # DATASHEET PLOTS
-plots: python-packages sequencer
+plots: python-packages sequencer layout
 	signoff sim $(CONFIG) tuning --corner tt
 	$(PYTHON) tools/plot.py tuning build/signoff/tiacs.sim.tuning/spec/tuning/tt/tuning.txt doc/tuning_tt.png
 	signoff sim $(CONFIG) wakeup --corner tt

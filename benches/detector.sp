@@ -3,6 +3,7 @@ TIACS detector transfer at tap 1, fed by the buffer and section 1
 .include cells/bias.sp
 .include cells/buffer.sp
 .include cells/section.sp
+.include cells/section3.sp
 .include cells/cmfb.sp
 .include cells/detector.sp
 .include benches/fixture.inc

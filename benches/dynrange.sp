@@ -3,6 +3,7 @@ TIACS dynamic range at the 55.2 MHz tap, buffer and sections 1 to 4
 .include cells/bias.sp
 .include cells/buffer.sp
 .include cells/section.sp
+.include cells/section3.sp
 .include cells/cmfb.sp
 .include cells/detector.sp
 .include benches/fixture.inc
@@ -31,8 +32,7 @@ xs1 tap0p tap0n tap1p tap1n envp1 envn1 vb1 vb1 vcm cmfb_en det_rst vdda 0 secti
 + wscale=1.00000 cap=0.91p dscale=1.00000 cfilter=0.90p dunits=3
 xs2 tap1p tap1n tap2p tap2n envp2 envn2 vb2 vb2 vcm cmfb_en det_rst vdda 0 section
 + wscale=0.74294 cap=1.11p dscale=0.74294 cfilter=0.90p dunits=3
-xs3 tap2p tap2n tap3p tap3n envp3 envn3 vb3 vb2 vcm cmfb_en det_rst vdda 0 section
-+ wscale=0.55196 cap=1.25p dscale=0.74294 cfilter=1.21p dunits=2
+xs3 tap2p tap2n tap3p tap3n envp3 envn3 vb3 vb2 vcm cmfb_en det_rst vdda 0 section3
 xs4 tap3p tap3n tap4p tap4n envp4 envn4 vb4 vb3 vcm cmfb_en det_rst vdda 0 section
 + wscale=0.41008 cap=1.34p dscale=0.55196 cfilter=1.21p dunits=2
 * wire loads as in the core

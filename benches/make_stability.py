@@ -18,6 +18,7 @@ HEAD = """TIACS stability, section shapes and the loop gain of every CMFB and li
 .include cells/bias.sp
 .include cells/buffer.sp
 .include cells/section.sp
+.include cells/section3.sp
 .include cells/cmfb.sp
 .include cells/detector.sp
 .include benches/fixture.inc

@@ -5,6 +5,7 @@ TIACS power-down current, synthesised sequencer on kit cells, clock running
 .include cells/bias.sp
 .include cells/buffer.sp
 .include cells/section.sp
+.include cells/section3.sp
 .include cells/cmfb.sp
 .include cells/detector.sp
 .include build/rtl/sequencer.spice

@@ -4,6 +4,7 @@ TIACS tuning, tap responses of the core at every tap
 .include cells/bias.sp
 .include cells/buffer.sp
 .include cells/section.sp
+.include cells/section3.sp
 .include cells/cmfb.sp
 .include cells/detector.sp
 .include benches/fixture.inc

@@ -5,6 +5,7 @@ TIACS wake-up, whole circuit from PD release on a 12.5 MHz tone
 .include cells/bias.sp
 .include cells/buffer.sp
 .include cells/section.sp
+.include cells/section3.sp
 .include cells/cmfb.sp
 .include cells/detector.sp
 .include benches/sequencer_cosim.inc

@@ -3,7 +3,7 @@ MAGIC_RC     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE   ?= python3
 PYTHON       ?= python3
 
-.PHONY: layout section3-netlist section3-check layout-tests
+.PHONY: layout section3-netlist section3-check
 
 layout: $(LAYOUT_BUILD)/section3.gds
 
@@ -23,12 +23,8 @@ section3-check:
 	mkdir -p $(LAYOUT_BUILD)
 	$(PYTHON) layout/section3_netlist.py cells/core.sp cells/section.sp cells/cmfb.sp cells/detector.sp $(LAYOUT_BUILD)/section3.sp
 	diff -u cells/section3.sp $(LAYOUT_BUILD)/section3.sp \
-	    || { echo "cells/section3.sp differs from cells/section.sp; run make section3-netlist"; exit 1; }
+	    || { echo "cells/section3.sp differs from cells/section.sp or from xs3 in cells/core.sp; run make section3-netlist"; exit 1; }
 
 # PLOT
 doc/section3_layout.png: $(LAYOUT_BUILD)/section3.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $< $@
-
-# TESTS OF THE SECTION BENCH SCRIPT
-layout-tests:
-	$(PYTHON) -m pytest -q layout

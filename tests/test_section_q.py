@@ -6,11 +6,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "layout"))
 import section_q  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-SCRIPT = Path(__file__).resolve().parent / "section_q.py"
+SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "section_q.py"
 
 
 def write_section(path, tap2, tap3, freq):
