@@ -14,7 +14,7 @@ The pole of each section is set by its tail current. The currents fall by 1.346 
 
 ## Results
 
-Every figure comes from the schematic, with junction areas and estimated wire loads, as the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). No layout is drawn yet, so no figure is extracted, and the real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons. A row marked open has a corner or a sample that gave no figure, and its cells hold the figures of the runs that did.
+Every figure comes from the schematic, with junction areas and estimated wire loads, as the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). The table below predates the layout of section 3. That section is now drawn (`make layout`, `signoff run signoff/section.toml`), and the sign-off run simulates its extracted netlist in the cascade, so the next run's table will carry it. The real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons. A row marked open has a corner or a sample that gave no figure, and its cells hold the figures of the runs that did.
 
 <!-- results -->
 <!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv -->
