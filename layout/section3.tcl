@@ -14,6 +14,7 @@ set track_pitch 1.0
 set row_gap 2.0
 set trunk_pitch 1.0
 set rows_x 0.0
+set integrating {ap an OUTP OUTN}
 set stubs {}
 
 # PRIMITIVES
@@ -76,6 +77,21 @@ proc gate_contact {w l} {
     return $offset
 }
 
+# Track slots of a list of nets. Two integrating nodes in a row get an empty
+# slot between them, because their coupling loads the node pair twice over.
+proc slots {nets} {
+    set slot 0
+    set previous ""
+    set result {}
+    foreach net $nets {
+        if {$net in $::integrating && $previous in $::integrating} {incr slot}
+        lappend result $net $slot
+        incr slot
+        set previous $net
+    }
+    return $result
+}
+
 proc mos_row {type y devices} {
     global rows_x track_pitch
 
@@ -101,14 +117,16 @@ proc mos_row {type y devices} {
     set supply [expr {$type eq "nmos" ? "VSS" : "VDDA"}]
     if {[lsearch $diff_nets $supply] < 0} {lappend diff_nets $supply}
     set diff_nets [concat [lsearch -all -inline -not $diff_nets $supply] [list $supply]]
-    set centre [expr {$y + $bottom + [llength $diff_nets] * $track_pitch + 1.0}]
+    array set gate_slot [slots $gate_nets]
+    array set diff_slot [slots $diff_nets]
+    set centre [expr {$y + $bottom + ($diff_slot($supply) + 1) * $track_pitch + 1.0}]
     set x_left $rows_x
     set x_right [expr {$rows_x + 2.0 + $width}]
     foreach net $gate_nets {
-        set gate_y($net) [expr {$centre + $top + 0.3 + [lsearch $gate_nets $net] * $track_pitch}]
+        set gate_y($net) [expr {$centre + $top + 0.3 + $gate_slot($net) * $track_pitch}]
     }
     foreach net $diff_nets {
-        set diff_y($net) [expr {$centre - $bottom - 0.3 - [lsearch $diff_nets $net] * $track_pitch}]
+        set diff_y($net) [expr {$centre - $bottom - 0.3 - $diff_slot($net) * $track_pitch}]
     }
     set diff_end($supply) [expr {$x_right - 0.3}]
 
