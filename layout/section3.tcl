@@ -340,56 +340,66 @@ foreach cm {xcma xcmb} g {ga gb} {
 # DETECTOR TAILS
 set y [npn_row [expr {$y + $row_gap + 3.33}] VBD [list \
     xdet_tail1 xdet_tail2 xdet_tail3 xdet_tailc xdet_tail4 xdet_tailr \
-    xdet_tails xdet_tail1 xdet_tail2 xdet_tail3 xdet_tail4]]
+    xdet_tails xdet_ref2 xdet_tail1 xdet_tail2 xdet_tail3 xdet_tail4]]
 
 # DETECTOR
 # Its offset loop and the sampled reference cancel the detector's own offsets,
 # so its pairs are drawn side by side without common centroid.
-# The input bias resistors come last, so the coupled inputs stay short.
+# The inverters and the rectifier's power-down switches sit below the
+# resistors, and the input bias resistors come last, so the coupled inputs
+# stay short.
+set y [mos_row pmos [expr {$y + $row_gap}] {
+    {xreset_p 0.50 0.13 1 xdet_reset_b DET_RST VDDA}
+    {xenable_p 0.50 0.13 1 xdet_enable_b BIAS_EN VDDA}
+    {xdrainr_sw 2.00 0.13 1 xdet_drainr xdet_enable_b VDDA}
+}]
+set y [mos_row nmos [expr {$y + $row_gap}] {
+    {xreset_n 0.30 0.5 1 xdet_reset_b DET_RST VSS}
+    {xenable_n 0.30 0.5 1 xdet_enable_b BIAS_EN VSS}
+    {xtailr_pd 0.50 0.13 1 xdet_tailr xdet_enable_b VSS}
+}]
 set y [res_block [expr {$y + $row_gap}] {
-    {xdet_out1p VDDA 28.76 6}
-    {xdet_out1n VDDA 28.76 6}
-    {xdet_out2p VDDA 32.36 8}
-    {xdet_out2n VDDA 32.36 8}
+    {xdet_out1p VDDA 32.36 8}
+    {xdet_out1n VDDA 32.36 8}
+    {xdet_out2p VDDA 28.76 6}
+    {xdet_out2n VDDA 28.76 6}
     {xdet_out3p VDDA 32.36 8}
     {xdet_out3n VDDA 32.36 8}
     {xdet_tailr ENVP 32.00 6}
     {xdet_fast ENVP 19.20 1}
 }]
 set y [res_block [expr {$y + $row_gap}] {
-    {xdet_out4p VDDA 32.30 4}
-    {xdet_out4n VDDA 32.30 4}
-    {xdet_drainr VDDA 32.30 4}
+    {xdet_out4p VDDA 32.30 8}
+    {xdet_out4n VDDA 32.30 8}
     {xdet_filter_p VDDA 32.30 8}
     {xdet_filter_n VDDA 32.30 8}
+    {xdet_ref2 VDDA 32.30 8}
+    {xdet_in2p xdet_ref2 27.78 6}
+    {xdet_in2n xdet_ref2 27.78 6}
     {xdet_in1p VCM 27.63 4}
     {xdet_in1n VCM 27.63 4}
 }]
-set y [mos_row pmos [expr {$y + $row_gap}] {
-    {xreset_p 0.50 0.13 1 xdet_reset_b DET_RST VDDA}
-}]
 set y [mos_row nmos [expr {$y + $row_gap}] {
-    {xreset_n 0.30 0.5 1 xdet_reset_b DET_RST VSS}
     {xpair1_p 1.78 0.3 1 xdet_out1n xdet_in1p xdet_tail1}
     {xneut_p 0.89 0.3 1 xdet_out1p xdet_in1p xdet_out1p}
     {xsteer_p 1.49 0.13 1 xdet_out1p DET_RST xdet_tail1}
     {xsteer_n 1.49 0.13 1 xdet_out1n DET_RST xdet_tail1}
     {xneut_n 0.89 0.3 1 xdet_out1n xdet_in1n xdet_out1n}
     {xpair1_n 1.78 0.3 1 xdet_out1p xdet_in1n xdet_tail1}
-    {xcorrect_p 0.50 2.70 1 xdet_out1p xdet_filter_p xdet_tailc}
-    {xcorrect_n 0.50 2.70 1 xdet_out1n xdet_filter_n xdet_tailc}
-    {xpair2_p 1.98 0.13 1 xdet_out2n xdet_out1p xdet_tail2}
-    {xpair2_n 1.98 0.13 1 xdet_out2p xdet_out1n xdet_tail2}
+    {xpair2_p 1.98 0.13 1 xdet_out2n xdet_in2p xdet_tail2}
+    {xpair2_n 1.98 0.13 1 xdet_out2p xdet_in2n xdet_tail2}
+    {xcorrect_p 0.50 2.70 1 xdet_out2p xdet_filter_p xdet_tailc}
+    {xcorrect_n 0.50 2.70 1 xdet_out2n xdet_filter_n xdet_tailc}
     {xpair3_p 1.98 0.13 1 xdet_out3n xdet_out2p xdet_tail3}
     {xpair3_n 1.98 0.13 1 xdet_out3p xdet_out2n xdet_tail3}
     {xsense_p 0.30 1.35 1 xdet_filter_n xdet_out3p xdet_tails}
     {xsense_n 0.30 1.35 1 xdet_filter_p xdet_out3n xdet_tails}
-    {xpair4_p 2.97 0.2 1 xdet_out4n xdet_out3p xdet_tail4}
-    {xpair4_n 2.97 0.2 1 xdet_out4p xdet_out3n xdet_tail4}
+    {xpair4_p 0.74 0.2 1 xdet_out4n xdet_out3p xdet_tail4}
+    {xpair4_n 0.74 0.2 1 xdet_out4p xdet_out3n xdet_tail4}
     {xpairr_p 2.97 0.13 1 xdet_drainr xdet_out4p xdet_tailr}
     {xpairr_n 2.97 0.13 1 xdet_drainr xdet_out4n xdet_tailr}
     {xfast_sw 1.00 0.13 1 xdet_tailr DET_RST xdet_fast}
-    {xsample 0.15 0.13 1 ENVP DET_RST ENVN}
+    {xsample 0.30 0.13 1 ENVP DET_RST ENVN}
 }]
 
 # CMFB AMPLIFIERS
@@ -474,13 +484,15 @@ proc stack_caps {y caps} {
     return $y
 }
 
-# The detector's own capacitors sit beside the tail array. The coupling pair
-# ends where the B amplifier starts, next to the detector's input gates, and
-# the integrating capacitors each lie within the span of their own node's rows.
+# The hold and filter capacitors sit beside the tail array. The two coupling
+# pairs end where the B amplifier starts, next to the detector's gain rows and
+# its input gates, and the integrating capacitors each lie within the span of
+# their own node's rows.
 set placed {}
-stack_caps 4.0 {{25.8 ENVP VDDA} {25.8 ENVN VDDA} {28.40 xdet_filter_p xdet_filter_n}}
-set coupling {{11.50 OUTP xdet_in1p} {11.50 OUTN xdet_in1n}}
-stack_caps [expr {$caps_bottom - 2 * (11.5 + 1.2 + 3.0)}] $coupling
+stack_caps 4.0 {{25.8 ENVP VDDA} {25.8 ENVN VDDA} {15.05 xdet_filter_p xdet_filter_n}}
+set coupling {{11.50 xdet_out1p xdet_in2p} {11.50 xdet_out1n xdet_in2n}
+    {11.50 OUTP xdet_in1p} {11.50 OUTN xdet_in1n}}
+stack_caps [expr {$caps_bottom - 4 * (11.5 + 1.2 + 3.0)}] $coupling
 stack_caps $caps_bottom {{28.87 OUTP VSS} {28.87 OUTN VSS} {28.87 ap VSS} {28.87 an VSS}}
 
 proc span {net} {
@@ -565,7 +577,7 @@ foreach entry $placed {
 
 # PORTS
 set index 1
-foreach net {INP INN OUTP OUTN ENVP ENVN VB VBD VCM CMFB_EN DET_RST VDDA VSS} {
+foreach net {INP INN OUTP OUTN ENVP ENVN VB VBD VCM BIAS_EN CMFB_EN DET_RST VDDA VSS} {
     set x [trunk_x $net]
     set high [lindex [span $net] 1]
     box [expr {$x - 0.16}]um [expr {$high - 0.2}]um [expr {$x + 0.16}]um [expr {$high + 0.2}]um
