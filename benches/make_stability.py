@@ -61,7 +61,17 @@ def main():
         lines.append(f"i{name}p 0 {first} dc 0 ac 0")
         if second != first:
             lines.append(f"i{name}n 0 {second} dc 0 ac 0")
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "", "* SECTION SHAPES"]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", ""]
+
+    # Only the probed nodes are saved. Keeping every node of the 37 runs took 3 GB of memory.
+    nodes = [f"xcore.tap{k}{side}" for k in range(TAPS + 1) for side in "pn"]
+    for _, x, pair in LOOPS + LINE:
+        for node in (x, *pair):
+            if node not in nodes:
+                nodes.append(node)
+    lines.append("save " + " ".join(nodes[:6]))
+    lines += ["+ " + " ".join(nodes[start:start + 6]) for start in range(6, len(nodes), 6)]
+    lines += ["", "* SECTION SHAPES"]
     lines.append("ac dec 40 100k 1g")
     lines.append("let buf = v(xcore.tap0p) - v(xcore.tap0n)")
     lines += [f"let tap{k} = v(xcore.tap{k}p) - v(xcore.tap{k}n)" for k in range(1, TAPS + 1)]

@@ -26,7 +26,8 @@ xtop_diode top_collector top_collector VDDA VDDA sg13_lv_pmos w=12u l=1u ng=12
 xtop_copy top_error top_collector VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 $ I(Q0)/12
 xtop_sink_upper top_error reference top_sink_mid VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 $ IBIAS/12
 xtop_sink_lower top_sink_mid reference VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
-xtop_comp top_error VDDA cap_cmim w=15u l=15u $ dominant pole
+xtop_comp top_zero VDDA cap_cmim w=15u l=15u $ dominant pole
+xtop_zero top_error top_zero VSS rppd w=0.5u l=38u $ 20 kohm, zero at 23 MHz for the crossover phase
 xtop_pullup top_error BIAS_EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 xtop_driver VB1 top_error VDDA VDDA sg13_lv_pmos w=24u l=0.5u ng=2 $ sources the line current
 
