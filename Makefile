@@ -17,6 +17,7 @@ all: wakeup
 
 include rtl/sequencer.mk
 include layout/layout.mk
+include benches/crossings.mk
 
 python-packages: $(VENV)/installed
 

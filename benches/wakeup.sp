@@ -66,7 +66,7 @@ save vdda pd ready envp1 envn1 envp2 envn2 envp3 envn3 envp4 envn4 envp5 envn5 e
 + xdut.xcore.tap3p xdut.xcore.tap3n xdut.xcore.tap4p xdut.xcore.tap4n
 + xdut.xcore.tap5p xdut.xcore.tap5n xdut.xcore.tap6p xdut.xcore.tap6n
 + xdut.xcore.tap7p xdut.xcore.tap7n xdut.xcore.tap8p xdut.xcore.tap8n
-tran 0.5n 3.1u 0 0.5n
+tran 0.5n 3.6u 0 0.5n
 
 * ENVELOPES AND READY
 let env1 = v(envp1) - v(envn1)

@@ -4,9 +4,9 @@
 // COUNTS
 // Both modules take their defaults from here, because the wake-up bench runs sequencer_logic alone.
 package sequencer_counts;
-  localparam int BIAS   = 25;  // bias loops and VCM settle in about 460 ns
-  localparam int CMFB   = 20;  // tap 8 common mode settles in about 370 ns
-  localparam int SETTLE = 40;  // envelope RC to within 10% at slow
+  localparam int BIAS   = 25;  // line ends within 1 mV in 311 ns at slow
+  localparam int CMFB   = 29;  // every node pair within 50 mV of VCM 480 ns after CMFB_EN at slow
+  localparam int SETTLE = 33;  // every envelope within 10% 550 ns after release at slow
 endpackage
 
 module sequencer #(
