@@ -360,16 +360,17 @@ def held_rise(time, signal, level):
 
 # WAKE-UP
 
-def wakeup(time, envelopes, release, ready):
+def wakeup(time, envelopes, release, ready, window=0.5e-6):
     """Wake-up time and READY margin from the tap envelopes and the READY waveform of one run.
 
     ready is READY over the supply, 0 to 1. Returns the time from release until the last tap settles
     within 10% of its final value, READY's rise less that moment (negative where READY came first),
-    and the final values. A READY that falls again before the end of the run fails.
+    and the final values, each the mean of the last window. A READY that falls again before the end
+    of the run fails.
     """
     if len(envelopes) != TAPS:
         raise MeasureError(f"wake-up: need {TAPS} envelopes")
-    finals = [final_value(time, envelope) for envelope in envelopes]
+    finals = [final_value(time, envelope, window=window) for envelope in envelopes]
     settled = max(settle_time(time, envelope, final) for envelope, final in zip(envelopes, finals))
     ready_time = held_rise(time, ready, 0.5)
     return settled - release, ready_time - settled, finals

@@ -15,6 +15,9 @@ from measure import MeasureError, TAPS
 
 CM_NODES = ("a", "b")
 CM_WINDOW = 0.5e-6         # last part of the wake-up run held to the common-mode limit
+# Final envelopes are window means of 0.52 us, 13 periods of the ripple at twice the 12.5 MHz tone.
+# Windows of 0.5 us hold half a ripple period, which moved the means by 0.15% from window to window.
+FINAL_WINDOW = 0.52e-6
 PD_WINDOW = 100e-9         # five clock periods, so the clock's charge falls evenly in each window
 PD_TOLERANCE = 0.2e-6      # current still to come after the run, 2% of the power-down limit
 OFFSET_MINIMUM = 3e-3      # tap offset that shows the detector's offset case took effect
@@ -164,7 +167,7 @@ def wakeup(folder):
     time = measure.column(data, "time")
     release = measure.crossing_time(time, measure.column(data, "pd"), 0.5, rising=False)
     envelopes = [measure.column(data, f"env{k}") for k in range(1, TAPS + 1)]
-    wake, margin, finals = measure.wakeup(time, envelopes, release, measure.column(data, "ready"))
+    wake, margin, finals = measure.wakeup(time, envelopes, release, measure.column(data, "ready"), FINAL_WINDOW)
     for k, level in enumerate(finals, 1):
         say(f"env{k}_mv", level * 1e3)
     say("wake_us", wake * 1e6)

@@ -20,7 +20,7 @@ xs2 tap1p tap1n tap2p tap2n ENVP2 ENVN2 vb2 vb2 vcm BIAS_EN CMFB_EN DET_RST VDDA
 * Section 3 is the drawn cell. The comment below it holds the parameters that its schematic
 * was generated with, and make section3-check compares the two.
 xs3 tap2p tap2n tap3p tap3n ENVP3 ENVN3 vb3 vb2 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section3
-* drawn as section wscale=0.55196 cap=1.25p dscale=0.74294 cfilter=0.34p dunits=2
+* drawn as section wscale=0.55196 cap=1.19p dscale=0.74294 cfilter=0.34p dunits=2
 xs4 tap3p tap3n tap4p tap4n ENVP4 ENVN4 vb4 vb3 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
 + wscale=0.41008 cap=1.34p dscale=0.55196 cfilter=0.34p dunits=2
 xs5 tap4p tap4n tap5p tap5n ENVP5 ENVN5 vb5 vb4 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section

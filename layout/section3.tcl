@@ -493,7 +493,7 @@ stack_caps 4.0 {{25.8 ENVP VDDA} {25.8 ENVN VDDA} {15.05 xdet_filter_p xdet_filt
 set coupling {{11.50 xdet_out1p xdet_in2p} {11.50 xdet_out1n xdet_in2n}
     {11.50 OUTP xdet_in1p} {11.50 OUTN xdet_in1n}}
 stack_caps [expr {$caps_bottom - 4 * (11.5 + 1.2 + 3.0)}] $coupling
-stack_caps $caps_bottom {{28.87 OUTP VSS} {28.87 OUTN VSS} {28.87 ap VSS} {28.87 an VSS}}
+stack_caps $caps_bottom {{28.17 OUTP VSS} {28.17 OUTN VSS} {28.17 ap VSS} {28.17 an VSS}}
 
 proc span {net} {
     set low 1e9

@@ -10,11 +10,11 @@ TIACS is an analog hard macro on IHP SG13G2 that splits a software-defined radio
  CLK, PD ─► sequencer ─► BIAS_EN, CMFB_EN, DET_RST ─► core;  READY
 ```
 
-The pole of each section is set by its tail current. The currents fall by 1.346 a tap because an rppd line splits U_T ln 8, the VBE difference of two npn13G2 reference diodes of 6 and 48 units, into seven equal drops between the bases of the tail units. A SystemVerilog sequencer, clocked at 50 MHz, enables the bias line, then the common-mode feedback, releases the detectors after a counted settle time and asserts READY.
+The pole of each section is set by its tail current. The currents fall by 1.346 a tap because an rppd line splits U_T ln 8, the VBE difference of two npn13G2 reference diodes of 6 and 48 units, into seven equal drops between the bases of the tail units. Each detector is a four-stage limiting chain with an offset loop and one rectifier pair. While DET_RST is high its input pair is cut off and ENVN samples ENVP's own idle level, so an empty channel reads zero whatever the detector's offsets. A SystemVerilog sequencer, clocked at 50 MHz, enables the bias line, then the common-mode feedback, releases the detectors after a counted settle time and asserts READY.
 
 ## Results
 
-Every figure comes from the schematic, with junction areas and estimated wire loads, as the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). The table below predates the layout of section 3. That section is now drawn (`make layout`, `signoff run signoff/section.toml`), and the sign-off run simulates its extracted netlist in the cascade, so the next run's table will carry it. The real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons. A row marked open has a corner or a sample that gave no figure, and its cells hold the figures of the runs that did.
+Every figure is the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). Section 3 is drawn (`make layout`), clean in DRC and LVS (`signoff run signoff/section.toml`), and every cascade bench simulates its extracted netlist; the rest of the circuit is schematic with junction areas and estimated wire loads. The real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons. A row marked open has a corner or a sample that gave no figure, and its cells hold the figures of the runs that did.
 
 <!-- results -->
 <!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv -->
@@ -50,9 +50,11 @@ Two commands on a fresh machine, from the project's root:
 | command | does |
 |---|---|
 | `make` | the main job: builds the sequencer, runs the whole-circuit wake-up at typical (transistors, sequencer in Icarus through d_cosim), prints the tap envelopes and plots them to build/wakeup_tt.png |
-| `make test` | the measurement tests (pytest), then `signoff run signoff/tiacs.toml` over every corner and the mismatch samples; `.ci/run` calls it |
+| `make test` | the measurement tests (pytest), the check that the drawn section 3 matches core.sp, `signoff run signoff/section.toml` (DRC, LVS, extraction, section Q), then `signoff run signoff/tiacs.toml` over every corner and the mismatch samples; `.ci/run` calls it |
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45, Yosys with read_slang, Icarus Verilog 13, Python 3 with NumPy, pytest and Matplotlib, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`.
+Both install the pinned Python packages of `tools/requirements.txt` into build/python first. Other targets: `make layout` (section 3 GDS from its Magic script), `make plots` (the datasheet's curves), `make plot-check` (the plot script on known data) and `make crossings` (the short benches at the split corners, outside CI; see doc/crossings.md).
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45, Yosys with read_slang, Icarus Verilog 13, Magic, KLayout, Netgen, Python 3 with venv and pip, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`.
 
 `.ci/run` in a fresh clone with an empty HOME took 1731 s and 3372 s of wall time for `make test` on 8 cores, in two runs of nearly the same commit. Most of it goes to the 30 mismatch samples of the tuning bench, some of which search for their operating point until the 30-minute limit of a run, and to the three whole-circuit wake-up runs of about 10 minutes each on one thread.
 
@@ -60,10 +62,11 @@ The project needs `signoff`, the sign-off command installed on the machine (`sig
 
 | folder | holds |
 |---|---|
-| cells/ | one SPICE subcircuit a file: tiacs, core, buffer, bias, section, cmfb, detector |
+| cells/ | one SPICE subcircuit a file: tiacs, core, buffer, bias, section, cmfb, detector, and section3 (the drawn section, generated by layout/section3_netlist.py) |
+| layout/ | the Magic Tcl script of section 3, its make fragment and its netlist generator |
 | rtl/ | sequencer.sv and the make fragment that synthesises it onto kit cells and compiles it for d_cosim |
 | benches/ | ngspice decks, the measurement code (measure.py) and the script that prints each bench's figures (post.py) |
-| signoff/ | the configuration, the locked limits copy and the pending list |
-| tests/ | measurement tests, their known-answer decks in tests/cases |
+| signoff/ | the configurations of the macro (tiacs.toml) and of the drawn section (section.toml), the locked limits copies and the pending list |
+| tests/ | measurement, sequencer and layout tests, their known-answer decks in tests/cases, the planted faults in tests/faults |
 | doc/ | datasheet, design review table, design notes, plots |
 | tools/ | datasheet plots and the results table (results.py, which writes the table in this file and the datasheet) |

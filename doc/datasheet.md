@@ -2,7 +2,7 @@
 
 TIACS splits a differential IF input into eight constant-Q channels with best frequencies of 100, 74.3, 55.2, 41.0, 30.5, 22.6, 16.8 and 12.5 MHz, and gives one envelope per channel. It is built on IHP SG13G2 with sg13_lv devices, bipolar npn13G2 tail sources, rppd resistors and cap_cmim capacitors. The sections are a unidirectional cascade, so each tap is a low-pass of increasing order that peaks at its own best frequency and the envelopes form a coarse spectrum.
 
-Every figure below is taken from the schematic with estimated wire loads, at the corner named, by the bench in brackets. No layout has been drawn yet, so there is no extracted figure. Figures of the real-number model are not given because the model is not built yet.
+Every figure below names its bench and its source. Section 3 (the 55.2 MHz tap) is drawn, and every cascade bench simulates its extracted netlist in place of its schematic; the other seven sections, the buffer, the bias block and the sequencer are schematic with estimated wire loads. Figures of the real-number model are not given because the model is not built yet.
 
 ## Operation
 
@@ -14,8 +14,10 @@ When PD falls, the sequencer counts 50 MHz clocks at CLK:
 |---|---|---|
 | OFF | DET_RST high, all else low | until PD is low, then 2 clocks of synchronisation |
 | BIAS | BIAS_EN | 25 clocks (500 ns) |
-| CMFB | BIAS_EN, CMFB_EN | 20 clocks (400 ns) |
-| SETTLE | BIAS_EN, CMFB_EN, DET_RST low | 40 clocks (800 ns) |
+| CMFB | BIAS_EN, CMFB_EN | 29 clocks (580 ns) |
+| SETTLE | BIAS_EN, CMFB_EN, DET_RST low | 33 clocks (660 ns) |
+
+The counts come from the slow corner with at least 20% margin (wakeup bench, schematic): the line ends settle within 1 mV in 311 ns, every integrator node pair comes within 50 mV of VCM 480 ns after CMFB_EN, and every envelope within 10% of its final value 550 ns after release.
 | READY | READY as well | until PD rises |
 
 PD is asynchronous. Its rise drops every enable at once and stops the clock at the clock gate.
@@ -73,11 +75,24 @@ The wake-up at tt comes from the wakeup bench, the whole circuit with the sequen
 
 ![wake-up](wakeup_tt.png)
 
+## Envelope detector
+
+Each tap's detector is a limiting chain of four gain stages with an offset loop, followed by one rectifier pair whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). While DET_RST is high the input pair is cut off and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. In power-down ENVP and ENVN are held low.
+
+- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read about 100 to 230 mV and 2 to 15 mV over the corners (detector bench, schematic, results below). Above about 10 dB below full scale the chain limits and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
+- The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, differ by the conversion spread in the results table (conversion bench). It is over its 2 dB target, so compare taps against a per-tap calibration.
+- The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (idle bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
+- A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient in a review copy, schematic). Keep VDDA steady during a scan.
+- ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of buffer, sections 1 and 2 and detector 1 at tt gave 112 mV rms at the last stage after release and 57 mV rms in reset, which the rectifier would turn into an idle level about 16 to 18 mV above the held reference (estimate from .noise in a review copy). This is not yet designed out; see the open items.
+- Under mismatch, an empty channel's envelope settles within about 1.5 us of release, because stage 1's own offset reaches the chain as a short pulse through the coupling to stage 2 (idle bench with mismatch samples, schematic).
+
+## Section 3 layout
+
+Section 3 with its detector, bias-line tail units and common-centroid input pairs is drawn by `layout/section3.tcl` from the kit's device generators and the kit's npn13G2 cell. It is 87,680 um² (`signoff run signoff/section.toml`), clean in the kit's DRC deck, and matches its schematic in LVS. Its extracted pole is 3.8% below the schematic's at tt (section bench, extracted against schematic), which moves the tap 3 best frequency from 56.5 to 54.4 MHz (tuning, tt).
+
+![section 3 layout](section3_layout.png)
+
 ## Caveats
 
-- The wake-up plot starts with a spike on every envelope. At time 0 the bench's sequencer outputs are not yet driven, so DET_RST is low and the envelope pins float in the operating point. The spike is gone within a nanosecond, once DET_RST is driven high.
-
-- The envelope scale differs from tap to tap. On the 12.5 MHz tone at tt, tap 8 at its best frequency reads 113 mV while taps 6 and 7 read 139 and 144 mV (wakeup bench, schematic), because the lower taps' detectors run at lower current. Compare taps against a per-tap calibration, not against each other.
-- The envelope is compressive. Successive-detection stages make it roughly logarithmic in the tap level, so it marks occupancy and relative level, not power.
-- The detector's coupled nodes float after DET_RST falls and keep the level stored at release. Scans far longer than the few microseconds simulated here may drift with junction leakage at 125 C. This has not been simulated.
-- The tap 1 detector's input high-pass sits near 26 MHz, so a 12.5 MHz tone reads about 7 dB lower at tap 1 than at the tap itself (estimated from the coupling network, not simulated).
+- The wake-up plot starts with a spike on every envelope. At time 0 the bench's sequencer outputs are not yet driven, so DET_RST is low in the operating point. The spike is gone within a nanosecond, once DET_RST is driven high.
+- The tap 1 detector's input and offset-loop corners sit near 25 MHz, so a 12.5 MHz tone reads well below its level at the tap. This is the channel contrast the design wants.

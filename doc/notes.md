@@ -12,6 +12,10 @@ Failures met while designing, each with its cause and the fix now in the design.
 - **Enables dropped too early.** A first decode turned BIAS_EN and CMFB_EN off in SETTLE and READY. Both are now held from their own state onwards, and the cosimulation bench caught the mistake.
 - **Icarus warnings.** The whole kit Verilog library gives 68 "sorry: ifnone" lines. Only the `sg13g2_lgcp_1` model is extracted for the compile.
 
+- **Unbuffered outputs.** Synthesis drove BIAS_EN from a nand2b_1 and DET_RST (eight detectors, about 0.2 pF) from an inv_1, and the decode read DET_RST, CMFB_EN and READY back from the loaded pins, while the wake-up bench had buffers that the netlist lacked. Kit buffers are now placed in the RTL, and the bench runs `sequencer_logic` and adds the same cells.
+- **Net names that differ only in case.** SPICE ignores case, so an internal net `ready` would have merged with the READY pin in the written netlist. The internal net is named `envelopes_valid`.
+- **Cosimulation defaults.** Icarus runs `sequencer_logic` with its own default parameters, so the counts sit in one package that both modules read.
+
 ## Section and CMFB
 
 - **Low Q and DC gain in the first cut.** With alpha = 29/21 and 22 P1 units, Q was 1.21 to 1.28 and the DC gain -0.8 dB a section. Drain conductance, about 0.2 G in all and mostly at node A, was the cause. PF went to 32 units, PQ to 11 and P1 to 24.
@@ -24,6 +28,9 @@ Failures met while designing, each with its cause and the fix now in the design.
 
 - **Line loops oscillated.** With current drivers at both ends of the line its level was a free integrator, and VB1 swung between 0.1 and 0.4 V. The bottom end is now held by a PMOS follower behind an NMOS level shift.
 - **Top loop phase margin of 42 degrees.** Its crossover (10.8 MHz) was close to the bottom loop's (9.4 MHz). They were separated to 18 MHz and 6 MHz in the block bench. Loaded by the real sections in the core the top loop came back at 43.5 degrees. A larger top capacitor made it worse, a larger bottom one (19 pF) brought it to 48.9 degrees at tt.
+- **Top loop phase margin of 39 degrees at slow.** Its only compensation was 0.34 pF on top_error, and the 12 to 16 MHz crossover fell where the line node and the bottom loop add phase lag. Larger capacitors, top or bottom, pushed it into the dip the bottom loop makes near 2 MHz. A 20 kohm rppd in series with the capacitor adds a zero at 23 MHz, and the margin is now 67.4, 62.7 and 67.9 degrees (tt, slow, fast) in the stability bench with the old detector.
+- **rppd vmax warnings.** Every rppd of the macro warns about equally, and only inside dynamic gmin stepping. The kit leaves vmax of r3_cmc at 9.9e9 V, so only a Newton iterate that has blown up trips it. They are harmless and nothing was changed.
+- **Slow VCM.** At slow VCM comes within 5 mV of its final value 1.23 us after BIAS_EN and creeps from 0.519 to 0.559 V while its gate node is steady. The cause is not found. The CMFB count is set from the common-mode settling at slow, which includes it.
 - **Q0 carried 13 uA instead of 24 uA.** A single 1 um copy did not match a 12 um single-finger diode. All mirrors now use equal fingers.
 - **IBIAS copy 8.6% high.** The sink had 0.6 V on its drain against 0.3 V on the diode. The diode and the sinks are self-cascoded.
 - **Reference starved at slow.** Series switches at the pin left it 30 to 60 mV short of a 1.08 V supply and IBIAS fell to about 7 uA. The switches went; in power-down a transmission gate cuts the diode gate from the pin and grounds it.
@@ -57,3 +64,14 @@ The first detector is replaced by a DC-coupled limiting chain: an AC-coupled inp
 - **Conversion across taps.** With detector k on its own line node the envelope at 10 dB below full scale fell from 78 mV at tap 1 to 53 mV at tap 4, because the long load resistors of the low taps carry their own capacitance. The detectors now run from line nodes 1, 2, 2, 3, 4, 4, 5, 5, stage 4 has two units and the top two detectors three units a stage.
 - **Power-down operating point.** Eight held references on a switch that barely conducts in power-down stopped gmin stepping and the transient fallback of the wake-up and power-down benches. Those benches now carry a 100 Gohm node shunt, as tuning and stability did.
 - **Second reset after a full tone.** A bench that re-entered reset right after a full-scale tone read -4.3 mV of idle, because the chain was still recovering and a 0.15 um sampling switch had not settled in 300 ns. The switch is 0.3 um, and the bench waits a quiet microsecond before the second reset, as a wake-up would.
+
+## Section 3 layout
+
+- **Integrating nodes heavy after the first extraction.** About 200 fF each, and the pole was 15% low. Stubs crossed the capacitor column, tracks sat 0.3 um apart and the outer drain strips were not shared. The capacitors now sit beside the channel, tracks are on a 1 um pitch with empty tracks beside every integrating node, and tracks stop at their last contact. The nodes carry 57 to 64 fF and the extracted pole is 3.8% low at tt. A 1.19 pF capacitor would match the schematic; it is left at 1.25 pF, and bf_ratio holds.
+- **npn bases open in LVS.** A Metal3 stub ended 0.14 um short of the base via pad. It now ends on the pad.
+- **Metal2 spacing at the npn collector.** The via pad sat 0.20 um from the emitter bar. It moved up to 1.19 um above the emitter centre.
+- **Narrow devices.** Widths under 0.6 um gave Metal1 notches and under-size pads. Their gate contact sits 0.40 um out, and the pads are enlarged.
+- **TopVia1.** Magic emits no cut for a via5 area under 1 um, and TopMetal1 must extend 0.42 um around the cut.
+- **Latch-up rule LU.b.** The detector's tracks put devices more than 20 um from the only tie. Every NMOS row has a tie above and below.
+- **Long detector input wire.** The coupled detector inputs first had a 245 um trunk, 48 fF against 200 fF of coupling. The coupling capacitors now sit next to the input gates (30 fF).
+- **Parameters on the drawn instance.** ngspice stops on parameters passed to a subcircuit that does not declare them, so the drawn instance carries none. They sit in a `* drawn as section ...` line under it in core.sp, which section3-check reads.
