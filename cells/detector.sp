@@ -113,7 +113,8 @@ xfast fast ENVP VSS rppd w=0.5u l=19.2u $ 10 kohm
 
 * ENVELOPE AND REFERENCE
 * Both hold capacitors return to VDDA, which the tails follow, so a supply step moves ENVP and
-* ENVN together. ENVN samples ENVP's own idle level during reset and holds it.
+* ENVN nearly together; with 0.5 pF pin loads about 0.21 mV a mV remains. ENVN samples ENVP's
+* own idle level during reset and holds it.
 xhold_p ENVP VDDA cap_cmim w=25.8u l=25.8u $ 1 pF, 150 ns with the pin load
 xhold_n ENVN VDDA cap_cmim w=25.8u l=25.8u
 * An NMOS alone conducts at every corner, because ENVP stays below 0.7 V. A PMOS half added
