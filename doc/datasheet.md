@@ -79,16 +79,16 @@ The wake-up at tt comes from the wakeup bench, the whole circuit with the sequen
 
 Each tap's detector is a limiting chain of four gain stages with an offset loop, followed by one rectifier pair whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). While DET_RST is high the input pair is cut off and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. In power-down ENVP and ENVN are held low.
 
-- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read about 100 to 230 mV and 2 to 15 mV over the corners (detector bench, schematic, results below). Above about 10 dB below full scale the chain limits and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
+- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read about 170 to 215 mV and 2 to 18 mV over the corners (detector bench, schematic, results below). Above about 10 dB below full scale the chain limits and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
 - The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, differ by the conversion spread in the results table (conversion bench). It is over its 2 dB target, so compare taps against a per-tap calibration.
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (idle bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
-- A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient in a review copy, schematic). Keep VDDA steady during a scan.
-- ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of buffer, sections 1 and 2 and detector 1 at tt gave 112 mV rms at the last stage after release and 57 mV rms in reset, which the rectifier would turn into an idle level about 16 to 18 mV above the held reference (estimate from .noise in a review copy). This is not yet designed out; see the open items.
+- A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on an earlier revision of the detector in a review copy, schematic). Keep VDDA steady during a scan.
+- ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of buffer, sections 1 and 2 and detector 1 at tt gave 112 mV rms at the last stage after release and 57 mV rms in reset, which the rectifier would turn into an idle level about 16 to 18 mV above the held reference (estimate from .noise on an earlier revision of the detector in a review copy). This is not yet designed out; see the open items.
 - Under mismatch, an empty channel's envelope settles within about 1.5 us of release, because stage 1's own offset reaches the chain as a short pulse through the coupling to stage 2 (idle bench with mismatch samples, schematic).
 
 ## Section 3 layout
 
-Section 3 with its detector, bias-line tail units and common-centroid input pairs is drawn by `layout/section3.tcl` from the kit's device generators and the kit's npn13G2 cell. It is 87,680 um² (`signoff run signoff/section.toml`), clean in the kit's DRC deck, and matches its schematic in LVS. Its extracted pole is 3.8% below the schematic's at tt (section bench, extracted against schematic), which moves the tap 3 best frequency from 56.5 to 54.4 MHz (tuning, tt).
+Section 3 with its detector, bias-line tail units and common-centroid input pairs is drawn by `layout/section3.tcl` from the kit's device generators and the kit's npn13G2 cell. It is 87,515 um² (`signoff run signoff/section.toml`), clean in the kit's DRC deck, and matches its schematic in LVS. With the schematic's 1.25 pF per side, the extracted pole came out 3.8% below the schematic's at tt (section bench, extracted against schematic), because the layout adds about 57 fF a node. The drawn capacitors are therefore 1.19 pF, which a fit of pole against capacitance puts back on the schematic's pole; the section Q on the extracted netlist is 1.43, 1.53 and 1.31 at tt, slow and fast.
 
 ![section 3 layout](section3_layout.png)
 
