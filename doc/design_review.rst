@@ -253,7 +253,7 @@ cases with short simulations of a copy. Its findings and what became of each:
        stage 1's tail, so the offset left by the loop differed between the sample and the run.
      - serious
      - Stage 1 AC coupled to stage 2 and the loop moved after the coupling, so the loop and every
-       stage it sees run alike in reset and after release. Three samples then read 0.168 to 0.174 mV.
+       stage it sees run alike in reset and after release. All 30 samples then read at most 0.18 mV.
      - idle (envelope_idle_mismatch, 30 samples)
    * - N2
      - From power-down ENVN starts near 1.15 V and the NMOS sampling switch and the 1.2 uA rectifier

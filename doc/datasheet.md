@@ -36,42 +36,47 @@ PD is asynchronous. Its rise drops every enable at once and stops the clock at t
 
 ## Characteristics
 
-Worst value at each corner, schematic, from `signoff run signoff/tiacs.toml`. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast (ff, 1.32 V, 125 C, best-case passives and HBT).
+Worst value at each corner from the fresh-clone `signoff run signoff/tiacs.toml` of commit e7e16f6: schematic, with the extracted netlist of section 3 in the cascade. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast (ff, 1.32 V, 125 C, best-case passives and HBT).
 
 <!-- results -->
-<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv -->
+<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of e7e16f6 -->
 | row | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 0.4497 | 2.443 | 2.323 | % |
-| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 7.134 (worst of 24 of 30 samples) |  |  | % |
-| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 99.46 | 95.01 | 104.4 | MHz |
-| channel_grid | tuning.grid_dev_pct | ≤ 15 | 0.7786 |  |  | % |
-| dynamic_range | dynrange.dr_db | ≥ 36 | 39.94 | 38.61 | 42.39 | dB |
-| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 39.94 | 38.61 | 42.39 | dB |
-| active_current | wakeup.active_ma | ≤ 2.5 | 2.433 |  |  | mA |
-| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 4.518 | uA |
-| wakeup_time (open) | wakeup.wake_us | ≤ 2 | 1.554 |  | 1.421 | us |
-| wakeup_time_stretch (open) | wakeup.wake_us | ≤ 1 (stretch) | 1.554 |  | 1.421 | us |
-| ready_valid (open) | wakeup.ready_margin_ns | ≥ 0 | 190.9 |  | 324.1 | ns |
-| channel_contrast (open) | wakeup.contrast_db | ≥ 3 | 9.176 |  | 18.16 | dB |
-| startup (open) | wakeup.cm_err_mv | ≤ 50 | 7.723 |  | 14 | mV |
-| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 67.29 | 59.87 | 69.79 | deg |
-| bias_stability | stability.bias_pm_deg | ≥ 45 | 46.18 | 39.41 | 48.39 | deg |
-| section_q_low | stability.q_min | ≥ 0.707 | 1.515 | 1.459 | 1.374 |  |
-| section_q_high | stability.q_max | ≤ 3 | 1.555 | 1.578 | 1.504 |  |
-| envelope_full_scale | detector.env_full_mv | ≥ 20 | 165.7 | 169.4 | 116.9 | mV |
-| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 1.598 | 2.706 | 0.6394 | mV |
-| envelope_idle | detector.env_idle_mv | ≤ 0.5 | 0.08631 | 0.03127 | 0.2077 | mV |
-| envelope_offset | detector.env_offset_mv | ≤ 0.5 | 0.08632 | 0.03128 | 0.2077 | mV |
+| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.552 | 2.453 | 1.833 | % |
+| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 7.645 (worst of 26 of 30 samples) |  |  | % |
+| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 104.3 | 96.19 | 106.4 | MHz |
+| channel_grid | tuning.grid_dev_pct | ≤ 15 | 4.304 |  |  | % |
+| dynamic_range | dynrange.dr_db | ≥ 36 | 40.56 | 38.11 | 43.12 | dB |
+| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 40.56 | 38.11 | 43.12 | dB |
+| active_current | wakeup.active_ma | ≤ 2.5 | 2.456 |  |  | mA |
+| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 5.044 | uA |
+| wakeup_time | wakeup.wake_us | ≤ 2 | 1.652 | 1.712 | 1.604 | us |
+| wakeup_time_stretch | wakeup.wake_us | ≤ 1 (stretch) | 1.652 | 1.712 | 1.604 | us |
+| ready_valid | wakeup.ready_margin_ns | ≥ 0 | 133.3 | 73.7 | 181.5 | ns |
+| channel_contrast | wakeup.contrast_db | ≥ 3 | 24.72 | 16.12 | 21.81 | dB |
+| startup | wakeup.cm_err_mv | ≤ 50 | 7.651 | 7.033 | 13.93 | mV |
+| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 69.91 | 70.63 | 73.69 | deg |
+| bias_stability | stability.bias_pm_deg | ≥ 45 | 56.03 | 58.87 | 55.51 | deg |
+| section_q_low | stability.q_min | ≥ 0.707 | 1.335 | 1.438 | 1.221 |  |
+| section_q_high | stability.q_max | ≤ 3 | 1.474 | 1.571 | 1.365 |  |
+| envelope_full_scale | detector.env_full_mv | ≥ 20 | 201.8 | 171.6 | 212.5 | mV |
+| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.746 | 17.57 | 2.355 | mV |
+| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.01346 | 0.02812 | 0.004765 | dB |
+| conversion_spread | conversion.spread_db | ≤ 2 | 3.474 | 2.564 | 4.405 | dB |
+| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1667 | 0.1389 | 0.2017 | mV |
+| envelope_idle_mismatch | idle.env_idle_mv | ≤ 0.5 | 0.1815 (worst of 30 of 30 samples) |  |  | mV |
+| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1671 | 0.1425 | 0.2025 | mV |
+| envelope_hold | idle.hold_mv | ≤ 0.5 |  |  | 0.2256 | mV |
+| peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 6 | 8 |  |
 <!-- end results -->
 
 ## Curves
 
-The tap responses at tt come from the tuning bench (`make plots`, schematic):
+The tap responses at tt come from the tuning bench of that run (schematic, section 3 extracted; `make plots` redraws them):
 
 ![tap responses](tuning_tt.png)
 
-The wake-up at tt comes from the wakeup bench, the whole circuit with the sequencer in Icarus (`make plots`, schematic):
+The wake-up at tt comes from the wakeup bench of that run, the whole circuit with the sequencer in Icarus (schematic, section 3 extracted; `make plots` redraws it):
 
 ![wake-up](wakeup_tt.png)
 
@@ -94,5 +99,5 @@ Section 3 with its detector, bias-line tail units and common-centroid input pair
 
 ## Caveats
 
-- The wake-up plot starts with a spike on every envelope. At time 0 the bench's sequencer outputs are not yet driven, so DET_RST is low in the operating point. The spike is gone within a nanosecond, once DET_RST is driven high.
+- While DET_RST is high, ENVP - ENVN swings by up to about 60 mV as the bias comes up, because ENVP follows the rectifier at once and ENVN follows it through the sampling switch. It is back at zero well before DET_RST falls, which is the moment that counts.
 - The tap 1 detector's input and offset-loop corners sit near 25 MHz, so a 12.5 MHz tone reads well below its level at the tap. This is the channel contrast the design wants.
