@@ -385,12 +385,6 @@ def contrast_db(finals):
 
 # DETECTOR
 
-def injected_offset(time, tap, minimum, window=0.3e-6):
-    """DC level of a tap over the last window of a run that injects an offset; under minimum in magnitude fails."""
-    time, tap = checked_sweep(time, tap, "injected offset")
-    return offset_between(time, tap, time[-1] - window, time[-1], minimum)
-
-
 def offset_between(time, tap, start, stop, minimum):
     """DC level of a tap from start to stop; under minimum in magnitude fails, so a case that injected nothing can't pass."""
     level = window_mean(time, tap, start, stop)
