@@ -378,9 +378,9 @@ def wakeup(time, envelopes, release, ready, window=0.5e-6):
 
 def contrast_db(finals):
     """Tap 8 envelope over tap 1 envelope, in dB."""
-    if len(finals) != TAPS or finals[0] <= 0 or finals[-1] <= 0:
-        raise MeasureError("contrast: need positive final envelopes of every tap")
-    return float(20 * math.log10(finals[-1] / finals[0]))
+    if len(finals) != TAPS:
+        raise MeasureError("contrast: need the final envelopes of every tap")
+    return level_ratio_db(finals[-1], finals[0])
 
 
 # DETECTOR
@@ -419,7 +419,7 @@ def spread_db(levels):
     levels = np.asarray(levels, dtype=float)
     if levels.size < 2 or not np.all(np.isfinite(levels)) or np.any(levels <= 0):
         raise MeasureError("spread: need two or more positive levels")
-    return float(20 * math.log10(np.max(levels) / np.min(levels)))
+    return level_ratio_db(np.max(levels), np.min(levels))
 
 
 def level_ratio_db(first, second):
