@@ -10,9 +10,9 @@ xbuf INP INN tap0p tap0n vcm vbp BIAS_EN VDDA VSS buffer
 * wscale keeps one current density as the tails fall by 1.346 a tap. cap is per side, fitted
 * from a transistor .ac of the cascade at tt. Detector k runs from line node 1, 2, 2, 3, 4, 4,
 * 5, 5 with three units a stage in the top two, because a detector's load resistors carry their
-* own capacitance and can't grow by the full 8:1. These choices hold the envelope of a tone
-* 10 dB below full scale within 2 dB across the taps. cfilter keeps each offset-loop corner
-* near BF/4.
+* own capacitance and can't grow by the full 8:1. They held the envelope of a tone 10 dB below
+* full scale within 2 dB across the taps until the coupling after stage 1 went in; it now
+* spreads by 2.6 to 4.4 dB. cfilter keeps each offset-loop corner near BF/4.
 xs1 tap0p tap0n tap1p tap1n ENVP1 ENVN1 vb1 vb1 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
 + wscale=1.00000 cap=0.91p dscale=1.00000 cfilter=0.25p dunits=3
 xs2 tap1p tap1n tap2p tap2n ENVP2 ENVN2 vb2 vb2 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
