@@ -112,8 +112,9 @@ def dynrange(folder):
 DETECTOR_WINDOWS = {"through_reset": (1.1e-6, 1.4e-6), "full": (4.0e-6, 4.3e-6),
                     "weak": (6.0e-6, 6.3e-6), "idle": (7.6e-6, 7.9e-6)}
 FULL_SCALE = 17.5e-3       # tap amplitude that the detector bench must apply
-# Windows in s of benches/idle.sp: idle after release, with the tap offset, 100 us into the hold
-IDLE_WINDOWS = {"idle": (2.5e-6, 3.0e-6), "offset": (5.5e-6, 6.0e-6), "hold": (100.3e-6, 100.8e-6)}
+# Windows in s of benches/idle.sp (idle after release, with the tap offset) and benches/hold.sp
+IDLE_WINDOWS = {"idle": (2.5e-6, 3.0e-6), "offset": (5.5e-6, 6.0e-6)}
+HOLD_WINDOW = (100.3e-6, 100.8e-6)
 IDLE_FLOOR = 50e-6         # settling allowed in a window, a tenth of the idle limit
 CONVERSION_WINDOW = (1.5e-6, 2.0e-6)
 
@@ -141,16 +142,23 @@ def detector(folder):
 def idle(folder):
     data = measure.read_wrdata(folder / "idle.txt")
     time = measure.column(data, "time")
-    envelopes = [measure.column(data, f"env{k}") for k in range(1, TAPS + 1)]
-    figures = {}
-    for name, window in IDLE_WINDOWS.items():
-        levels = [measure.settled_level(time, envelope, *window, floor=IDLE_FLOOR) for envelope in envelopes]
-        figures[name] = measure.worst_magnitude(levels)
+    figures = {name: _worst_idle(data, window) for name, window in IDLE_WINDOWS.items()}
     offset = measure.offset_between(time, measure.column(data, "offset"), *IDLE_WINDOWS["offset"], OFFSET_MINIMUM)
     say("env_idle_mv", figures["idle"] * 1e3)
     say("tap_offset_mv", offset * 1e3)
     say("env_offset_mv", figures["offset"] * 1e3)
-    say("hold_mv", figures["hold"] * 1e3)
+
+
+def hold(folder):
+    say("hold_mv", _worst_idle(measure.read_wrdata(folder / "hold.txt"), HOLD_WINDOW) * 1e3)
+
+
+def _worst_idle(data, window):
+    """Largest settled envelope magnitude of the eight detectors in one window."""
+    time = measure.column(data, "time")
+    levels = [measure.settled_level(time, measure.column(data, f"env{k}"), *window, floor=IDLE_FLOOR)
+              for k in range(1, TAPS + 1)]
+    return measure.worst_magnitude(levels)
 
 
 def conversion(folder):
@@ -192,7 +200,7 @@ def powerdown(folder):
     say("pd_ua", current * 1e6)
 
 
-BENCHES = {name: globals()[name] for name in ("tuning", "stability", "dynrange", "detector", "idle", "conversion", "wakeup", "powerdown")}
+BENCHES = {name: globals()[name] for name in ("tuning", "stability", "dynrange", "detector", "idle", "hold", "conversion", "wakeup", "powerdown")}
 
 
 def main(argv):

@@ -709,14 +709,14 @@ def test_detector_fails_on_a_missing_file(tmp_path):
 
 
 def idle_case(folder, idle, offset, hold, tap_offset=6e-3):
-    """The idle bench's data: envelope levels of every tap in its three windows, and the tap offset."""
+    """The idle and hold benches' data: envelope levels of every tap in their windows, and the tap offset."""
     time = np.concatenate((np.arange(0, 6.5e-6, 1e-9), np.arange(6.5e-6, 101e-6, 20e-9)))
-    columns = []
-    for k in range(8):
-        env = np.where(time < 3.05e-6, idle[k], np.where(time < 50e-6, offset[k], hold[k]))
-        columns.append(env)
+    columns = [np.where(time < 3.05e-6, idle[k], np.where(time < 50e-6, offset[k], hold[k])) for k in range(8)]
+    short = time <= 6.1e-6
     tap = np.where(time < 3.0e-6, 0.0, tap_offset)
-    write_columns(folder / "idle.txt", ["time"] + [f"env{k}" for k in range(1, 9)] + ["offset"], [time] + columns + [tap])
+    names = [f"env{k}" for k in range(1, 9)]
+    write_columns(folder / "idle.txt", ["time"] + names + ["offset"], [time[short]] + [c[short] for c in columns] + [tap[short]])
+    write_columns(folder / "hold.txt", ["time"] + names, [time] + columns)
 
 
 def test_idle_figures_take_the_worst_tap(tmp_path, capsys):
@@ -729,11 +729,36 @@ def test_idle_figures_take_the_worst_tap(tmp_path, capsys):
     hold[0] = -0.00035
     idle_case(tmp_path, idle, offset, hold)
     post.idle(tmp_path)
+    post.hold(tmp_path)
     figures = figures_of(capsys)
     assert figures["env_idle_mv"] == pytest.approx(0.4, rel=1e-3)
     assert figures["env_offset_mv"] == pytest.approx(0.3, rel=1e-3)
     assert figures["hold_mv"] == pytest.approx(0.35, rel=1e-3)
     assert figures["tap_offset_mv"] == pytest.approx(6, rel=1e-3)
+
+
+def test_hold_takes_the_worst_tap_in_either_order(tmp_path, capsys):
+    import post
+    hold = [0.0001] * 8
+    hold[7] = 0.00045
+    hold[2] = -0.0002
+    idle_case(tmp_path, [0.0] * 8, [0.0] * 8, hold)
+    post.hold(tmp_path)
+    assert figures_of(capsys)["hold_mv"] == pytest.approx(0.45, rel=1e-3)
+    idle_case(tmp_path, [0.0] * 8, [0.0] * 8, hold[::-1])
+    post.hold(tmp_path)
+    assert figures_of(capsys)["hold_mv"] == pytest.approx(0.45, rel=1e-3)
+
+
+def test_hold_fails_on_a_missing_file_or_a_short_run(tmp_path):
+    import post
+    idle_case(tmp_path, [0.0] * 8, [0.0] * 8, [0.0] * 8)
+    (tmp_path / "hold.txt").replace(tmp_path / "long.txt")
+    with pytest.raises(MeasureError):
+        post.hold(tmp_path)
+    (tmp_path / "idle.txt").replace(tmp_path / "hold.txt")
+    with pytest.raises(MeasureError):
+        post.hold(tmp_path)
 
 
 @pytest.mark.parametrize("tap_offset", [0.0, 2e-3, -2.5e-3])
