@@ -64,6 +64,13 @@ def stability(folder):
     say("bias_pm_deg", min(line))
 
 
+def offset_loops(folder):
+    margins = [_loop(folder, f"offset{k}") for k in range(1, TAPS + 1)]
+    for k, margin in enumerate(margins, 1):
+        say(f"offset{k}_pm_deg", margin)
+    say("offset_pm_deg", min(margins))
+
+
 def _loop(folder, name):
     """Phase margin of one loop from its two shunt injections, x.txt and y.txt."""
     first = measure.read_wrdata(folder / f"{name}_x.txt")
@@ -192,7 +199,7 @@ def powerdown(folder):
     say("pd_ua", current * 1e6)
 
 
-BENCHES = {name: globals()[name] for name in ("tuning", "stability", "dynrange", "detector", "idle", "conversion", "wakeup", "powerdown")}
+BENCHES = {name: globals()[name] for name in ("tuning", "stability", "offset_loops", "dynrange", "detector", "idle", "conversion", "wakeup", "powerdown")}
 
 
 def main(argv):

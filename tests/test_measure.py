@@ -630,6 +630,52 @@ def test_stability_picks_the_worst_in_either_order(tmp_path, capsys, order):
     assert figures["bias_pm_deg"] == pytest.approx(52 if order == 1 else 48, abs=1e-6)
 
 
+def offset_case(folder, margins):
+    for k, margin in enumerate(margins, 1):
+        loop_files(folder, f"offset{k}", margin)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_loops_pick_the_worst_in_either_order(tmp_path, capsys, order):
+    import post
+    margins = [80, 75, 62, 70, 85, 90, 66, 48][::order]
+    offset_case(tmp_path, margins)
+    post.offset_loops(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["offset_pm_deg"] == pytest.approx(48, abs=1e-6)
+    for k, margin in enumerate(margins, 1):
+        assert figures[f"offset{k}_pm_deg"] == pytest.approx(margin, abs=1e-6)
+
+
+def test_offset_loop_of_the_ideal_differential_loop(tmp_path):
+    import post
+    run_case("loop_differential.sp", tmp_path)
+    assert post._loop(tmp_path, "loop") == pytest.approx(51.9, abs=0.2)
+
+
+def test_offset_loops_fail_on_a_positive_loop(tmp_path):
+    import post
+    offset_case(tmp_path, [60] * 8)
+    data = measure.read_wrdata(tmp_path / "offset5_y.txt")
+    write_wrdata(tmp_path / "offset5_y.txt", {"frequency": data["frequency"], "x": -data["x"], "y": data["y"]})
+    with pytest.raises(MeasureError):
+        post.offset_loops(tmp_path)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short row"])
+def test_offset_loops_fail_on_a_bad_file(tmp_path, damage):
+    import post
+    offset_case(tmp_path, [60] * 8)
+    path = tmp_path / "offset8_y.txt"
+    if damage == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:-1] + [lines[-1][:40]]) + "\n")
+    with pytest.raises(MeasureError):
+        post.offset_loops(tmp_path)
+
+
 def test_dynrange_reads_the_tone_at_the_frequency_applied(tmp_path, capsys):
     import post
     freq = sweep(2e6, 500e6, 2001)
