@@ -9,9 +9,12 @@ TIACS tuning, tap responses of the core at every tap
 .include cells/detector.sp
 .include benches/fixture.inc
 
-* A 100 Gohm shunt on every node lets most mismatch samples find their operating point without
-* the slow transient fallback. It is far below the conductance of any node here.
+* A 100 Gohm shunt on every node lets most mismatch samples find their operating point. It is
+* far below the conductance of any node here.
 .option rshunt=1e11
+* Sparse 1.3 and not KLU here: with KLU 24 of the 30 mismatch samples found their operating
+* point, with Sparse 26.
+.option sparse
 
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
@@ -40,6 +43,9 @@ xload envp1 envn1 envp2 envn2 envp3 envn3 envp4 envn4 envp5 envn5 envp6 envn6 en
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* No transient fallback. It has never found an operating point where gmin and source stepping
+* failed, and ran such a sample into the time limit.
+optran 1 1 1 0 1u 0
 save xcore.tap1p xcore.tap1n xcore.tap2p xcore.tap2n xcore.tap3p xcore.tap3n xcore.tap4p xcore.tap4n
 + xcore.tap5p xcore.tap5n xcore.tap6p xcore.tap6n xcore.tap7p xcore.tap7n xcore.tap8p xcore.tap8n
 ac dec 100 2meg 500meg
