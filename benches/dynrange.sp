@@ -8,6 +8,9 @@ TIACS dynamic range at the 55.2 MHz tap, buffer and sections 1 to 4
 .include cells/detector.sp
 .include benches/fixture.inc
 
+* ngspice runs no .noise with KLU
+.option sparse
+
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror

@@ -271,8 +271,9 @@ cases with short simulations of a copy. Its findings and what became of each:
    * - N4
      - The offset loop has 31.7 degrees at slow at tap 8, and no bench shows it.
      - moderate
-     - The loop no longer includes stage 2 and has lower gain; its margin is not yet measured.
-     - listed in signoff/pending (offset-loop-stability)
+     - The loop no longer includes stage 2 and has lower gain. Its worst margin is 78.2, 66.9 and
+       100.4 degrees at tt, slow and fast (tap 5, 7 and 5).
+     - offset_loops (offset_loop_stability) at every corner
    * - N5
      - The steering pair sat in triode at fast (VDS 38 mV) and cut the loop gain in reset.
      - moderate
