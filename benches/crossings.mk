@@ -2,7 +2,7 @@ CROSSING_COMMA   := ,
 CROSSING_BUILD   := build/crossings
 CROSSING_CONFIG  := $(CROSSING_BUILD)/crossings.toml
 CROSSING_CORNERS := slow_high,fast_low,slow_bcs,fast_wcs
-CROSSING_BENCHES := tuning dynrange stability idle conversion
+CROSSING_BENCHES := tuning detector dynrange stability idle conversion
 CROSSING_COUNT   := $(words $(subst $(CROSSING_COMMA), ,$(CROSSING_CORNERS)))
 CROSSING_JOBS    ?= 2
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The locked corners move process, supply, temperature and passives together. To see whether a block depends on one of them alone, we run the shortest bench of each block once at four crossings that the specification's ranges allow. The runs are made outside CI by `make crossings` (benches/crossings.mk). The target writes a configuration with the four corners below to build/crossings, runs tuning, dynrange, stability, idle and conversion there without mismatch samples, two corners at a time, and keeps the printout of each bench in build/crossings/BENCH.txt.
+The locked corners move process, supply, temperature and passives together. To see whether a block depends on one of them alone, we run the shortest bench of each block once at four crossings that the specification's ranges allow. The runs are made outside CI by `make crossings` (benches/crossings.mk). The target writes a configuration with the four corners below to build/crossings, runs tuning, detector, dynrange, stability, idle and conversion there without mismatch samples, two corners at a time, and keeps the printout of each bench in build/crossings/BENCH.txt.
 
 | crossing | MOS | HBT | rppd and MIM | supply | temperature |
 |---|---|---|---|---|---|
@@ -13,20 +13,28 @@ slow_high and fast_low are the runs that `signoff sim signoff/tiacs.toml BENCH -
 
 ## Results
 
-Schematic with wire loads, nominal devices (no mismatch). Tuning, dynrange, stability and the detector bench ran on the first detector, before section 3 was drawn. The idle and conversion rows come from `make crossings CROSSING_BENCHES="idle conversion"` on the rebuilt detector (commit 4184de5). A dash marks a run that was not made.
+Every column is the rebuilt detector with nominal devices (no mismatch). The cascade benches (tuning, dynrange, stability) simulate section 3 as extracted from build/layout/section3.gds and the rest of the core as schematic with wire loads. The detector bench drives tap 1 through the buffer and schematic sections 1 and 2, so section 3 does not enter it.
+
+The tuning, detector, dynrange and stability rows come from commit 93331dc, one bench a process with the target's own command and `-j 1`, three benches side by side:
+
+    signoff sim build/crossings/crossings.toml BENCH --corner slow_high,fast_low,slow_bcs,fast_wcs -j 1 --samples 0 --out build/crossings/BENCH
+
+dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes from the same command for slow_bcs alone (`--out build/crossings/dynrange_rerun`). The idle and conversion rows come from `make crossings CROSSING_BENCHES="idle conversion"` on commit 4184de5, whose cells are the same. "no figure" marks a run that printed none.
 
 | row | figure | limit | slow_high | fast_low | slow_bcs | fast_wcs | unit |
 |---|---|---|---|---|---|---|---|
-| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.595 | 2.607 | 1.287 | 0.642 | % |
-| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 97.00 | 99.48 | 109.3 | 90.38 | MHz |
-| channel_grid (tt row) | tuning.grid_dev_pct | ≤ 15 | 6.989 | 4.614 | 9.287 | 10.10 | % |
-| dynamic_range | dynrange.dr_db | ≥ 36 | 38.04 | 42.50 | 37.45 | 43.63 | dB |
-| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 38.04 | 42.50 | 37.45 | 43.63 | dB |
-| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 71.07 | 75.77 | 65.44 | - | deg |
-| bias_stability | stability.bias_pm_deg | ≥ 45 | 68.29 | 67.28 | 53.38 | - | deg |
-| section_q_low | stability.q_min | ≥ 0.707 | 1.608 | 1.363 | 1.467 | - | |
-| section_q_high | stability.q_max | ≤ 3 | 1.653 | 1.450 | 1.602 | - | |
-| envelope_full_scale (first detector) | detector.env_full_mv | ≥ 20 | - | 84.98 | - | - | mV |
+| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 2.259 | 1.901 | 1.847 | 1.401 | % |
+| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 102.7 | 102.2 | 110.4 | 92.80 | MHz |
+| channel_grid (tt row) | tuning.grid_dev_pct | ≤ 15 | 6.661 | 4.955 | 10.39 | 11.60 | % |
+| dynamic_range | dynrange.dr_db | ≥ 36 | 38.35 | 42.93 | 37.09 | 44.23 | dB |
+| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 38.35 | 42.93 | 37.09 | 44.23 | dB |
+| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 68.79 | 74.17 | 68.08 | 77.84 | deg |
+| bias_stability | stability.bias_pm_deg | ≥ 45 | 55.74 | 57.03 | 49.56 | 66.05 | deg |
+| section_q_low | stability.q_min | ≥ 0.707 | 1.439 | 1.214 | 1.451 | 1.208 | |
+| section_q_high | stability.q_max | ≤ 3 | 1.578 | 1.345 | 1.591 | 1.337 | |
+| envelope_full_scale | detector.env_full_mv | ≥ 20 | no figure | 197.4 | 136.6 | 256.9 | mV |
+| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | no figure | 2.007 | 5.983 | 5.322 | mV |
+| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | no figure | 0.004842 | 0.004636 | 0.02848 | dB |
 | envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1656 | 0.1697 | 0.1538 | 0.1848 | mV |
 | envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1696 | 0.1701 | 0.1538 | 0.1866 | mV |
 | envelope_hold (fast row) | idle.hold_mv | ≤ 0.5 | 0.1657 | 0.1818 | 0.1539 | 0.1998 | mV |
@@ -34,10 +42,11 @@ Schematic with wire loads, nominal devices (no mismatch). Tuning, dynrange, stab
 
 ## Findings
 
-- Every binding row holds at the crossings that were run. The only row missed is the stretch row of dynamic range (42 dB) at the two crossings on slow devices, as at the slow corner itself.
-- The lowest dynamic range is 37.45 dB at slow_bcs, 1.2 dB under the slow corner (38.61 dB). Low-resistance, low-capacitance passives on slow devices move tap 3 up to 59.7 MHz and widen its band. The noise in that band is 65.9 uV against 55.7 uV at slow_high, while the compression point stays near 7 mV. The margin over 36 dB is 1.45 dB.
-- The MIM corner moves every best frequency. top_bf spans 90.4 MHz (fast_wcs) to 109.3 MHz (slow_bcs), inside 75 to 125 MHz, and the grid deviation reaches 10.1%, which only tt is held to.
-- Both line loops keep at least 67 degrees at the two supply crossings, so the zero in the top loop works at 1.08 V and at 1.32 V. The top loop has its least margin at slow_bcs, 53.4 degrees, because the low-resistance rppd and the smaller MIM capacitor move its zero up to about 30 MHz. Its phase stays between 52 and 55 degrees from 5 to 50 MHz around the 14 MHz crossover, so the margin is not sensitive to where the crossover falls.
-- The rebuilt detector's idle level, offset case and hold stay under 0.19 mV at every crossing. Its conversion spread misses 2 dB at every crossing, worst at fast_low (4.6 dB, tap 5 at 64 mV against tap 8 at 108 mV), as it does at the locked corners. The detector bench itself, with its tone cases, has not been run at the crossings on the rebuilt detector.
-- The stability bench took 23 minutes at slow_high, close to the 30-minute limit of a run, and the slow corner took 15 minutes in the same conditions. Its run at fast_wcs was stopped unfinished and is still to be made.
-- The logs at slow_high, slow_bcs and fast_wcs hold hundreds to thousands of rppd warnings, "V(i2,c) voltage is greater than specified by vmax". The kit leaves vmax of the r3_cmc model at its default of 9.9e9 V, so only a diverging Newton iterate can set it off. Every warning falls inside dynamic gmin stepping, before the operating point converges, and every rppd body sits at VSS in the solution.
+- Every binding row with a figure holds, except the conversion spread. That row misses 2 dB at every crossing, worst at fast_low (4.6 dB, tap 5 at 64 mV against tap 8 at 108 mV), as it does at the locked corners. The stretch row of dynamic range (42 dB) is missed at the two crossings on slow devices, as at the slow corner itself. The three detector rows have no figure at slow_high.
+- The detector run at slow_high finished, but benches/post.py stopped on its last window. The envelope still moved by 20.0 uV into the idle window at 7.6 us (0.1818 mV in the half window before, 0.1618 mV in the window), and the settling floor is 20 uV. After the weak tone ends at 6.3 us the envelope decays from 21.3 mV with a single time constant of about 184 ns, read from the trace. That is slower than the 150 ns of 100 kohm and 1.5 pF at typical, because the rppd sheet resistance and the MIM capacitance are both 10% high at wcs. The slow corner has the same passives and passed with a weak envelope of 17.6 mV in the sign-off run of e7e16f6, but slow_high has the largest weak envelope of any run, and the residue left after 1.3 us grows with it. The bench's own windows on this run's detector_tones.txt give 183.6 mV at full scale, 21.10 mV for the weak tone over idle and 0.028 dB for the tone through reset, so the detector would meet the three rows there. They are not in the table because the run printed no figures.
+- A copy of the detector bench run to 8.9 us at slow_high (build/crossings/diag) repeats the trace exactly up to 7.9 us and settles at 0.1524 mV. A window from 7.9 to 8.2 us moves by 3.9 uV. We propose to run the detector transient to 8.2 us and move the idle window to 7.9 to 8.2 us (benches/detector.sp and DETECTOR_WINDOWS in benches/post.py). This changes the bench, not the detector, and the detector rows must then be rerun at the locked corners.
+- The lowest dynamic range is 37.09 dB at slow_bcs, 1.0 dB under the slow corner (38.11 dB in the sign-off run of e7e16f6) and 1.09 dB over 36 dB. Low-resistance, low-capacitance passives on slow devices move tap 3 up to 59.9 MHz and widen its band to 41.5 to 79.7 MHz. The noise in that band is 65.3 uV against 59.9 uV at slow_high, and the compression point falls from 7.00 to 6.60 mV. With the first detector this crossing gave 37.45 dB.
+- The MIM corner moves every best frequency. top_bf spans 92.8 MHz (fast_wcs) to 110.4 MHz (slow_bcs), inside 75 to 125 MHz, and the grid deviation reaches 11.6% at fast_wcs, which only tt is held to.
+- The top line loop sets bias_stability at every crossing. Its least margin is 49.6 degrees at slow_bcs, 3.8 degrees less than with the first detector and 4.6 degrees over the limit. At slow_high and fast_low it fell from 68.3 and 67.3 to 55.7 and 57.0 degrees, near the 55.5 to 58.9 degrees of the locked corners in that sign-off run. At slow_bcs the loop phase stays between 48.7 and 49.8 degrees of margin from 5 to 15 MHz around the 13.3 MHz crossover and rises only above 20 MHz (55 degrees at 29 MHz), while at slow_high it has reached 58 degrees at 15 MHz. This fits the zero of the top loop moving up with low-resistance rppd and the smaller MIM capacitor. The margin does not depend on where the crossover falls inside that band.
+- Run times on a shared 8-core machine with a load average of 5 to 11: stability took 18.2, 23.5, 13.9 and 12.3 minutes (slow_high, fast_low, slow_bcs, fast_wcs), so the run at fast_wcs is now made. The detector bench took 11 to 12.3 minutes a crossing and dynrange 13.6 to 17.2 minutes. dynrange at slow_bcs ran at about 2 minutes a compression step under a load near 11 and was stopped by its 20-minute limit in its tenth step. Alone at a load near 5 it took 13.9 minutes.
+- The kit leaves vmax of the r3_cmc model at its default of 9.9e9 V (r3_cmc.va, not set in the res_rppd model), so "V(i1,c) voltage is greater than specified by vmax" and its i2 twin can only come from a diverging Newton iterate. The 17 logs of this run (16 runs and the dynrange rerun) hold 44,158 of them, both kinds about equally, all inside dynamic gmin stepping, and every operating point converged. Where they appear depends on the path gmin stepping takes, not on the crossing. With the first detector they came at slow_high, slow_bcs and fast_wcs. Now fast_low has most of them, 940 for each operating point of tuning and stability (37 in a stability run), slow_bcs has 326 for each operating point of dynrange, fast_wcs 228 in all and slow_high 18. Every rppd body sits at VSS, so no converged solution comes near the limit.
