@@ -85,7 +85,7 @@ alterparam weak = $weak
 alterparam freq = $bf1
 reset
 save tap1p tap1n envp1 envn1
-tran 0.25n 7.9u
+tran 0.25n 8.2u
 let env = v(envp1) - v(envn1)
 let tap1 = v(tap1p) - v(tap1n)
 wrdata detector_tones.txt env tap1

@@ -116,8 +116,10 @@ def dynrange(folder):
 
 
 # Windows in s, set by the amplitude steps and the reset of benches/detector.sp
+# The idle window opens 1.6 us after the weak tone ends, 8.7 time constants of the envelope at
+# slow_high (184 ns), the slowest corner it was run at.
 DETECTOR_WINDOWS = {"through_reset": (1.1e-6, 1.4e-6), "full": (4.0e-6, 4.3e-6),
-                    "weak": (6.0e-6, 6.3e-6), "idle": (7.6e-6, 7.9e-6)}
+                    "weak": (6.0e-6, 6.3e-6), "idle": (7.9e-6, 8.2e-6)}
 FULL_SCALE = 17.5e-3       # tap amplitude that the detector bench must apply
 # Windows in s of benches/idle.sp (idle after release, with the tap offset) and benches/hold.sp
 IDLE_WINDOWS = {"idle": (2.5e-6, 3.0e-6), "offset": (5.5e-6, 6.0e-6)}

@@ -702,9 +702,9 @@ def test_dynrange_reads_the_tone_at_the_frequency_applied(tmp_path, capsys):
 
 def detector_case(folder, levels, tap_amplitude=17.5e-3, freq=100e6):
     """The detector bench's data with envelope levels through reset, full, weak and idle."""
-    time = np.linspace(0, 7.9e-6, 31601)
+    time = np.linspace(0, 8.2e-6, 32801)
     env = np.zeros_like(time)
-    for (start, stop), level in zip(((0.2e-6, 2.8e-6), (2.8e-6, 4.3e-6), (4.3e-6, 6.3e-6), (6.3e-6, 8.0e-6)), levels):
+    for (start, stop), level in zip(((0.2e-6, 2.8e-6), (2.8e-6, 4.3e-6), (4.3e-6, 6.3e-6), (6.3e-6, 8.3e-6)), levels):
         inside = (time >= start) & (time < stop)
         before = env[np.nonzero(inside)[0][0] - 1]
         env[inside] = level + (before - level) * np.exp(-(time[inside] - start) / 50e-9)

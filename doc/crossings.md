@@ -19,7 +19,7 @@ The tuning, detector, dynrange and stability rows come from commit 93331dc, one 
 
     signoff sim build/crossings/crossings.toml BENCH --corner slow_high,fast_low,slow_bcs,fast_wcs -j 1 --samples 0 --out build/crossings/BENCH
 
-dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes from the same command for slow_bcs alone (`--out build/crossings/dynrange_rerun`). The idle and conversion rows come from `make crossings CROSSING_BENCHES="idle conversion"` on commit 4184de5, whose cells are the same. "no figure" marks a run that printed none.
+dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes from the same command for slow_bcs alone (`--out build/crossings/dynrange_rerun`). The idle and conversion rows come from `make crossings CROSSING_BENCHES="idle conversion"` on commit 4184de5, whose cells are the same. The idle bench then still ran the 100 us hold, which is now a bench of its own (hold) on the same netlist. The detector bench at slow_high printed no figure in that run, because its idle window opened before the envelope had settled (below). Its column comes from the same command for slow_high alone on the bench with the later window, and the offset loop row from `make crossings CROSSING_BENCHES=offset_loops`, both with KLU as the solver (commit 7c16ddf and later, same cells).
 
 | row | figure | limit | slow_high | fast_low | slow_bcs | fast_wcs | unit |
 |---|---|---|---|---|---|---|---|
@@ -32,21 +32,22 @@ dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes f
 | bias_stability | stability.bias_pm_deg | ≥ 45 | 55.74 | 57.03 | 49.56 | 66.05 | deg |
 | section_q_low | stability.q_min | ≥ 0.707 | 1.439 | 1.214 | 1.451 | 1.208 | |
 | section_q_high | stability.q_max | ≤ 3 | 1.578 | 1.345 | 1.591 | 1.337 | |
-| envelope_full_scale | detector.env_full_mv | ≥ 20 | no figure | 197.4 | 136.6 | 256.9 | mV |
-| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | no figure | 2.007 | 5.983 | 5.322 | mV |
-| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | no figure | 0.004842 | 0.004636 | 0.02848 | dB |
+| envelope_full_scale | detector.env_full_mv | ≥ 20 | 183.6 | 197.4 | 136.6 | 256.9 | mV |
+| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 21.11 | 2.007 | 5.983 | 5.322 | mV |
+| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.02788 | 0.004842 | 0.004636 | 0.02848 | dB |
 | envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1656 | 0.1697 | 0.1538 | 0.1848 | mV |
 | envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1696 | 0.1701 | 0.1538 | 0.1866 | mV |
-| envelope_hold (fast row) | idle.hold_mv | ≤ 0.5 | 0.1657 | 0.1818 | 0.1539 | 0.1998 | mV |
+| envelope_hold (fast row) | hold.hold_mv | ≤ 0.5 | 0.1657 | 0.1818 | 0.1539 | 0.1998 | mV |
 | conversion_spread | conversion.spread_db | ≤ 2 | 2.371 | 4.611 | 3.055 | 3.639 | dB |
+| offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 63.88 | 102.7 | 75.88 | 98.09 | deg |
 
 ## Findings
 
-- Every binding row with a figure holds, except the conversion spread. That row misses 2 dB at every crossing, worst at fast_low (4.6 dB, tap 5 at 64 mV against tap 8 at 108 mV), as it does at the locked corners. The stretch row of dynamic range (42 dB) is missed at the two crossings on slow devices, as at the slow corner itself. The three detector rows have no figure at slow_high.
-- The detector run at slow_high finished, but benches/post.py stopped on its last window. The envelope still moved by 20.0 uV into the idle window at 7.6 us (0.1818 mV in the half window before, 0.1618 mV in the window), and the settling floor is 20 uV. After the weak tone ends at 6.3 us the envelope decays from 21.3 mV with a single time constant of about 184 ns, read from the trace. That is slower than the 150 ns of 100 kohm and 1.5 pF at typical, because the rppd sheet resistance and the MIM capacitance are both 10% high at wcs. The slow corner has the same passives and passed with a weak envelope of 17.6 mV in the sign-off run of e7e16f6, but slow_high has the largest weak envelope of any run, and the residue left after 1.3 us grows with it. The bench's own windows on this run's detector_tones.txt give 183.6 mV at full scale, 21.10 mV for the weak tone over idle and 0.028 dB for the tone through reset, so the detector would meet the three rows there. They are not in the table because the run printed no figures.
-- A copy of the detector bench run to 8.9 us at slow_high (build/crossings/diag) repeats the trace exactly up to 7.9 us and settles at 0.1524 mV. A window from 7.9 to 8.2 us moves by 3.9 uV. We propose to run the detector transient to 8.2 us and move the idle window to 7.9 to 8.2 us (benches/detector.sp and DETECTOR_WINDOWS in benches/post.py). This changes the bench, not the detector, and the detector rows must then be rerun at the locked corners.
+- Every binding row holds, except the conversion spread. That row misses 2 dB at every crossing, worst at fast_low (4.6 dB, tap 5 at 64 mV against tap 8 at 108 mV), as it does at the locked corners. The stretch row of dynamic range (42 dB) is missed at the two crossings on slow devices, as at the slow corner itself.
+- The detector run at slow_high first printed no figures. The envelope still moved by 20.0 uV into the idle window at 7.6 us, against a settling floor of 20 uV. After the weak tone ends at 6.3 us the envelope decays from 21.3 mV with a single time constant of about 184 ns, read from the trace, which is slower than the 150 ns of 100 kohm and 1.5 pF at typical, because the rppd sheet resistance and the MIM capacitance are both 10% high at wcs. slow_high also has the largest weak envelope of any run, and the residue left after 1.3 us grows with it. The transient now runs to 8.2 us and the idle window is 7.9 to 8.2 us, 8.7 time constants after the tone. The slow_high run of the changed bench gives 183.6 mV, 21.11 mV and 0.028 dB, and the typical corner the same figures as before to four digits.
 - The lowest dynamic range is 37.09 dB at slow_bcs, 1.0 dB under the slow corner (38.11 dB in the sign-off run of e7e16f6) and 1.09 dB over 36 dB. Low-resistance, low-capacitance passives on slow devices move tap 3 up to 59.9 MHz and widen its band to 41.5 to 79.7 MHz. The noise in that band is 65.3 uV against 59.9 uV at slow_high, and the compression point falls from 7.00 to 6.60 mV. With the first detector this crossing gave 37.45 dB.
 - The MIM corner moves every best frequency. top_bf spans 92.8 MHz (fast_wcs) to 110.4 MHz (slow_bcs), inside 75 to 125 MHz, and the grid deviation reaches 11.6% at fast_wcs, which only tt is held to.
 - The top line loop sets bias_stability at every crossing. Its least margin is 49.6 degrees at slow_bcs, 3.8 degrees less than with the first detector and 4.6 degrees over the limit. At slow_high and fast_low it fell from 68.3 and 67.3 to 55.7 and 57.0 degrees, near the 55.5 to 58.9 degrees of the locked corners in that sign-off run. At slow_bcs the loop phase stays between 48.7 and 49.8 degrees of margin from 5 to 15 MHz around the 13.3 MHz crossover and rises only above 20 MHz (55 degrees at 29 MHz), while at slow_high it has reached 58 degrees at 15 MHz. This fits the zero of the top loop moving up with low-resistance rppd and the smaller MIM capacitor. The margin does not depend on where the crossover falls inside that band.
 - Run times on a shared 8-core machine with a load average of 5 to 11: stability took 18.2, 23.5, 13.9 and 12.3 minutes (slow_high, fast_low, slow_bcs, fast_wcs), so the run at fast_wcs is now made. The detector bench took 11 to 12.3 minutes a crossing and dynrange 13.6 to 17.2 minutes. dynrange at slow_bcs ran at about 2 minutes a compression step under a load near 11 and was stopped by its 20-minute limit in its tenth step. Alone at a load near 5 it took 13.9 minutes.
 - The kit leaves vmax of the r3_cmc model at its default of 9.9e9 V (r3_cmc.va, not set in the res_rppd model), so "V(i1,c) voltage is greater than specified by vmax" and its i2 twin can only come from a diverging Newton iterate. The 17 logs of this run (16 runs and the dynrange rerun) hold 44,158 of them, both kinds about equally, all inside dynamic gmin stepping, and every operating point converged. Where they appear depends on the path gmin stepping takes, not on the crossing. With the first detector they came at slow_high, slow_bcs and fast_wcs. Now fast_low has most of them, 940 for each operating point of tuning and stability (37 in a stability run), slow_bcs has 326 for each operating point of dynrange, fast_wcs 228 in all and slow_high 18. Every rppd body sits at VSS, so no converged solution comes near the limit.
+- The offset loops keep at least 63.9 degrees at every crossing, least at slow_high (tap 7), 3 degrees under the slow corner's 66.9 degrees.
