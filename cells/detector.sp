@@ -1,4 +1,4 @@
-.subckt detector INP INN ENVP ENVN VB VCM BIAS_EN DET_RST VDDA VSS wscale=1 bscale=1 cfilter=0.25p units=2
+.subckt detector INP INN ENVP ENVN VB VCM BIAS_EN DET_RST VDDA VSS wscale=1 bscale=1 cfilter=0.25p units=2 units1=2 units4=2
 
 * RESET AND ENABLE
 xreset_p reset_b DET_RST VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
@@ -16,19 +16,20 @@ xbias_n in1n VCM VSS rppd w=0.5u l={61u/bscale}
 
 * GAIN STAGE 1
 * Its gates sit at VCM, so this pair runs near the density of the section pairs, whose VGS
-* sets VCM with the tail's VCE.
-xpair1_p out1n in1p tail1 VSS sg13_lv_nmos w={max(1.2u*wscale*units,1.2u)} l=0.3u ng=1
-xpair1_n out1p in1n tail1 VSS sg13_lv_nmos w={max(1.2u*wscale*units,1.2u)} l=0.3u ng=1
-xload1_p VDDA out1p VSS rppd w=0.5u l={0.4/(2*units*1e-6*wscale)/5.2e8} $ 0.4 V, 67 kohm at tap 1
-xload1_n VDDA out1n VSS rppd w=0.5u l={0.4/(2*units*1e-6*wscale)/5.2e8}
-xtail1 tail1 VB VSS VSS npn13G2 Nx=1 selft=0 m={units}
+* sets VCM with the tail's VCE. The stage has its own unit count, because at the tap's
+* frequency the bias resistor of the coupling to stage 2 loads it about as much as its own load.
+xpair1_p out1n in1p tail1 VSS sg13_lv_nmos w={max(1.2u*wscale*units1,1.2u)} l=0.3u ng=1
+xpair1_n out1p in1n tail1 VSS sg13_lv_nmos w={max(1.2u*wscale*units1,1.2u)} l=0.3u ng=1
+xload1_p VDDA out1p VSS rppd w=0.5u l={0.4/(2*units1*1e-6*wscale)/5.2e8} $ 0.4 V, 67 kohm at tap 1
+xload1_n VDDA out1n VSS rppd w=0.5u l={0.4/(2*units1*1e-6*wscale)/5.2e8}
+xtail1 tail1 VB VSS VSS npn13G2 Nx=1 selft=0 m={units1}
 
 * NEUTRALISATION
 * Half-width devices with source and drain joined give each output the gate-drain capacitance
 * of the opposite input. The feedthrough of the cut-off pair cancels in reset, and the Miller
 * load of stage 1 falls when it runs.
-xneut_p out1p in1p out1p VSS sg13_lv_nmos w={max(0.6u*wscale*units,0.6u)} l=0.3u ng=1
-xneut_n out1n in1n out1n VSS sg13_lv_nmos w={max(0.6u*wscale*units,0.6u)} l=0.3u ng=1
+xneut_p out1p in1p out1p VSS sg13_lv_nmos w={max(0.6u*wscale*units1,0.6u)} l=0.3u ng=1
+xneut_n out1n in1n out1n VSS sg13_lv_nmos w={max(0.6u*wscale*units1,0.6u)} l=0.3u ng=1
 
 * RESET STEERING
 * While DET_RST is high this pair takes the whole tail of stage 1 and leaves the input pair
@@ -68,12 +69,13 @@ xtail3 tail3 VB VSS VSS npn13G2 Nx=1 selft=0 m={units}
 * GAIN STAGE 4
 * Outside the offset loop, so its gain is kept low by a dense pair: its own offset reaches the
 * rectifier uncorrected. Its 0.4 V drop sets ENVP near 0.2 V at slow, low enough for the NMOS
-* sampling switch to conduct well at every corner.
-xpair4_p out4n out3p tail4 VSS sg13_lv_nmos w={max(1u*wscale,0.5u)} l=0.2u ng=1 $ 4 uA/um, a gain near 4
-xpair4_n out4p out3n tail4 VSS sg13_lv_nmos w={max(1u*wscale,0.5u)} l=0.2u ng=1
-xload4_p VDDA out4p VSS rppd w=0.5u l={192u/wscale} $ 0.4 V, 100 kohm at tap 1
-xload4_n VDDA out4n VSS rppd w=0.5u l={192u/wscale}
-xtail4 tail4 VB VSS VSS npn13G2 Nx=1 selft=0 m=2
+* sampling switch to conduct well at every corner. Its swing at the tap's frequency caps the
+* envelope of a strong tone at slow, so its unit count is set apart from the other stages.
+xpair4_p out4n out3p tail4 VSS sg13_lv_nmos w={max(0.5u*wscale*units4,0.5u)} l=0.2u ng=1 $ 4 uA/um, a gain near 4
+xpair4_n out4p out3n tail4 VSS sg13_lv_nmos w={max(0.5u*wscale*units4,0.5u)} l=0.2u ng=1
+xload4_p VDDA out4p VSS rppd w=0.5u l={384u/(wscale*units4)} $ 0.4 V, 100 kohm at tap 1
+xload4_n VDDA out4n VSS rppd w=0.5u l={384u/(wscale*units4)}
+xtail4 tail4 VB VSS VSS npn13G2 Nx=1 selft=0 m={units4}
 
 * RECTIFIER
 * The pair's tail follows the larger gate. Its drains go straight to the supply, so the tail

@@ -4,12 +4,50 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def logical_lines(path):
+    lines = []
+    for line in (ROOT / path).read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def sections(path):
     found = {}
-    for line in (ROOT / path).read_text().splitlines():
+    for line in logical_lines(path):
         match = re.match(r"^(xs\d) (.*)$", line)
         if match:
             found[match[1]] = re.sub(r"\bVSS\b", "0", match[2]).lower()
+    return found
+
+
+# The drawn section 3 carries its parameters in the comment below its instance.
+def core_detectors():
+    found = {}
+    lines = logical_lines("cells/core.sp")
+    for index, line in enumerate(lines):
+        match = re.match(r"^xs(\d) (.*)$", line)
+        if not match:
+            continue
+        words = match[2].split()
+        nodes = [w for w in words if "=" not in w]
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        if nodes[-1] == "section3":
+            drawn = re.fullmatch(r"\*\s*drawn as section\s+(.+)", lines[index + 1])
+            params = dict(w.split("=", 1) for w in drawn[1].split())
+        found[int(match[1])] = (nodes[7].lower(), params)
+    return found
+
+
+def bench_detectors(path):
+    found = {}
+    for line in logical_lines(path):
+        match = re.match(r"^xdet(\d) (.*)$", line)
+        if match:
+            words = match[2].split()
+            found[int(match[1])] = (words[4], dict(w.split("=", 1) for w in words if "=" in w))
     return found
 
 
@@ -21,6 +59,22 @@ def test_partial_benches_size_their_sections_as_the_core():
         assert sorted(partial) == [f"xs{k}" for k in range(1, count + 1)]
         for name, line in partial.items():
             assert line == core[name], f"{bench} {name}"
+
+
+def test_detector_benches_bias_their_detectors_as_the_core():
+    defaults = {"dunits": "2", "dunits1": "2", "dunits4": "2"}
+    core = core_detectors()
+    assert sorted(core) == list(range(1, 9))
+    for bench in ("benches/conversion.sp", "benches/idle.sp"):
+        detectors = bench_detectors(bench)
+        assert sorted(detectors) == list(range(1, 9)), bench
+        for tap, (node, params) in core.items():
+            given = {**defaults, **params}
+            expected = {"wscale": given["dscale"], "bscale": given["wscale"], "cfilter": given["cfilter"],
+                        "units": given["dunits"], "units1": given["dunits1"], "units4": given["dunits4"]}
+            bench_node, bench_params = detectors[tap]
+            assert bench_node == node, f"{bench} xdet{tap}"
+            assert {**{"units": "2", "units1": "2", "units4": "2"}, **bench_params} == expected, f"{bench} xdet{tap}"
 
 
 def test_stability_deck_is_current():

@@ -85,7 +85,7 @@ The wake-up at tt comes from the wakeup bench of that run, the whole circuit wit
 Each tap's detector is a limiting chain of four gain stages with an offset loop, followed by one rectifier pair whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). While DET_RST is high the input pair is cut off and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. In power-down ENVP and ENVN are held low.
 
 - The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read about 170 to 215 mV and 2 to 18 mV over the corners (detector bench, schematic, results below). Above about 10 dB below full scale the chain limits and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
-- The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, differ by the conversion spread in the results table (conversion bench). It is over its 2 dB target, so compare taps against a per-tap calibration.
+- The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, differ by 1.73, 1.39 and 1.91 dB at tt, slow and fast (conversion bench, schematic, `signoff sim` on the revision that set each detector's unit counts; the results table above predates it). Tap 8 is the highest of the eight at every corner, 1.4 to 1.9 dB over tap 7, because a detector has more gain below its own channel and tap 8 must stay ahead of taps 6 and 7 on a 12.5 MHz tone.
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (idle bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
 - A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on an earlier revision of the detector in a review copy, schematic). Keep VDDA steady during a scan.
 - ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of buffer, sections 1 and 2 and detector 1 at tt gave 112 mV rms at the last stage after release and 57 mV rms in reset, which the rectifier would turn into an idle level about 16 to 18 mV above the held reference (estimate from .noise on an earlier revision of the detector in a review copy). This is not yet designed out; see the open items.

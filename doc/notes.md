@@ -61,9 +61,12 @@ The first detector is replaced by a DC-coupled limiting chain: an AC-coupled inp
 - **PMOS half of the sampling switch.** Its well junction pulled ENVN up by 14 uV/us at fast, 1.4 mV after 100 us. The switch is one NMOS.
 - **Fourth stage inside the loop.** The loop peaked by 12 dB at tap 1 and tap 8 oscillated. The stage now follows the loop, with a low gain and a wide pair.
 - **Tone in the sampled reference.** With the higher gain, the 40 dB of the steering let a full-scale tone present during reset put 1 to 2.5 mV into ENVN. Half-width devices from each input to the opposite output cancel the feedthrough of the cut-off pair, about 98 dB at tap 1.
-- **Conversion across taps.** With detector k on its own line node the envelope at 10 dB below full scale fell from 78 mV at tap 1 to 53 mV at tap 4, because the long load resistors of the low taps carry their own capacitance. The detectors now run from line nodes 1, 2, 2, 3, 4, 4, 5, 5, stage 4 has two units and the top two detectors three units a stage.
+- **Conversion across taps.** With detector k on its own line node the envelope at 10 dB below full scale fell from 78 mV at tap 1 to 53 mV at tap 4, because the long load resistors of the low taps carry their own capacitance. The detectors were moved to line nodes 1, 2, 2, 3, 4, 4, 5, 5, with two units in stage 4 and three units a stage in the top two detectors.
 - **Power-down operating point.** Eight held references on a switch that barely conducts in power-down stopped gmin stepping and the transient fallback of the wake-up and power-down benches. Those benches now carry a 100 Gohm node shunt, as tuning and stability did.
 - **Second reset after a full tone.** A bench that re-entered reset right after a full-scale tone read -4.3 mV of idle, because the chain was still recovering and a 0.15 um sampling switch had not settled in 300 ns. The switch is 0.3 um, and the bench waits a quiet microsecond before the second reset, as a wake-up would.
+- **Conversion spread after the coupling to stage 2.** The bias resistor of that coupling scales with the tap's frequency, not with the detector's current, and at the tap's frequency it loads stage 1 about as much as the stage's own load. Two detectors on one line node then differ by the 1.346 frequency step, and a tone 10 dB below full scale read 129 mV at tap 5 against 193 mV at tap 8 (tt). The spread was 3.5, 2.6 and 4.4 dB at tt, slow and fast. The line node and the unit counts of stage 1, of stages 2 and 3 and of stage 4 are now set for each detector, from a dev copy of the conversion bench at all three corners.
+- **Lower line node, lower envelope at slow.** Taps 6 to 8 moved one node down with more units in stage 1 matched tap 3's small-signal gain within 1 dB at tt, but at slow their envelopes read 3.4 to 5.9 dB below tap 3's. At fast the envelope follows the chain's gain, while at slow it is capped by how far stage 4 can swing at the tap's frequency, and stage 4 on the lower node is slower. Stage 4 has its own unit count, and three units on the moved detectors restore the cap.
+- **Equal conversion against the wake-up tone.** With the unit counts set for the least spread (0.72, 1.22 and 1.18 dB at tt, slow and fast), taps 6 and 7 read over tap 8 on the 12.5 MHz tone at tt and fast, in a dev copy of the conversion bench fed with the tap levels of the tuning bench. Each detector is bandwidth limited, so one that converts its own channel as well as tap 8 has more gain below that channel, and at tt the cascade puts only 2 dB between taps 7 and 8 at 12.5 MHz. Tap 8 is now left 1.4 to 1.9 dB above tap 7 at its own frequency, with three units in its stage 1 where tap 7 has three in stages 2 and 3. The spread is 1.73, 1.39 and 1.91 dB, and the same estimate puts tap 8 1.2 and 2.1 dB over tap 7 at tt and fast, against 1.2 and 2.8 dB before the change.
 
 ## Section 3 layout
 
