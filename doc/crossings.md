@@ -19,7 +19,7 @@ The tuning, detector, dynrange and stability rows come from commit 93331dc, one 
 
     signoff sim build/crossings/crossings.toml BENCH --corner slow_high,fast_low,slow_bcs,fast_wcs -j 1 --samples 0 --out build/crossings/BENCH
 
-dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes from the same command for slow_bcs alone (`--out build/crossings/dynrange_rerun`). The idle and conversion rows come from `make crossings CROSSING_BENCHES="idle conversion"` on commit 4184de5, whose cells are the same. The idle bench then still ran the 100 us hold, which is now a bench of its own (hold) on the same netlist. The detector bench at slow_high printed no figure in that run, because its idle window opened before the envelope had settled (below). Its column comes from the same command for slow_high alone on the bench with the later window, and the offset loop row from `make crossings CROSSING_BENCHES=offset_loops`, both with KLU as the solver (commit 7c16ddf and later, same cells).
+dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes from the same command for slow_bcs alone (`--out build/crossings/dynrange_rerun`). The idle and conversion rows come from `make crossings CROSSING_BENCHES="idle conversion"` on commit 4184de5, whose cells are the same. The idle and conversion rows were then run again, with `make crossings CROSSING_BENCHES="idle conversion"`, on the revision that gave each detector its own line node and unit counts. The other rows are from before that change, which changes each detector's current and its load on the tap, and moved the tuning figures at the locked corners by under 0.6 points of ratio deviation. The idle bench then still ran the 100 us hold, which is now a bench of its own (hold) on the same netlist. The detector bench at slow_high printed no figure in that run, because its idle window opened before the envelope had settled (below). Its column comes from the same command for slow_high alone on the bench with the later window, and the offset loop row from `make crossings CROSSING_BENCHES=offset_loops`, both with KLU as the solver (commit 7c16ddf and later, same cells).
 
 | row | figure | limit | slow_high | fast_low | slow_bcs | fast_wcs | unit |
 |---|---|---|---|---|---|---|---|
@@ -35,15 +35,15 @@ dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes f
 | envelope_full_scale | detector.env_full_mv | ≥ 20 | 183.6 | 197.4 | 136.6 | 256.9 | mV |
 | envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 21.11 | 2.007 | 5.983 | 5.322 | mV |
 | envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.02788 | 0.004842 | 0.004636 | 0.02848 | dB |
-| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1656 | 0.1697 | 0.1538 | 0.1848 | mV |
-| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1696 | 0.1701 | 0.1538 | 0.1866 | mV |
-| envelope_hold (fast row) | hold.hold_mv | ≤ 0.5 | 0.1657 | 0.1818 | 0.1539 | 0.1998 | mV |
-| conversion_spread | conversion.spread_db | ≤ 2 | 2.371 | 4.611 | 3.055 | 3.639 | dB |
+| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1660 | 0.1700 | 0.1542 | 0.1850 | mV |
+| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1740 | 0.1704 | 0.1543 | 0.1876 | mV |
+| envelope_hold (fast row) | hold.hold_mv | ≤ 0.5 | 0.1661 | 0.1820 | 0.1543 | 0.1998 | mV |
+| conversion_spread | conversion.spread_db | ≤ 2 | 1.571 | 1.975 | 1.501 | 1.655 | dB |
 | offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 63.88 | 102.7 | 75.88 | 98.09 | deg |
 
 ## Findings
 
-- Every binding row holds, except the conversion spread. That row misses 2 dB at every crossing, worst at fast_low (4.6 dB, tap 5 at 64 mV against tap 8 at 108 mV), as it does at the locked corners. The stretch row of dynamic range (42 dB) is missed at the two crossings on slow devices, as at the slow corner itself.
+- Every binding row holds. The conversion spread holds 2 dB at every crossing with little to spare at fast_low (1.97 dB, tap 5 at 97 mV against tap 7 at 77 mV). Before each detector had its own line node and unit counts it missed at all four, by up to 4.6 dB at fast_low. The stretch row of dynamic range (42 dB) is missed at the two crossings on slow devices, as at the slow corner itself.
 - The detector run at slow_high first printed no figures. The envelope still moved by 20.0 uV into the idle window at 7.6 us, against a settling floor of 20 uV. After the weak tone ends at 6.3 us the envelope decays from 21.3 mV with a single time constant of about 184 ns, read from the trace, which is slower than the 150 ns of 100 kohm and 1.5 pF at typical, because the rppd sheet resistance and the MIM capacitance are both 10% high at wcs. slow_high also has the largest weak envelope of any run, and the residue left after 1.3 us grows with it. The transient now runs to 8.2 us and the idle window is 7.9 to 8.2 us, 8.7 time constants after the tone. The slow_high run of the changed bench gives 183.6 mV, 21.11 mV and 0.028 dB, and the typical corner the same figures as before to four digits.
 - The lowest dynamic range is 37.09 dB at slow_bcs, 1.0 dB under the slow corner (38.11 dB in the sign-off run of e7e16f6) and 1.09 dB over 36 dB. Low-resistance, low-capacitance passives on slow devices move tap 3 up to 59.9 MHz and widen its band to 41.5 to 79.7 MHz. The noise in that band is 65.3 uV against 59.9 uV at slow_high, and the compression point falls from 7.00 to 6.60 mV. With the first detector this crossing gave 37.45 dB.
 - The MIM corner moves every best frequency. top_bf spans 92.8 MHz (fast_wcs) to 110.4 MHz (slow_bcs), inside 75 to 125 MHz, and the grid deviation reaches 11.6% at fast_wcs, which only tt is held to.
