@@ -225,7 +225,8 @@ the specification and the plan, by hand calculation from the first cut's netlist
      - Equal conversion gain needs equal node capacitance, which the load resistors' own capacitance
        breaks at tap 8.
      - serious
-     - Detector bias from line nodes 1, 2, 2, 3, 4, 4, 5, 5.
+     - Each detector has its own line node and unit counts for stage 1, stages 2 and 3, and stage 4
+       (cells/core.sp), set from its envelope at tt, slow and fast.
      - conversion (conversion_spread)
    * - D5
      - Four 2 us transients at 0.1 ns take 46 minutes a mismatch sample.
@@ -271,8 +272,8 @@ cases with short simulations of a copy. Its findings and what became of each:
    * - N4
      - The offset loop has 31.7 degrees at slow at tap 8, and no bench shows it.
      - moderate
-     - The loop no longer includes stage 2 and has lower gain. Its worst margin is 78.2, 66.9 and
-       100.4 degrees at tt, slow and fast (tap 5, 7 and 5).
+     - The loop no longer includes stage 2 and has lower gain. Its worst margin is 73.6, 60.2 and
+       99.4 degrees at tt, slow and fast, each at tap 8.
      - offset_loops (offset_loop_stability) at every corner
    * - N5
      - The steering pair sat in triode at fast (VDS 38 mV) and cut the loop gain in reset.
