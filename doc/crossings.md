@@ -19,7 +19,7 @@ The tuning, detector, dynrange and stability rows come from commit 93331dc, one 
 
     signoff sim build/crossings/crossings.toml BENCH --corner slow_high,fast_low,slow_bcs,fast_wcs -j 1 --samples 0 --out build/crossings/BENCH
 
-dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes from the same command for slow_bcs alone (`--out build/crossings/dynrange_rerun`). The idle and conversion rows come from `make crossings CROSSING_BENCHES="idle conversion"` on commit 4184de5, whose cells are the same. The idle and conversion rows were then run again, with `make crossings CROSSING_BENCHES="idle conversion"`, on the revision that gave each detector its own line node and unit counts. The other rows are from before that change, which changes each detector's current and its load on the tap, and moved the tuning figures at the locked corners by under 0.6 points of ratio deviation. The idle bench then still ran the 100 us hold, which is now a bench of its own (hold) on the same netlist. The detector bench at slow_high printed no figure in that run, because its idle window opened before the envelope had settled (below). Its column comes from the same command for slow_high alone on the bench with the later window, and the offset loop row from `make crossings CROSSING_BENCHES=offset_loops`, both with KLU as the solver (commit 7c16ddf and later, same cells).
+dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes from the same command for slow_bcs alone (`--out build/crossings/dynrange_rerun`). The detector bench at slow_high printed no figure in that run, because its idle window opened before the envelope had settled (below), and its column comes from the same command for slow_high alone on the bench of commit 87a4d3b, with the later window and KLU as the solver. These rows predate the change that gave each detector its own line node and unit counts, which changes each detector's current and its load on the tap, and moved the tuning figures at the locked corners by under 0.6 points of ratio deviation. The idle, conversion and offset loop rows come from `make crossings CROSSING_BENCHES="idle conversion"` and `make crossings CROSSING_BENCHES=offset_loops` on the revision with that change (commit a7d6ad1 for idle and conversion, f26d20d for the offset loops, with the same cells). The idle bench there still ran the 100 us hold, which is now a bench of its own (hold) on the same netlist.
 
 | row | figure | limit | slow_high | fast_low | slow_bcs | fast_wcs | unit |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes f
 | envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1740 | 0.1704 | 0.1543 | 0.1876 | mV |
 | envelope_hold (fast row) | hold.hold_mv | ≤ 0.5 | 0.1661 | 0.1820 | 0.1543 | 0.1998 | mV |
 | conversion_spread | conversion.spread_db | ≤ 2 | 1.571 | 1.975 | 1.501 | 1.655 | dB |
-| offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 63.88 | 102.7 | 75.88 | 98.09 | deg |
+| offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 56.60 | 101.8 | 69.82 | 97.36 | deg |
 
 ## Findings
 
@@ -50,4 +50,4 @@ dynrange at slow_bcs hit its 20-minute limit in that run, and its figure comes f
 - The top line loop sets bias_stability at every crossing. Its least margin is 49.6 degrees at slow_bcs, 3.8 degrees less than with the first detector and 4.6 degrees over the limit. At slow_high and fast_low it fell from 68.3 and 67.3 to 55.7 and 57.0 degrees, near the 55.5 to 58.9 degrees of the locked corners in that sign-off run. At slow_bcs the loop phase stays between 48.7 and 49.8 degrees of margin from 5 to 15 MHz around the 13.3 MHz crossover and rises only above 20 MHz (55 degrees at 29 MHz), while at slow_high it has reached 58 degrees at 15 MHz. This fits the zero of the top loop moving up with low-resistance rppd and the smaller MIM capacitor. The margin does not depend on where the crossover falls inside that band.
 - Run times on a shared 8-core machine with a load average of 5 to 11: stability took 18.2, 23.5, 13.9 and 12.3 minutes (slow_high, fast_low, slow_bcs, fast_wcs), so the run at fast_wcs is now made. The detector bench took 11 to 12.3 minutes a crossing and dynrange 13.6 to 17.2 minutes. dynrange at slow_bcs ran at about 2 minutes a compression step under a load near 11 and was stopped by its 20-minute limit in its tenth step. Alone at a load near 5 it took 13.9 minutes.
 - The kit leaves vmax of the r3_cmc model at its default of 9.9e9 V (r3_cmc.va, not set in the res_rppd model), so "V(i1,c) voltage is greater than specified by vmax" and its i2 twin can only come from a diverging Newton iterate. The 17 logs of this run (16 runs and the dynrange rerun) hold 44,158 of them, both kinds about equally, all inside dynamic gmin stepping, and every operating point converged. Where they appear depends on the path gmin stepping takes, not on the crossing. With the first detector they came at slow_high, slow_bcs and fast_wcs. Now fast_low has most of them, 940 for each operating point of tuning and stability (37 in a stability run), slow_bcs has 326 for each operating point of dynrange, fast_wcs 228 in all and slow_high 18. Every rppd body sits at VSS, so no converged solution comes near the limit.
-- The offset loops keep at least 63.9 degrees at every crossing, least at slow_high (tap 7), 3 degrees under the slow corner's 66.9 degrees.
+- The offset loops keep at least 56.6 degrees at every crossing, least at slow_high (tap 8), 3.6 degrees under the slow corner's 60.2 degrees.
