@@ -18,11 +18,11 @@ vdet_rst rst_src 0 pwl(0 {vdd} 300n {vdd} 301n 0)
 rdet_rst rst_src det_rst 50
 
 * TAPS AT REST
-* Each detector sees its tap's output resistance. From 3 us a 6 mV differential offset ramps
+* Each detector sees its tap's output resistance. From 4.5 us a 6 mV differential offset ramps
 * onto every tap over 1 us, about what eight sections add up to. A step would reach the
 * rectifiers through the input coupling as a pulse.
-voffp offp vcm pwl(0 0 3u 0 4u 3m)
-voffn offn vcm pwl(0 0 3u 0 4u -3m)
+voffp offp vcm pwl(0 0 4.5u 0 5.5u 3m)
+voffn offn vcm pwl(0 0 4.5u 0 5.5u -3m)
 rsrc1p offp tap1p 1.00k
 rsrc1n offn tap1n 1.00k
 xdet1 tap1p tap1n envp1 envn1 vb1 vcm bias_en det_rst vdda 0 detector wscale=1.00000 bscale=1.00000 cfilter=0.25p units=3 units1=3 units4=2

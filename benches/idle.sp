@@ -10,7 +10,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save envp1 envn1 envp2 envn2 envp3 envn3 envp4 envn4 envp5 envn5 envp6 envn6 envp7 envn7 envp8 envn8 tap1p tap1n
-tran 1n 6.1u 0 20n
+tran 1n 7.6u 0 20n
 let env1 = v(envp1) - v(envn1)
 let env2 = v(envp2) - v(envn2)
 let env3 = v(envp3) - v(envn3)

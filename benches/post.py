@@ -122,7 +122,8 @@ DETECTOR_WINDOWS = {"through_reset": (1.1e-6, 1.4e-6), "full": (4.0e-6, 4.3e-6),
                     "weak": (6.0e-6, 6.3e-6), "idle": (7.9e-6, 8.2e-6)}
 FULL_SCALE = 17.5e-3       # tap amplitude that the detector bench must apply
 # Windows in s of benches/idle.sp (idle after release, with the tap offset) and benches/hold.sp
-IDLE_WINDOWS = {"idle": (2.5e-6, 3.0e-6), "offset": (5.5e-6, 6.0e-6)}
+# Under mismatch the tap 8 detector takes about 3 us from release to settle.
+IDLE_WINDOWS = {"idle": (4.0e-6, 4.5e-6), "offset": (7.0e-6, 7.5e-6)}
 HOLD_WINDOW = (100.3e-6, 100.8e-6)
 IDLE_FLOOR = 50e-6         # settling allowed in a window, a tenth of the idle limit
 CONVERSION_WINDOW = (1.5e-6, 2.0e-6)

@@ -756,10 +756,10 @@ def test_detector_fails_on_a_missing_file(tmp_path):
 
 def idle_case(folder, idle, offset, hold, tap_offset=6e-3):
     """The idle and hold benches' data: envelope levels of every tap in their windows, and the tap offset."""
-    time = np.concatenate((np.arange(0, 6.5e-6, 1e-9), np.arange(6.5e-6, 101e-6, 20e-9)))
-    columns = [np.where(time < 3.05e-6, idle[k], np.where(time < 50e-6, offset[k], hold[k])) for k in range(8)]
-    short = time <= 6.1e-6
-    tap = np.where(time < 3.0e-6, 0.0, tap_offset)
+    time = np.concatenate((np.arange(0, 8e-6, 1e-9), np.arange(8e-6, 101e-6, 20e-9)))
+    columns = [np.where(time < 4.55e-6, idle[k], np.where(time < 50e-6, offset[k], hold[k])) for k in range(8)]
+    short = time <= 7.6e-6
+    tap = np.where(time < 4.5e-6, 0.0, tap_offset)
     names = [f"env{k}" for k in range(1, 9)]
     write_columns(folder / "idle.txt", ["time"] + names + ["offset"], [time[short]] + [c[short] for c in columns] + [tap[short]])
     write_columns(folder / "hold.txt", ["time"] + names, [time] + columns)
@@ -820,7 +820,7 @@ def test_idle_fails_on_an_envelope_still_moving(tmp_path):
     idle_case(tmp_path, [0.0] * 8, [0.0] * 8, [0.0] * 8)
     data = measure.read_wrdata(tmp_path / "idle.txt")
     time = data["time"]
-    data["env3"] = data["env3"] + 0.004 * np.exp(-time / 1e-6)
+    data["env3"] = data["env3"] + 0.004 * np.exp(-time / 1.5e-6)
     write_columns(tmp_path / "idle.txt", list(data), list(data.values()))
     with pytest.raises(MeasureError):
         post.idle(tmp_path)

@@ -89,7 +89,7 @@ Each tap's detector is a limiting chain of four gain stages with an offset loop,
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (hold bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
 - A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on an earlier revision of the detector in a review copy, schematic). Keep VDDA steady during a scan.
 - ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of buffer, sections 1 and 2 and detector 1 at tt gave 112 mV rms at the last stage after release and 57 mV rms in reset, which the rectifier would turn into an idle level about 16 to 18 mV above the held reference (estimate from .noise on an earlier revision of the detector in a review copy). This is not yet designed out; see the open items.
-- Under mismatch, an empty channel's envelope settles within about 1.5 us of release, because stage 1's own offset reaches the chain as a short pulse through the coupling to stage 2 (idle bench with mismatch samples, schematic).
+- Under mismatch, an empty channel's envelope settles within about 3 us of release (tap 8, the slowest), because stage 1's own offset reaches the chain as a short pulse through the coupling to stage 2 (idle bench with mismatch samples, schematic).
 
 ## Section 3 layout
 
