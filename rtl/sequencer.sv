@@ -4,9 +4,9 @@
 // COUNTS
 // Both modules take their defaults from here, because the wake-up bench runs sequencer_logic alone.
 package sequencer_counts;
-  localparam int BIAS   = 25;  // line ends within 1 mV in 311 ns at slow
-  localparam int CMFB   = 29;  // every node pair within 50 mV of VCM 480 ns after CMFB_EN at slow
-  localparam int SETTLE = 33;  // every envelope within 10% 550 ns after release at slow
+  localparam int BIAS   = 25;  // line ends within 1 mV 317 ns after BIAS_EN at slow
+  localparam int CMFB   = 29;  // every node pair within 50 mV of VCM 477 ns after CMFB_EN at slow
+  localparam int SETTLE = 39;  // every envelope within 10% 646 ns after release at slow
 endpackage
 
 module sequencer #(

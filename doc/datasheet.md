@@ -15,10 +15,10 @@ When PD falls, the sequencer counts 50 MHz clocks at CLK:
 | OFF | DET_RST high, all else low | until PD is low, then 2 clocks of synchronisation |
 | BIAS | BIAS_EN | 25 clocks (500 ns) |
 | CMFB | BIAS_EN, CMFB_EN | 29 clocks (580 ns) |
-| SETTLE | BIAS_EN, CMFB_EN, DET_RST low | 33 clocks (660 ns) |
-
-The counts come from the slow corner with at least 20% margin (wakeup bench, schematic): the line ends settle within 1 mV in 311 ns, every integrator node pair comes within 50 mV of VCM 480 ns after CMFB_EN, and every envelope within 10% of its final value 550 ns after release.
+| SETTLE | BIAS_EN, CMFB_EN, DET_RST low | 39 clocks (780 ns) |
 | READY | READY as well | until PD rises |
+
+The counts come from the slow corner with at least 20% margin (wakeup bench, schematic with section 3 extracted). Every integrator node pair comes within 50 mV of VCM 477 ns after CMFB_EN, and every envelope within 10% of its final value 646 ns after release, in `signoff sim signoff/tiacs.toml wakeup --corner slow` on the cells of commit 65c6923 with the count of 39; READY then rises 134 ns after the last envelope settles. The line ends settle within 1 mV 317 ns after BIAS_EN, from a copy of the same run to 1.2 us that also saves them; CMFB_EN then moves them by up to 2.6 mV for about 100 ns.
 
 PD is asynchronous. Its rise drops every enable at once and stops the clock at the clock gate.
 
