@@ -8,9 +8,6 @@ TIACS dynamic range at the 55.2 MHz tap, buffer and sections 1 to 4
 .include cells/detector.sp
 .include benches/fixture.inc
 
-* ngspice runs no .noise with KLU
-.option sparse
-
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror
@@ -77,11 +74,14 @@ set span = $&span
 set tstep = $&tstep
 
 * INPUT-REFERRED NOISE
+* ngspice runs no .noise with KLU, so Sparse solves this analysis alone.
+option sparse
 noise v(tap3p, tap3n) vin dec 100 2meg 500meg
 setplot noise1
 wrdata dynrange_noise.txt inoise_spectrum
 
 * COMPRESSION SWEEP AT BF
+option klu
 * Fifteen cycles a step; the tone is taken from the last ten.
 set step = 0
 save tap3p tap3n sp

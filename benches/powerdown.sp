@@ -15,8 +15,6 @@ TIACS power-down current, synthesised sequencer on kit cells, clock running
 * every detector's held reference hangs on a switch that barely conducts, and eight of them stop
 * gmin stepping. The shunt moves a held level by under 10 uV in these runs.
 .option rshunt=1e11
-* With KLU the power-down operating point of the wake-up bench failed at the fast corner.
-.option sparse
 
 * SUPPLIES
 vdda vdda 0 {vdd}

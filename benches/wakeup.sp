@@ -22,8 +22,6 @@ xcosim CLK PD BIAS_EN CMFB_EN DET_RST READY VDD VSS sequencer_cosim
 * every detector's held reference hangs on a switch that barely conducts, and eight of them stop
 * gmin stepping. The shunt moves a held level by under 10 uV in these runs.
 .option rshunt=1e11
-* With KLU the power-down operating point of the wake-up bench failed at the fast corner.
-.option sparse
 
 * SUPPLIES
 * VDDD and the IBIAS mirror are metered apart; all sit on one supply.
