@@ -26,24 +26,29 @@ xtail1 tail1 VB VSS VSS npn13G2 Nx=1 selft=0 m={units1}
 
 * NEUTRALISATION
 * Half-width devices with source and drain joined give each output the gate-drain capacitance
-* of the opposite input. The feedthrough of the cut-off pair cancels in reset, and the Miller
-* load of stage 1 falls when it runs.
+* of the opposite input, so the Miller load of stage 1 on the tap falls.
 xneut_p out1p in1p out1p VSS sg13_lv_nmos w={max(0.6u*wscale*units1,0.6u)} l=0.3u ng=1
 xneut_n out1n in1n out1n VSS sg13_lv_nmos w={max(0.6u*wscale*units1,0.6u)} l=0.3u ng=1
 
-* RESET STEERING
-* While DET_RST is high this pair takes the whole tail of stage 1 and leaves the input pair
-* cut off, so a live tap can't reach the sampled reference. Stage 1 keeps its load current.
-xsteer_p out1p DET_RST tail1 VSS sg13_lv_nmos w={max(2u*wscale,0.5u)} l=0.13u ng=1
-xsteer_n out1n DET_RST tail1 VSS sg13_lv_nmos w={max(2u*wscale,0.5u)} l=0.13u ng=1
-
 * COUPLING TO STAGE 2
-* Stage 1's own offset differs between reset, when the steering pair carries its tail, and the
-* run. The coupling keeps it out of the chain.
+* Stage 1 runs alike in reset and after release, so its offset sits on these capacitors in both
+* and never reaches the chain.
 xcouple2_p out1p in2p cap_cmim w=11.5u l=11.5u $ 200 fF
 xcouple2_n out1n in2n cap_cmim w=11.5u l=11.5u
 xbias2_p in2p ref2 VSS rppd w=0.5u l={92u/bscale} $ 48 kohm at tap 1, corner BF/6
 xbias2_n in2n ref2 VSS rppd w=0.5u l={92u/bscale}
+
+* RESET ISOLATION
+* While DET_RST is high the series switches open and the hold switches tie stage 2's gates to
+* ref2, so a live tap can't reach the sampled reference. Cutting stage 1 off in reset instead
+* gave its output another offset in reset than in the run, and the step at release held the
+* chain at full scale for about 0.3 us under mismatch. A shunt across in2 alone needed 12 um at
+* tap 1 to isolate at slow, where its gate is only 0.68 V below its source, and its junctions
+* then cost 0.4 dB of conversion.
+xseries_p in2p DET_RST g2p VDDA sg13_lv_pmos w={max(2u*bscale,0.5u)} l=0.13u ng=1 $ about 6 kohm at slow by estimate, a pole near 2 GHz with stage 2's gate
+xseries_n in2n DET_RST g2n VDDA sg13_lv_pmos w={max(2u*bscale,0.5u)} l=0.13u ng=1
+xhold2_p g2p reset_b ref2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1 $ holds only the series switch's off capacitance
+xhold2_n g2n reset_b ref2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * OFFSET CORRECTION
 * The filtered output of stage 3 steers this pair against stage 2. The loop runs the same in
@@ -53,8 +58,8 @@ xcorrect_n out2n filter_n tailc VSS sg13_lv_nmos w=0.5u l={2u/wscale} ng=1
 xtailc tailc VB VSS VSS npn13G2 Nx=1 selft=0 m=1
 
 * GAIN STAGE 2
-xpair2_p out2n in2p tail2 VSS sg13_lv_nmos w={max(1.33u*wscale*units,1.5u)} l=0.13u ng=1 $ 1.5 uA/um, VGS over 5 UT at fast
-xpair2_n out2p in2n tail2 VSS sg13_lv_nmos w={max(1.33u*wscale*units,1.5u)} l=0.13u ng=1
+xpair2_p out2n g2p tail2 VSS sg13_lv_nmos w={max(1.33u*wscale*units,1.5u)} l=0.13u ng=1 $ 1.5 uA/um, VGS over 5 UT at fast
+xpair2_n out2p g2n tail2 VSS sg13_lv_nmos w={max(1.33u*wscale*units,1.5u)} l=0.13u ng=1
 xload2_p VDDA out2p VSS rppd w=0.5u l={0.4/((2*units+2)*1e-6*wscale)/5.2e8} $ 0.4 V with the correction pair's share, 50 kohm at tap 1
 xload2_n VDDA out2n VSS rppd w=0.5u l={0.4/((2*units+2)*1e-6*wscale)/5.2e8}
 xtail2 tail2 VB VSS VSS npn13G2 Nx=1 selft=0 m={units}

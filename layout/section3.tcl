@@ -345,13 +345,17 @@ set y [npn_row [expr {$y + $row_gap + 3.33}] VBD [list \
 # DETECTOR
 # Its offset loop and the sampled reference cancel the detector's own offsets,
 # so its pairs are drawn side by side without common centroid.
-# The inverters and the rectifier's power-down switches sit below the
-# resistors, and the input bias resistors come last, so the coupled inputs
-# stay short.
+# The inverters, the rectifier's power-down switches and the reset switches of
+# stage 2's gates sit below the resistors, and the input bias resistors come
+# last, so the coupled inputs stay short.
 set y [mos_row pmos [expr {$y + $row_gap}] {
     {xreset_p 0.50 0.13 1 xdet_reset_b DET_RST VDDA}
     {xenable_p 0.50 0.13 1 xdet_enable_b BIAS_EN VDDA}
     {xdrainr_sw 2.00 0.13 1 xdet_drainr xdet_enable_b VDDA}
+    {xseries_p 1.10 0.13 1 xdet_in2p DET_RST xdet_g2p}
+    {xhold2_p 0.50 0.13 1 xdet_g2p xdet_reset_b xdet_ref2}
+    {xhold2_n 0.50 0.13 1 xdet_g2n xdet_reset_b xdet_ref2}
+    {xseries_n 1.10 0.13 1 xdet_in2n DET_RST xdet_g2n}
 }]
 set y [mos_row nmos [expr {$y + $row_gap}] {
     {xreset_n 0.30 0.5 1 xdet_reset_b DET_RST VSS}
@@ -382,12 +386,10 @@ set y [res_block [expr {$y + $row_gap}] {
 set y [mos_row nmos [expr {$y + $row_gap}] {
     {xpair1_p 1.78 0.3 1 xdet_out1n xdet_in1p xdet_tail1}
     {xneut_p 0.89 0.3 1 xdet_out1p xdet_in1p xdet_out1p}
-    {xsteer_p 1.49 0.13 1 xdet_out1p DET_RST xdet_tail1}
-    {xsteer_n 1.49 0.13 1 xdet_out1n DET_RST xdet_tail1}
     {xneut_n 0.89 0.3 1 xdet_out1n xdet_in1n xdet_out1n}
     {xpair1_n 1.78 0.3 1 xdet_out1p xdet_in1n xdet_tail1}
-    {xpair2_p 1.98 0.13 1 xdet_out2n xdet_in2p xdet_tail2}
-    {xpair2_n 1.98 0.13 1 xdet_out2p xdet_in2n xdet_tail2}
+    {xpair2_p 1.98 0.13 1 xdet_out2n xdet_g2p xdet_tail2}
+    {xpair2_n 1.98 0.13 1 xdet_out2p xdet_g2n xdet_tail2}
     {xcorrect_p 0.50 2.70 1 xdet_out2p xdet_filter_p xdet_tailc}
     {xcorrect_n 0.50 2.70 1 xdet_out2n xdet_filter_n xdet_tailc}
     {xpair3_p 1.98 0.13 1 xdet_out3n xdet_out2p xdet_tail3}
