@@ -274,6 +274,16 @@ def window_mean(time, signal, start, stop):
     return float(np.trapezoid(np.interp(grid, time, signal), grid) / (stop - start))
 
 
+def window_peak(time, signal, start, stop):
+    """Largest magnitude of the piecewise-linear signal from start to stop, which must lie inside the run."""
+    time, signal = checked_sweep(time, signal, "window peak")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window peak: {start:g} to {stop:g} lies outside the run")
+    inside = (time > start) & (time < stop)
+    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    return float(np.max(np.abs(values)))
+
+
 def final_value(time, signal, window=0.5e-6, drift=0.01, floor=0.0):
     """Mean of the last window of a run, where the signal has come within a tolerance of where it is going.
 

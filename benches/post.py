@@ -122,8 +122,12 @@ DETECTOR_WINDOWS = {"through_reset": (1.1e-6, 1.4e-6), "full": (4.0e-6, 4.3e-6),
                     "weak": (6.0e-6, 6.3e-6), "idle": (7.9e-6, 8.2e-6)}
 FULL_SCALE = 17.5e-3       # tap amplitude that the detector bench must apply
 # Windows in s of benches/idle.sp (idle after release, with the tap offset) and benches/hold.sp
-# Under mismatch the tap 8 detector takes about 3 us from release to settle.
 IDLE_WINDOWS = {"idle": (4.0e-6, 4.5e-6), "offset": (7.0e-6, 7.5e-6)}
+# DET_RST falls at 300 ns in benches/detectors.inc, and READY rises SETTLE clocks of 20 ns later
+# (rtl/sequencer.sv); from then to the idle window every envelope must already read idle.
+RELEASE = 0.3e-6
+SETTLE_CLOCKS = 39
+READY_WINDOW = (RELEASE + SETTLE_CLOCKS * 20e-9, IDLE_WINDOWS["idle"][0])
 HOLD_WINDOW = (100.3e-6, 100.8e-6)
 IDLE_FLOOR = 50e-6         # settling allowed in a window, a tenth of the idle limit
 CONVERSION_WINDOW = (1.5e-6, 2.0e-6)
@@ -154,7 +158,9 @@ def idle(folder):
     time = measure.column(data, "time")
     figures = {name: _worst_idle(data, window) for name, window in IDLE_WINDOWS.items()}
     offset = measure.offset_between(time, measure.column(data, "offset"), *IDLE_WINDOWS["offset"], OFFSET_MINIMUM)
+    at_ready = [measure.window_peak(time, measure.column(data, f"env{k}"), *READY_WINDOW) for k in range(1, TAPS + 1)]
     say("env_idle_mv", figures["idle"] * 1e3)
+    say("env_ready_mv", max(at_ready) * 1e3)
     say("tap_offset_mv", offset * 1e3)
     say("env_offset_mv", figures["offset"] * 1e3)
 

@@ -1,11 +1,13 @@
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -824,6 +826,53 @@ def test_idle_fails_on_an_envelope_still_moving(tmp_path):
     write_columns(tmp_path / "idle.txt", list(data), list(data.values()))
     with pytest.raises(MeasureError):
         post.idle(tmp_path)
+
+
+def idle_with_tails(folder, tails):
+    """Idle data whose taps decay from release: tails maps a tap to its level at release and time constant."""
+    idle_case(folder, [0.0] * 8, [0.0] * 8, [0.0] * 8)
+    data = measure.read_wrdata(folder / "idle.txt")
+    time = data["time"]
+    for tap, (level, tau) in tails.items():
+        data[f"env{tap}"] = np.where(time < 0.3e-6, 0.0, level * np.exp(-(time - 0.3e-6) / tau))
+    write_columns(folder / "idle.txt", list(data), list(data.values()))
+
+
+def test_idle_at_ready_is_the_peak_after_ready_of_the_worst_tap(tmp_path, capsys):
+    import post
+    # READY at 1.08 us, 0.78 us after release: tails of 0.3 us from -60 mV and 30 mV leave -4.46 and 2.23 mV
+    idle_with_tails(tmp_path, {8: (-0.06, 0.3e-6), 3: (0.03, 0.3e-6)})
+    post.idle(tmp_path)
+    assert figures_of(capsys)["env_ready_mv"] == pytest.approx(60 * math.exp(-0.78 / 0.3), rel=1e-2)
+    idle_with_tails(tmp_path, {3: (-0.06, 0.3e-6), 8: (0.03, 0.3e-6)})
+    post.idle(tmp_path)
+    assert figures_of(capsys)["env_ready_mv"] == pytest.approx(60 * math.exp(-0.78 / 0.3), rel=1e-2)
+
+
+def test_idle_at_ready_ignores_what_settles_before_ready(tmp_path, capsys):
+    import post
+    # a 200 mV tail of 50 ns is under 0.01 uV at READY
+    idle_with_tails(tmp_path, {5: (0.2, 50e-9)})
+    post.idle(tmp_path)
+    assert figures_of(capsys)["env_ready_mv"] < 1e-3
+
+
+def test_idle_at_ready_waits_for_the_sequencer_count():
+    import post
+    sequencer = (ROOT / "rtl" / "sequencer.sv").read_text()
+    count = int(re.search(r"localparam int SETTLE\s*=\s*(\d+)", sequencer).group(1))
+    assert post.SETTLE_CLOCKS == count
+
+
+def test_window_peak_reads_the_largest_magnitude_inside_the_window():
+    time = np.linspace(0, 1e-6, 1001)
+    signal = np.where(time < 0.5e-6, -2e-3, 1e-3)
+    assert measure.window_peak(time, signal, 0.1e-6, 0.4e-6) == pytest.approx(2e-3)
+    assert measure.window_peak(time, signal, 0.6e-6, 0.9e-6) == pytest.approx(1e-3)
+    with pytest.raises(MeasureError):
+        measure.window_peak(time, signal, 0.6e-6, 1.2e-6)
+    with pytest.raises(MeasureError):
+        measure.window_peak(time, np.where(time < 0.5e-6, np.nan, 1e-3), 0.1e-6, 0.9e-6)
 
 
 def conversion_case(folder, levels):
