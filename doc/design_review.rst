@@ -212,8 +212,9 @@ the specification and the plan, by hand calculation from the first cut's netlist
      - A 1 um shunt at the detector input passes a 100 MHz tap at -9 dB into the sample, so a
        full-scale tap reads 15 dB low.
      - serious
-     - Reset steers stage 1's tail into a pair on DET_RST, and neutralising devices cancel the cut-off
-       pair's feedthrough.
+     - In reset, series switches cut stage 2's gates from the coupling and hold switches tie them to
+       their bias level; stage 1 runs in reset as after release. (The first fix steered stage 1's
+       tail into a pair on DET_RST, which stepped stage 1's offset at release; see L1 below.)
      - detector (envelope_reset_tone)
    * - D3
      - Megohm bias resistors on the low taps' signal nodes are mostly capacitance.
@@ -272,13 +273,13 @@ cases with short simulations of a copy. Its findings and what became of each:
    * - N4
      - The offset loop has 31.7 degrees at slow at tap 8, and no bench shows it.
      - moderate
-     - The loop no longer includes stage 2 and has lower gain. Its worst margin is 73.6, 60.2 and
-       99.4 degrees at tt, slow and fast, each at tap 8.
+     - The loop no longer includes stage 2 and has lower gain. Its worst margin is 73.5, 60.1 and
+       99.4 degrees at tt, slow and fast, each at tap 8 (fresh-clone sign-off run of 7cb54f0).
      - offset_loops (offset_loop_stability) at every corner
    * - N5
      - The steering pair sat in triode at fast (VDS 38 mV) and cut the loop gain in reset.
      - moderate
-     - The loop no longer passes through stage 1.
+     - The loop no longer passes through stage 1, and the steering pair is gone.
      - idle (envelope_idle_mismatch)
    * - N6
      - A 10 mV supply step after the sample moved the envelope by 2.1 mV.
@@ -290,3 +291,27 @@ cases with short simulations of a copy. Its findings and what became of each:
      - moderate
      - The offset ramps in over 1 us and the windows moved later.
      - idle
+
+Found later in the sign-off runs
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Under mismatch an empty tap read up to 75 mV 0.7 us after release and 54 mV at READY, and
+       took about 1.7 us to come within 1 mV (idle bench, 30 samples at tt). Stage 1's output stepped at
+       release from the offset of the steering pair to that of the input pair (+120 to -46 mV in
+       sample 8), the coupling passed the step, and the chain limited.
+     - serious
+     - Stage 1 runs in reset too; series and hold switches at stage 2's gates isolate the sample.
+       The 30 samples then read at most 0.18 mV from READY on.
+     - idle (envelope_idle_at_ready and envelope_idle_at_ready_mismatch, 30 samples), from READY
+       to the idle window
+

@@ -10,42 +10,45 @@ TIACS is an analog hard macro on IHP SG13G2 that splits a software-defined radio
  CLK, PD ─► sequencer ─► BIAS_EN, CMFB_EN, DET_RST ─► core;  READY
 ```
 
-The pole of each section is set by its tail current. The currents fall by 1.346 a tap because an rppd line splits U_T ln 8, the VBE difference of two npn13G2 reference diodes of 6 and 48 units, into seven equal drops between the bases of the tail units. Each detector is a four-stage limiting chain with an offset loop and one rectifier pair. While DET_RST is high its input pair is cut off and ENVN samples ENVP's own idle level, so an empty channel reads zero whatever the detector's offsets. A SystemVerilog sequencer, clocked at 50 MHz, enables the bias line, then the common-mode feedback, releases the detectors after a counted settle time and asserts READY.
+The pole of each section is set by its tail current. The currents fall by 1.346 a tap because an rppd line splits U_T ln 8, the VBE difference of two npn13G2 reference diodes of 6 and 48 units, into seven equal drops between the bases of the tail units. Each detector is a four-stage limiting chain with an offset loop and one rectifier pair. While DET_RST is high, switches hold stage 2's gates so a live tap can't reach the sample, and ENVN samples ENVP's own idle level, so an empty channel reads zero whatever the detector's offsets. A SystemVerilog sequencer, clocked at 50 MHz, enables the bias line, then the common-mode feedback, releases the detectors after a counted settle time and asserts READY.
 
 ## Results
 
 Every figure is the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). Section 3 is drawn (`make layout`), clean in DRC and LVS (`signoff run signoff/section.toml`), and every cascade bench simulates its extracted netlist; the rest of the circuit is schematic with junction areas and estimated wire loads. The real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons. A row marked open has a corner or a sample that gave no figure, and its cells hold the figures of the runs that did.
 
 <!-- results -->
-<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of e7e16f6 -->
+<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of 7cb54f0 -->
 | row | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.552 | 2.453 | 1.833 | % |
-| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 7.645 (worst of 26 of 30 samples) |  |  | % |
-| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 104.3 | 96.19 | 106.4 | MHz |
-| channel_grid | tuning.grid_dev_pct | ≤ 15 | 4.304 |  |  | % |
-| dynamic_range | dynrange.dr_db | ≥ 36 | 40.56 | 38.11 | 43.12 | dB |
-| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 40.56 | 38.11 | 43.12 | dB |
-| active_current | wakeup.active_ma | ≤ 2.5 | 2.456 |  |  | mA |
-| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 5.044 | uA |
-| wakeup_time | wakeup.wake_us | ≤ 2 | 1.652 | 1.712 | 1.604 | us |
-| wakeup_time_stretch | wakeup.wake_us | ≤ 1 (stretch) | 1.652 | 1.712 | 1.604 | us |
-| ready_valid | wakeup.ready_margin_ns | ≥ 0 | 133.3 | 73.7 | 181.5 | ns |
-| channel_contrast | wakeup.contrast_db | ≥ 3 | 24.72 | 16.12 | 21.81 | dB |
-| startup | wakeup.cm_err_mv | ≤ 50 | 7.651 | 7.033 | 13.93 | mV |
-| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 69.91 | 70.63 | 73.69 | deg |
-| bias_stability | stability.bias_pm_deg | ≥ 45 | 56.03 | 58.87 | 55.51 | deg |
-| section_q_low | stability.q_min | ≥ 0.707 | 1.335 | 1.438 | 1.221 |  |
-| section_q_high | stability.q_max | ≤ 3 | 1.474 | 1.571 | 1.365 |  |
-| envelope_full_scale | detector.env_full_mv | ≥ 20 | 201.8 | 171.6 | 212.5 | mV |
-| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.746 | 17.57 | 2.355 | mV |
-| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.01346 | 0.02812 | 0.004765 | dB |
-| conversion_spread | conversion.spread_db | ≤ 2 | 3.474 | 2.564 | 4.405 | dB |
-| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1667 | 0.1389 | 0.2017 | mV |
-| envelope_idle_mismatch | idle.env_idle_mv | ≤ 0.5 | 0.1815 (worst of 30 of 30 samples) |  |  | mV |
-| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1671 | 0.1425 | 0.2025 | mV |
-| envelope_hold | idle.hold_mv | ≤ 0.5 |  |  | 0.2256 | mV |
-| peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 6 | 8 |  |
+| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.559 | 2.145 | 2.354 | % |
+| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 8.788 (worst of 27 of 30 samples) |  |  | % |
+| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 104.3 | 96.2 | 106.4 | MHz |
+| channel_grid | tuning.grid_dev_pct | ≤ 15 | 4.313 |  |  | % |
+| dynamic_range | dynrange.dr_db | ≥ 36 | 40.53 | 38.07 | 43.09 | dB |
+| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 40.53 | 38.07 | 43.09 | dB |
+| active_current | wakeup.active_ma | ≤ 2.5 | 2.452 |  |  | mA |
+| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 5.257 | uA |
+| wakeup_time | wakeup.wake_us | ≤ 2 | 1.664 | 1.77 | 1.678 | us |
+| wakeup_time_stretch | wakeup.wake_us | ≤ 1 (stretch) | 1.664 | 1.77 | 1.678 | us |
+| ready_valid | wakeup.ready_margin_ns | ≥ 0 | 241.2 | 135.6 | 227.2 | ns |
+| channel_contrast | wakeup.contrast_db | ≥ 3 | 25.01 | 16.7 | 22.75 | dB |
+| startup | wakeup.cm_err_mv | ≤ 50 | 7.66 | 6.882 | 13.93 | mV |
+| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 69.86 | 70.68 | 72.75 | deg |
+| bias_stability | stability.bias_pm_deg | ≥ 45 | 55.8 | 58.8 | 55.18 | deg |
+| section_q_low | stability.q_min | ≥ 0.707 | 1.334 | 1.438 | 1.221 |  |
+| section_q_high | stability.q_max | ≤ 3 | 1.476 | 1.573 | 1.368 |  |
+| envelope_full_scale | detector.env_full_mv | ≥ 20 | 201.5 | 171.3 | 210.8 | mV |
+| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.295 | 16.5 | 2.231 | mV |
+| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.01351 | 0.02823 | 0.004737 | dB |
+| conversion_spread | conversion.spread_db | ≤ 2 | 1.827 | 1.405 | 1.965 | dB |
+| offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 73.54 | 60.12 | 99.37 | deg |
+| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1668 | 0.1373 | 0.2023 | mV |
+| envelope_idle_mismatch | idle.env_idle_mv | ≤ 0.5 | 0.1803 (worst of 30 of 30 samples) |  |  | mV |
+| envelope_idle_at_ready | idle.env_ready_mv | ≤ 0.5 | 0.1668 | 0.1373 | 0.2022 | mV |
+| envelope_idle_at_ready_mismatch | idle.env_ready_mv | ≤ 0.5 | 0.1803 (worst of 30 of 30 samples) |  |  | mV |
+| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1676 | 0.1445 | 0.203 | mV |
+| envelope_hold | hold.hold_mv | ≤ 0.5 |  |  | 0.2255 | mV |
+| peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 5 | 8 |  |
 <!-- end results -->
 
 ## Use
@@ -61,7 +64,7 @@ Both install the pinned Python packages of `tools/requirements.txt` into build/p
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45, Yosys with read_slang, Icarus Verilog 13, Magic, KLayout, Netgen, Python 3 with venv and pip, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`.
 
-`.ci/run` in a fresh clone with an empty HOME took 2622 s of wall time for `make test` on 8 cores (commit e7e16f6, which made the table above; later commits change comments, documents and signoff/pending only). The three whole-circuit wake-up runs and the detector bench take 20 to 30 minutes each on one thread, and the 30 mismatch samples of the idle bench about 3 minutes each. Four tuning samples that find no operating point stop at the bench's 8-minute limit.
+`.ci/run` in a fresh clone with an empty HOME took 1453 s of wall time for `make test` on 8 cores (commit 7cb54f0, which made the table above), inside the 30-minute aim. The longest runs are the three whole-circuit wake-up runs and the stability bench, 10 to 12 minutes each on one thread; every bench but tuning solves with KLU, and dynrange switches to Sparse for its .noise alone. Three tuning samples find no operating point and stop after gmin and source stepping, in about two minutes each.
 
 ## Files
 

@@ -36,38 +36,41 @@ PD is asynchronous. Its rise drops every enable at once and stops the clock at t
 
 ## Characteristics
 
-Worst value at each corner from the fresh-clone `signoff run signoff/tiacs.toml` of commit e7e16f6: schematic, with the extracted netlist of section 3 in the cascade. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast (ff, 1.32 V, 125 C, best-case passives and HBT).
+Worst value at each corner from the fresh-clone `signoff run signoff/tiacs.toml` of commit 7cb54f0: schematic, with the extracted netlist of section 3 in the cascade. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast (ff, 1.32 V, 125 C, best-case passives and HBT).
 
 <!-- results -->
-<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of e7e16f6 -->
+<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of 7cb54f0 -->
 | row | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.552 | 2.453 | 1.833 | % |
-| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 7.645 (worst of 26 of 30 samples) |  |  | % |
-| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 104.3 | 96.19 | 106.4 | MHz |
-| channel_grid | tuning.grid_dev_pct | ≤ 15 | 4.304 |  |  | % |
-| dynamic_range | dynrange.dr_db | ≥ 36 | 40.56 | 38.11 | 43.12 | dB |
-| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 40.56 | 38.11 | 43.12 | dB |
-| active_current | wakeup.active_ma | ≤ 2.5 | 2.456 |  |  | mA |
-| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 5.044 | uA |
-| wakeup_time | wakeup.wake_us | ≤ 2 | 1.652 | 1.712 | 1.604 | us |
-| wakeup_time_stretch | wakeup.wake_us | ≤ 1 (stretch) | 1.652 | 1.712 | 1.604 | us |
-| ready_valid | wakeup.ready_margin_ns | ≥ 0 | 133.3 | 73.7 | 181.5 | ns |
-| channel_contrast | wakeup.contrast_db | ≥ 3 | 24.72 | 16.12 | 21.81 | dB |
-| startup | wakeup.cm_err_mv | ≤ 50 | 7.651 | 7.033 | 13.93 | mV |
-| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 69.91 | 70.63 | 73.69 | deg |
-| bias_stability | stability.bias_pm_deg | ≥ 45 | 56.03 | 58.87 | 55.51 | deg |
-| section_q_low | stability.q_min | ≥ 0.707 | 1.335 | 1.438 | 1.221 |  |
-| section_q_high | stability.q_max | ≤ 3 | 1.474 | 1.571 | 1.365 |  |
-| envelope_full_scale | detector.env_full_mv | ≥ 20 | 201.8 | 171.6 | 212.5 | mV |
-| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.746 | 17.57 | 2.355 | mV |
-| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.01346 | 0.02812 | 0.004765 | dB |
-| conversion_spread | conversion.spread_db | ≤ 2 | 3.474 | 2.564 | 4.405 | dB |
-| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1667 | 0.1389 | 0.2017 | mV |
-| envelope_idle_mismatch | idle.env_idle_mv | ≤ 0.5 | 0.1815 (worst of 30 of 30 samples) |  |  | mV |
-| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1671 | 0.1425 | 0.2025 | mV |
-| envelope_hold | idle.hold_mv | ≤ 0.5 |  |  | 0.2256 | mV |
-| peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 6 | 8 |  |
+| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.559 | 2.145 | 2.354 | % |
+| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 8.788 (worst of 27 of 30 samples) |  |  | % |
+| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 104.3 | 96.2 | 106.4 | MHz |
+| channel_grid | tuning.grid_dev_pct | ≤ 15 | 4.313 |  |  | % |
+| dynamic_range | dynrange.dr_db | ≥ 36 | 40.53 | 38.07 | 43.09 | dB |
+| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 40.53 | 38.07 | 43.09 | dB |
+| active_current | wakeup.active_ma | ≤ 2.5 | 2.452 |  |  | mA |
+| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 5.257 | uA |
+| wakeup_time | wakeup.wake_us | ≤ 2 | 1.664 | 1.77 | 1.678 | us |
+| wakeup_time_stretch | wakeup.wake_us | ≤ 1 (stretch) | 1.664 | 1.77 | 1.678 | us |
+| ready_valid | wakeup.ready_margin_ns | ≥ 0 | 241.2 | 135.6 | 227.2 | ns |
+| channel_contrast | wakeup.contrast_db | ≥ 3 | 25.01 | 16.7 | 22.75 | dB |
+| startup | wakeup.cm_err_mv | ≤ 50 | 7.66 | 6.882 | 13.93 | mV |
+| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 69.86 | 70.68 | 72.75 | deg |
+| bias_stability | stability.bias_pm_deg | ≥ 45 | 55.8 | 58.8 | 55.18 | deg |
+| section_q_low | stability.q_min | ≥ 0.707 | 1.334 | 1.438 | 1.221 |  |
+| section_q_high | stability.q_max | ≤ 3 | 1.476 | 1.573 | 1.368 |  |
+| envelope_full_scale | detector.env_full_mv | ≥ 20 | 201.5 | 171.3 | 210.8 | mV |
+| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.295 | 16.5 | 2.231 | mV |
+| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.01351 | 0.02823 | 0.004737 | dB |
+| conversion_spread | conversion.spread_db | ≤ 2 | 1.827 | 1.405 | 1.965 | dB |
+| offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 73.54 | 60.12 | 99.37 | deg |
+| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1668 | 0.1373 | 0.2023 | mV |
+| envelope_idle_mismatch | idle.env_idle_mv | ≤ 0.5 | 0.1803 (worst of 30 of 30 samples) |  |  | mV |
+| envelope_idle_at_ready | idle.env_ready_mv | ≤ 0.5 | 0.1668 | 0.1373 | 0.2022 | mV |
+| envelope_idle_at_ready_mismatch | idle.env_ready_mv | ≤ 0.5 | 0.1803 (worst of 30 of 30 samples) |  |  | mV |
+| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1676 | 0.1445 | 0.203 | mV |
+| envelope_hold | hold.hold_mv | ≤ 0.5 |  |  | 0.2255 | mV |
+| peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 5 | 8 |  |
 <!-- end results -->
 
 ## Curves
@@ -82,22 +85,22 @@ The wake-up at tt comes from the wakeup bench of that run, the whole circuit wit
 
 ## Envelope detector
 
-Each tap's detector is a limiting chain of four gain stages with an offset loop, followed by one rectifier pair whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). While DET_RST is high the input pair is cut off and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. In power-down ENVP and ENVN are held low.
+Each tap's detector is a limiting chain of four gain stages with an offset loop, followed by one rectifier pair whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). While DET_RST is high, series switches cut stage 2's gates from the coupling and hold switches tie them to their bias level, so a live tap can't reach the sample, and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. Stage 1 runs in reset as it does after release, so its offset stays on the coupling capacitors and release moves nothing. In power-down ENVP and ENVN are held low.
 
-- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read about 170 to 215 mV and 2 to 18 mV over the corners (detector bench, schematic, results below). Above about 10 dB below full scale the chain limits and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
+- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read about 170 to 211 mV and 2 to 17 mV over the corners (detector bench, schematic, results below). Above about 10 dB below full scale the chain limits and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
 - The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench). Tap 8 is the highest of the eight at every corner, 1.4 to 1.9 dB over tap 7, because a detector has more gain below its own channel and tap 8 must stay ahead of taps 6 and 7 on a 12.5 MHz tone (conversion bench, schematic).
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (hold bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
 - A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on an earlier revision of the detector in a review copy, schematic). Keep VDDA steady during a scan.
-- ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of buffer, sections 1 and 2 and detector 1 at tt gave 112 mV rms at the last stage after release and 57 mV rms in reset, which the rectifier would turn into an idle level about 16 to 18 mV above the held reference (estimate from .noise on an earlier revision of the detector in a review copy). This is not yet designed out; see the open items.
-- Under mismatch, an empty channel's envelope settles within about 3 us of release (tap 8, the slowest), because stage 1's own offset reaches the chain as a short pulse through the coupling to stage 2 (idle bench with mismatch samples, schematic).
+- ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of buffer, sections 1 and 2 and detector 1 at tt gave 112 mV rms at the last stage after release and 57 mV rms in reset, which the rectifier would turn into an idle level about 16 to 18 mV above the held reference (estimate from .noise on an earlier revision of the detector in a review copy). This is not yet designed out; signoff/pending lists it (detector-noise-floor).
+- Under mismatch an empty channel reads at most 0.18 mV from READY on (idle bench, 30 samples at tt, envelope_idle_at_ready_mismatch, schematic). With stage 1 cut off in reset, as in an earlier revision, its offset stepped at release and an empty tap read up to 54 mV at READY (the same figure taken from the 30 idle samples of the fresh-clone run of 65c6923).
 
 ## Section 3 layout
 
-Section 3 with its detector, bias-line tail units and common-centroid input pairs is drawn by `layout/section3.tcl` from the kit's device generators and the kit's npn13G2 cell. It is 87,515 um² (`signoff run signoff/section.toml`), clean in the kit's DRC deck, and matches its schematic in LVS. With the schematic's 1.25 pF per side, the extracted pole came out 3.8% below the schematic's at tt (section bench, extracted against schematic), because the layout adds about 57 fF a node. The drawn capacitors are therefore 1.19 pF, which a fit of pole against capacitance puts back on the schematic's pole; the section Q on the extracted netlist is 1.43, 1.53 and 1.31 at tt, slow and fast.
+Section 3 with its detector, bias-line tail units and common-centroid input pairs is drawn by `layout/section3.tcl` from the kit's device generators and the kit's npn13G2 cell. It is 89,107 um² (`signoff run signoff/section.toml`), clean in the kit's DRC deck, and matches its schematic in LVS. With the schematic's 1.25 pF per side, the extracted pole came out 3.8% below the schematic's at tt (section bench, extracted against schematic), because the layout adds about 57 fF a node. The drawn capacitors are therefore 1.19 pF, which a fit of pole against capacitance puts back on the schematic's pole; the section Q on the extracted netlist is 1.43, 1.53 and 1.31 at tt, slow and fast.
 
 ![section 3 layout](section3_layout.png)
 
 ## Caveats
 
-- While DET_RST is high, ENVP - ENVN swings by up to about 60 mV as the bias comes up, because ENVP follows the rectifier at once and ENVN follows it through the sampling switch. It is back at zero well before DET_RST falls, which is the moment that counts.
+- While DET_RST is high, ENVP - ENVN swings by up to about 88 mV as the bias comes up, because ENVP follows the rectifier at once and ENVN follows it through the sampling switch. It is back within 0.7 mV of zero 50 ns before DET_RST falls, which is the moment that counts (wakeup bench, all three corners, fresh-clone sign-off run of 7cb54f0).
 - The tap 1 detector's input and offset-loop corners sit near 25 MHz, so a 12.5 MHz tone reads well below its level at the tap. This is the channel contrast the design wants.

@@ -83,4 +83,5 @@ The first detector is replaced by a DC-coupled limiting chain: an AC-coupled inp
 
 - **Mismatch samples with no operating point.** Four of the 30 tuning samples (10, 12, 17 and 21 in the last sign-off run, 3, 10, 17 and 21 before each detector had its own bias) fail dynamic and true gmin stepping and source stepping, and ngspice's transient fallback then stops on "timestep too small" or runs into the 8-minute limit of the run. We worked sample 3 in a copy of the bench. These did not find it: KLU, reltol 1e-3, gmin 1e-10, itl1 = 1000 with 100 gmin and source steps, no direct iteration, and a transient fallback with a 2 to 5 us supply ramp (a singular matrix at the inner node of a drawn rppd segment at zero supply). A nodeset of the bias cell and the core's nets at their exact nominal levels (122 nets) found it, as did one of every net, but not one at levels rounded to 10 mV or on the taps or the bias cell alone, and a nodeset from the typical corner slowed the slow corner from 96 s to 173 s. No run has ever found an operating point in the fallback, so the tuning bench now has it off and such a sample fails after its stepping, in 90 to 130 s in a sign-off run. The row stays open with its best figure.
 - **Run time.** Every analysis recomputes the operating point, about 28 s of gmin stepping for the whole core with Sparse 1.3, and the stability bench makes 37 of them. KLU takes 15 to 18 s for the same point and agrees with it to four digits on every figure of the benches we compared (tuning, stability, wake-up, detector, idle, conversion, offset loops), so every bench but tuning uses it. Tuning keeps Sparse, because KLU found the operating point of 24 of its 30 mismatch samples against 26. ngspice runs no .noise with KLU, so dynrange switches to Sparse for its noise analysis alone (`option sparse` and `option klu` in its control block), and at slow it now takes 521 s where it took 1,655 s in a sign-off run. The wake-up bench at fast took 40 minutes on Sparse: the first 0.4 us took 311 s against 135 s at tt for nearly the same number of Newton iterations (4,826 against 5,141), so each iteration of the Sparse solver cost 2.3 times as much at fast. With KLU the whole 3.6 us at fast took 637 s and gave the same figures to the last digit printed as Sparse on the same cells (wake-up 1.61353 us, CM error 13.9272 mV, tap 1 1.7187 mV). KLU had failed the power-down operating point at fast on the cells of commit 87a4d3b, before each detector had its own line node (a NaN in the npn temperature limiter, then a singular matrix in a drawn rppd of section 3); on the current cells it converges at all three corners, in the wake-up and the power-down bench. The idle bench was split from the 100 us hold, so its 30 mismatch samples run 7.6 us each.
-- **Idle window under mismatch.** With each detector's own bias, six of the 30 idle samples were still settling at 2.5 us, tap 8 falling from 75 mV at 1 us with a 0.22 us time constant. The idle window now opens at 4 us and the tap offset ramps in from 4.5 us. The settling itself is open (signoff/pending, idle-settling-mismatch). Its cause, from internal nodes of tap 8's detector in a copy of sample 8 of the idle bench: stage 1 leaves reset with a different offset than it has in the run (its output steps from +120 mV, set by the steering pair's mismatch in weak inversion, to -46 mV, set by the input pair), the coupling to stage 2 passes the step, stages 2 to 4 limit, and the step drains through the coupling with the load of stage 1 and the bias resistor in series with 200 fF, about 0.2 us at tap 8. A coupling corner of BF/2 in place of BF/6 left 3.1 mV in place of 8.0 mV at 1.2 us after release and cost conversion (tap 1 at fast 48 mV against 101 mV in the conversion bench, spread 4.8 and 5.7 dB at tt and fast), because the smaller bias resistor loads stage 1, so it is not kept. The step has to go, either with a stage 1 whose reset and run offsets agree or with the coupling held until stage 1 has settled, and by estimate the second would hold the coupling about 0.6 us at tap 8 (five time constants of stage 1's load on 200 fF).
+- **Idle window under mismatch.** With each detector's own bias, six of the 30 idle samples were still settling at 2.5 us, tap 8 falling from 75 mV at 1 us with a 0.22 us time constant. The idle window now opens at 4 us and the tap offset ramps in from 4.5 us.
+- **Stage 1's offset stepped at release.** The slow settling above read up to 54 mV at READY on an empty tap under mismatch (the 30 idle samples of the fresh-clone run of 65c6923, taken from READY to the idle window). Internal nodes of tap 8's detector in a copy of sample 8 showed why: while the steering pair carried stage 1's tail in reset, stage 1's output sat at +120 mV, set by that pair's mismatch in weak inversion, and at release it stepped to -46 mV, set by the input pair. The coupling to stage 2 passed the step, stages 2 to 4 limited, and the step drained through the coupling with the load of stage 1 and the bias resistor in series with 200 fF, about 0.2 us at tap 8. A coupling corner of BF/2 in place of BF/6 left 3.1 mV in place of 8.0 mV at 1.2 us after release and cost conversion (tap 1 at fast 48 mV against 101 mV, spread 4.8 and 5.7 dB at tt and fast), because the smaller bias resistor loads stage 1. A 12 um PMOS across stage 2's input alone, with stage 1 running in reset, removed the step but isolated the sample enough at slow only at that width (reset tone 0.25 dB at slow, 0.76 dB with 6 um), and its junctions cost 0.4 dB of conversion at tap 1, over the 2 dB spread at fast. Stage 1 now runs in reset as after release; series switches cut stage 2's gates from the coupling and small hold switches tie them to their bias level, so the coupling keeps stage 1's offset in both states. In the fresh-clone sign-off run of 7cb54f0 the 30 samples read at most 0.18 mV from READY on (row envelope_idle_at_ready_mismatch), the reset tone stays within 0.03 dB and the spread within 1.97 dB, and the weak tone lost about 6% (7.30 against 7.75 mV at tt).
