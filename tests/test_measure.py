@@ -851,17 +851,20 @@ def test_idle_at_ready_is_the_peak_after_ready_of_the_worst_tap(tmp_path, capsys
 
 def test_idle_at_ready_ignores_what_settles_before_ready(tmp_path, capsys):
     import post
-    # a 200 mV tail of 50 ns is under 0.01 uV at READY
+    # a 200 mV tail of 50 ns has fallen to about 0.03 uV at READY
     idle_with_tails(tmp_path, {5: (0.2, 50e-9)})
     post.idle(tmp_path)
     assert figures_of(capsys)["env_ready_mv"] < 1e-3
 
 
-def test_idle_at_ready_waits_for_the_sequencer_count():
+def test_idle_at_ready_waits_for_the_sequencer_count_after_the_bench_release():
     import post
     sequencer = (ROOT / "rtl" / "sequencer.sv").read_text()
     count = int(re.search(r"localparam int SETTLE\s*=\s*(\d+)", sequencer).group(1))
     assert post.SETTLE_CLOCKS == count
+    reset = (ROOT / "benches" / "detectors.inc").read_text()
+    fall = re.search(r"^vdet_rst rst_src 0 pwl\(0 \{vdd\} (\d+)n \{vdd\}", reset, re.M).group(1)
+    assert post.RELEASE == pytest.approx(int(fall) * 1e-9)
 
 
 def test_window_peak_reads_the_largest_magnitude_inside_the_window():
