@@ -64,7 +64,7 @@ Both install the pinned Python packages of `tools/requirements.txt` into build/p
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45, Yosys with read_slang, Icarus Verilog 13, Magic, KLayout, Netgen, Python 3 with venv and pip, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`.
 
-`.ci/run` in a fresh clone with an empty HOME took 1453 s of wall time for `make test` on 8 cores (commit 7cb54f0, which made the table above), inside the 30-minute aim. The longest runs are the three whole-circuit wake-up runs and the stability bench, 10 to 12 minutes each on one thread; every bench but tuning solves with KLU, and dynrange switches to Sparse for its .noise alone. Three tuning samples find no operating point and stop after gmin and source stepping, in about two minutes each.
+`.ci/run` in a fresh clone with an empty HOME took 1453 s of wall time for `make test` on 8 cores (commit 7cb54f0, which made the table above) and 1560 s on 651f2dd, which gave the same figures, inside the 30-minute aim. The longest runs are the three whole-circuit wake-up runs and the stability bench, 10 to 12 minutes each on one thread; every bench but tuning solves with KLU, and dynrange switches to Sparse for its .noise alone. Three tuning samples find no operating point and stop after gmin and source stepping, in about two minutes each.
 
 ## Files
 
