@@ -264,23 +264,25 @@ def dynamic_range(compression_amplitude, noise_rms):
 
 # WINDOWS AND SETTLING
 
-def window_mean(time, signal, start, stop):
-    """Mean of the piecewise-linear signal from start to stop, which must lie inside the run."""
-    time, signal = checked_sweep(time, signal, "window mean")
+def _window(time, signal, start, stop, what):
+    """Time points and values of the piecewise-linear signal from start to stop, both ends included."""
+    time, signal = checked_sweep(time, signal, what)
     if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window mean: {start:g} to {stop:g} lies outside the run")
+        raise MeasureError(f"{what}: {start:g} to {stop:g} lies outside the run")
     inside = (time > start) & (time < stop)
     grid = np.concatenate(([start], time[inside], [stop]))
-    return float(np.trapezoid(np.interp(grid, time, signal), grid) / (stop - start))
+    return grid, np.interp(grid, time, signal)
+
+
+def window_mean(time, signal, start, stop):
+    """Mean of the piecewise-linear signal from start to stop, which must lie inside the run."""
+    grid, values = _window(time, signal, start, stop, "window mean")
+    return float(np.trapezoid(values, grid) / (stop - start))
 
 
 def window_peak(time, signal, start, stop):
     """Largest magnitude of the piecewise-linear signal from start to stop, which must lie inside the run."""
-    time, signal = checked_sweep(time, signal, "window peak")
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError(f"window peak: {start:g} to {stop:g} lies outside the run")
-    inside = (time > start) & (time < stop)
-    values = np.concatenate(([np.interp(start, time, signal)], signal[inside], [np.interp(stop, time, signal)]))
+    _, values = _window(time, signal, start, stop, "window peak")
     return float(np.max(np.abs(values)))
 
 

@@ -160,7 +160,7 @@ def idle(folder):
     offset = measure.offset_between(time, measure.column(data, "offset"), *IDLE_WINDOWS["offset"], OFFSET_MINIMUM)
     at_ready = [measure.window_peak(time, measure.column(data, f"env{k}"), *READY_WINDOW) for k in range(1, TAPS + 1)]
     say("env_idle_mv", figures["idle"] * 1e3)
-    say("env_ready_mv", max(at_ready) * 1e3)
+    say("env_ready_mv", measure.worst_magnitude(at_ready) * 1e3)
     say("tap_offset_mv", offset * 1e3)
     say("env_offset_mv", figures["offset"] * 1e3)
 
