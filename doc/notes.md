@@ -87,3 +87,15 @@ The first detector is replaced by a DC-coupled limiting chain: an AC-coupled inp
 - **Run time.** Every analysis recomputes the operating point, about 28 s of gmin stepping for the whole core with Sparse 1.3, and the stability bench makes 37 of them. KLU takes 15 to 18 s for the same point and agrees with it to four digits on every figure of the benches we compared (tuning, stability, wake-up, detector, idle, conversion, offset loops), so every bench but tuning uses it. Tuning keeps Sparse, because KLU found the operating point of 24 of its 30 mismatch samples against 26. ngspice runs no .noise with KLU, so dynrange switches to Sparse for its noise analysis alone (`option sparse` and `option klu` in its control block), and at slow it now takes 521 s where it took 1,655 s in a sign-off run. The wake-up bench at fast took 40 minutes on Sparse: the first 0.4 us took 311 s against 135 s at tt for nearly the same number of Newton iterations (4,826 against 5,141), so each iteration of the Sparse solver cost 2.3 times as much at fast. With KLU the whole 3.6 us at fast took 637 s and gave the same figures to the last digit printed as Sparse on the same cells (wake-up 1.61353 us, CM error 13.9272 mV, tap 1 1.7187 mV). KLU had failed the power-down operating point at fast on the cells of commit 87a4d3b, before each detector had its own line node (a NaN in the npn temperature limiter, then a singular matrix in a drawn rppd of section 3); on the current cells it converges at all three corners, in the wake-up and the power-down bench. The idle bench was split from the 100 us hold, so its 30 mismatch samples run 7.6 us each.
 - **Idle window under mismatch.** With each detector's own bias, six of the 30 idle samples were still settling at 2.5 us, tap 8 falling from 75 mV at 1 us with a 0.22 us time constant. The idle window now opens at 4 us and the tap offset ramps in from 4.5 us.
 - **Stage 1's offset stepped at release.** The slow settling above read up to 54 mV at READY on an empty tap under mismatch (the 30 idle samples of the fresh-clone run of 65c6923, taken from READY to the idle window). Internal nodes of tap 8's detector in a copy of sample 8 showed why: while the steering pair carried stage 1's tail in reset, stage 1's output sat at +120 mV, set by that pair's mismatch in weak inversion, and at release it stepped to -46 mV, set by the input pair. The coupling to stage 2 passed the step, stages 2 to 4 limited, and the step drained through the coupling with the load of stage 1 and the bias resistor in series with 200 fF, about 0.2 us at tap 8. A coupling corner of BF/2 in place of BF/6 left 3.1 mV in place of 8.0 mV at 1.2 us after release and cost conversion (tap 1 at fast 48 mV against 101 mV, spread 4.8 and 5.7 dB at tt and fast), because the smaller bias resistor loads stage 1. A 12 um PMOS across stage 2's input alone, with stage 1 running in reset, removed the step but isolated the sample enough at slow only at that width (reset tone 0.25 dB at slow, 0.76 dB with 6 um), and its junctions cost 0.4 dB of conversion at tap 1, over the 2 dB spread at fast. Stage 1 now runs in reset as after release; series switches cut stage 2's gates from the coupling and small hold switches tie them to their bias level, so the coupling keeps stage 1's offset in both states. In the fresh-clone sign-off run of 7cb54f0 the 30 samples read at most 0.18 mV from READY on (row envelope_idle_at_ready_mismatch), the reset tone stays within 0.03 dB and the spread within 1.97 dB, and the weak tone lost about 6% (7.30 against 7.75 mV at tt).
+
+## Detector, third design
+
+Under mismatch the second detector lost its conversion: in 30 samples of the conversion bench at tt the spread across the eight taps ran from 3.9 to 29 dB, and in five samples a tap read 6 mV or less. The offset loop left up to -74 mV at stage 3's output, stage 4 (gain about 6, outside the loop) carried it to -453 mV at the rectifier's gates, stage 4 clipped on one side and the rectifier followed one gate. The third design couples the rectifier from stage 4, so its gates carry only the rectifier pair's own offset, gives every gain stage a tail of eight separate units on the detector's own line node, and widens the loop's correction range. These failures were met on the way, each in a dev copy of the conversion bench or of one detector.
+
+- **Taps 5 to 8 on one line node.** With every detector on node k+3, capped at node 8, the envelopes 10 dB below full scale ran from 89 mV (tap 5) to 169 mV (tap 8) at tt, a spread of 5.6 dB, because taps 5 to 8 carried one chain for best frequencies from 30.5 down to 12.5 MHz. Taps 4 and 5 on nodes 7 and 8 were also limited by bandwidth: tap 5's envelope stayed at 90 mV whatever stage 4's swing. The nodes are now 4, 5, 6, 6, 7, 8, 8, 8.
+- **Operating point at fast with KLU.** The first revision's conversion bench found no operating point at fast with KLU (gmin and source stepping failed at the rhigh nodes of the sense loads and the rectifier bias), where Sparse converged. The present detector converges with KLU at every corner.
+- **Small rectifier coupling.** A coupling capacitor of 26 fF at tap 1, sized for a corner of BF/3, lost 3 dB to the gate node, whose capacitance is mostly the bias resistor's own. The capacitors are 100 fF and the corner sits far below the channel.
+- **Rectifier gates on ref2.** Biased from ref2, the rectifier's gates followed that node's recovery from the enable step, which the coupling to stage 2 slows to about 0.6 us at tap 8. Woken from power-down as the sequencer wakes it, tap 8's envelope drifted from 0.7 mV at release to 26 mV at 3 us at tt. The gates now hang on a replica of stage 4's own common level (ref4), one unit more a detector.
+- **Correction pair in triode.** With rhigh sense loads, whose drop falls by a quarter at 125 C while the rppd loads' rises, the correction pair's gate sat 0.31 V above its drain at fast and the loop gain fell to 8. The sense loads are rppd and drop 0.3 V.
+- **Correction range at -40 C.** Two correction units nulled only about 18 mV of stage 2's offset at slow, and stage 2's pair (sigma 7 to 13 mV) left -71 mV at stage 3 in the worst of 30 samples. Three units and a stage 2 pair of at least 0.6 um2 now hold about 4 sigma.
+- **One trim cannot hold slow and fast.** A tone 10 dB below full scale limits the chain at slow and tt, where the envelope follows stage 4's swing, but not at fast, where it follows the chain's small-signal gain. With stage 4's drop as the only trim the fast envelope of tap 1 was 0.46 of its slow one and tap 8's 0.77, so no setting held 2 dB at both corners. Each detector now has two trims, stage 1's drop for the gain and stage 4's drop for the swing, fitted from a sweep of both at all three corners.
