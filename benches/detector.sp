@@ -16,17 +16,18 @@ vcmfb_en cmfb_en 0 {vdd}
 
 * RESET, TWICE
 * The first release happens with the full tone present, the second with no tone after a quiet
-* microsecond, as after a wake-up; in use DET_RST never rises while a tone is being read.
-vdet_rst rst_src 0 pwl(0 {vdd} 200n {vdd} 201n 0 2.5u 0 2.501u {vdd} 2.8u {vdd} 2.801u 0)
+* half microsecond, as after a wake-up; in use DET_RST never rises while a tone is being read.
+vdet_rst rst_src 0 pwl(0 {vdd} 200n {vdd} 201n 0 1.45u 0 1.451u {vdd} 1.75u {vdd} 1.751u 0)
 rdet_rst rst_src det_rst 50
 
 * TONE AT TAP 1'S BEST FREQUENCY
-* Amplitude steps: full scale through the first reset, off from 1.4 us and through the second,
-* full scale from 2.9 us, 30 dB down from 4.3 us, off from 6.3 us. The levels are set after the
-* .ac run.
+* Amplitude steps: full scale through the first reset, off from 0.95 us and through the second,
+* 30 dB down from 2.35 us, full scale from 3.15 us. The idle level is read before the weak tone,
+* 0.5 us after the second release, and each tone 0.65 us after its step or release, so the run
+* costs about 3 CPU minutes. The levels are set after the .ac run.
 .param full=10m weak=0.3m freq=100meg
 vac sp sp_tone dc 0 ac 1
-bsp sp_tone 0 v = pwl(time, 0,{full}, 1.4u,{full}, 1.401u,0, 2.9u,0, 2.901u,{full}, 4.3u,{full}, 4.301u,{weak}, 6.3u,{weak}, 6.301u,0, 10u,0) * sin(2*pi*{freq}*time)
+bsp sp_tone 0 v = pwl(time, 0,{full}, 0.95u,{full}, 0.951u,0, 2.35u,0, 2.351u,{weak}, 3.15u,{weak}, 3.151u,{full}, 10u,{full}) * sin(2*pi*{freq}*time)
 bsn sn 0 v = -v(sp)
 rsp sp inp 50
 rsn sn inn 50
@@ -85,7 +86,7 @@ alterparam weak = $weak
 alterparam freq = $bf1
 reset
 save tap1p tap1n envp1 envn1
-tran 0.25n 8.2u
+tran 0.25n 3.9u
 let env = v(envp1) - v(envn1)
 let tap1 = v(tap1p) - v(tap1n)
 wrdata detector_tones.txt env tap1

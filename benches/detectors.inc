@@ -1,7 +1,6 @@
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror
-vbias_en bias_en 0 {vdd}
 xbias ibias bias_en vb1 vb2 vb3 vb4 vb5 vb6 vb7 vb8 vcm vbp vdda 0 bias
 xwvcm vcm 0 cparasitic c=60f
 xwvb1 vb1 0 cparasitic c=8f
@@ -13,16 +12,22 @@ xwvb6 vb6 0 cparasitic c=8f
 xwvb7 vb7 0 cparasitic c=8f
 xwvb8 vb8 0 cparasitic c=8f
 
-* RESET
-vdet_rst rst_src 0 pwl(0 {vdd} 300n {vdd} 301n 0)
+* WAKE-UP FROM POWER-DOWN
+* BIAS_EN and DET_RST follow the sequencer as in the wake-up bench, where PD falls at 100 ns and
+* the clock rises at 105 ns and every 20 ns after: BIAS_EN rises on the third edge, after the
+* synchroniser, and DET_RST falls once the BIAS and CMFB counts have passed. With no sections
+* here CMFB_EN drives nothing, so it is left out.
+vbias_en bias_src 0 pwl(0 0 145n 0 146n {vdd})
+rbias_en bias_src bias_en 50
+vdet_rst rst_src 0 pwl(0 {vdd} 1225n {vdd} 1226n 0)
 rdet_rst rst_src det_rst 50
 
 * TAPS AT REST
-* Each detector sees its tap's output resistance. From 4.5 us a 6 mV differential offset ramps
+* Each detector sees its tap's output resistance. From 5.5 us a 6 mV differential offset ramps
 * onto every tap over 1 us, about what eight sections add up to. A step would reach the
 * rectifiers through the input coupling as a pulse.
-voffp offp vcm pwl(0 0 4.5u 0 5.5u 3m)
-voffn offn vcm pwl(0 0 4.5u 0 5.5u -3m)
+voffp offp vcm pwl(0 0 5.5u 0 6.5u 3m)
+voffn offn vcm pwl(0 0 5.5u 0 6.5u -3m)
 rsrc1p offp tap1p 1.00k
 rsrc1n offn tap1n 1.00k
 xdet1 tap1p tap1n envp1 envn1 vb1 vcm bias_en det_rst vdda 0 detector wscale=1.00000 bscale=1.00000 cfilter=0.25p units=3 units1=3 units4=2

@@ -10,8 +10,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save envp1 envn1 envp2 envn2 envp3 envn3 envp4 envn4 envp5 envn5 envp6 envn6 envp7 envn7 envp8 envn8
-* No tone, so a long step carries the hold; the loops settle within the first microsecond.
-tran 1n 101u 0 20n
+* No tone, so a long step carries the hold once the wake-up is over. At slow this step stops as
+* the bias line starts (see benches/idle.sp), but the row runs at fast alone.
+tran 1n 102u 0 20n
 let env1 = v(envp1) - v(envn1)
 let env2 = v(envp2) - v(envn2)
 let env3 = v(envp3) - v(envn3)

@@ -1,4 +1,4 @@
-TIACS idle envelope of all eight detectors, with no tone and with a tap offset
+TIACS idle envelope of all eight detectors woken from power-down, with no tone and with a tap offset
 
 .include cells/bias.sp
 .include cells/detector.sp
@@ -10,7 +10,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save envp1 envn1 envp2 envn2 envp3 envn3 envp4 envn4 envp5 envn5 envp6 envn6 envp7 envn7 envp8 envn8 tap1p tap1n
-tran 1n 7.6u 0 20n
+* The bias line starts from power-down here. At slow, steps of 10 or 20 ns stopped on a time step
+* too small in the top loop 145 ns after BIAS_EN, and 5 ns passed, so the limit is 2 ns. A node
+* shunt also passed, but drained the held references.
+tran 1n 8.6u 0 2n
 let env1 = v(envp1) - v(envn1)
 let env2 = v(envp2) - v(envn2)
 let env3 = v(envp3) - v(envn3)

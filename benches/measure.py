@@ -447,3 +447,13 @@ def peak_tap(finals):
     if finals.shape != (TAPS,) or not np.all(np.isfinite(finals)):
         raise MeasureError(f"peak tap: need {TAPS} final envelopes")
     return int(np.argmax(finals)) + 1
+
+
+# CONVERSION UNDER MISMATCH
+
+def lowest_level(levels):
+    """Smallest envelope of the eight taps, tap 1 first. A tap at or below zero is returned as it reads."""
+    levels = np.asarray(levels, dtype=float)
+    if levels.shape != (TAPS,) or not np.all(np.isfinite(levels)):
+        raise MeasureError(f"lowest level: need {TAPS} finite envelopes, tap 1 first")
+    return float(np.min(levels))

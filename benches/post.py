@@ -115,20 +115,32 @@ def dynrange(folder):
     say("dr_db", measure.dynamic_range(compression, noise_rms))
 
 
-# Windows in s, set by the amplitude steps and the reset of benches/detector.sp
-# The idle window opens 1.6 us after the weak tone ends, 8.7 time constants of the envelope at
-# slow_high (184 ns), the slowest corner it was run at.
-DETECTOR_WINDOWS = {"through_reset": (1.1e-6, 1.4e-6), "full": (4.0e-6, 4.3e-6),
-                    "weak": (6.0e-6, 6.3e-6), "idle": (7.9e-6, 8.2e-6)}
+# Windows in s, set by the amplitude steps and the resets of benches/detector.sp
+# A tone's window opens 0.65 us after its step or release, 3.5 envelope time constants at slow
+# (184 ns), and the idle window 0.5 us after the second release. At slow the tones then read up to
+# 3% under their final levels, alike for both full-scale cases, and the settling check still holds.
+DETECTOR_WINDOWS = {"through_reset": (0.85e-6, 0.95e-6), "idle": (2.25e-6, 2.35e-6),
+                    "weak": (3.05e-6, 3.15e-6), "full": (3.8e-6, 3.9e-6)}
 FULL_SCALE = 17.5e-3       # tap amplitude that the detector bench must apply
-# Windows in s of benches/idle.sp (idle after release, with the tap offset) and benches/hold.sp
-IDLE_WINDOWS = {"idle": (4.0e-6, 4.5e-6), "offset": (7.0e-6, 7.5e-6)}
-# DET_RST falls at 300 ns in benches/detectors.inc, and READY rises SETTLE clocks of 20 ns later
-# (rtl/sequencer.sv); from then to the idle window every envelope must already read idle.
-RELEASE = 0.3e-6
+# WAKE-UP OF THE IDLE AND HOLD BENCHES
+# benches/detectors.inc drives BIAS_EN and DET_RST as rtl/sequencer.sv does after PD falls at
+# 100 ns, with the clock rising at 105 ns: two synchroniser clocks, then the BIAS and CMFB counts
+# before release and the SETTLE count before READY.
+CLOCK = 20e-9
+FIRST_EDGE = 105e-9
+SYNCHRONISER_CLOCKS = 2
+BIAS_CLOCKS = 25
+CMFB_CLOCKS = 29
 SETTLE_CLOCKS = 39
-READY_WINDOW = (RELEASE + SETTLE_CLOCKS * 20e-9, IDLE_WINDOWS["idle"][0])
-HOLD_WINDOW = (100.3e-6, 100.8e-6)
+BIAS_ON = FIRST_EDGE + SYNCHRONISER_CLOCKS * CLOCK
+RELEASE = BIAS_ON + (BIAS_CLOCKS + CMFB_CLOCKS) * CLOCK
+READY = RELEASE + SETTLE_CLOCKS * CLOCK
+
+# Windows in s of benches/idle.sp (idle after release, with the tap offset) and benches/hold.sp.
+# From READY to the idle window every envelope must already read idle.
+IDLE_WINDOWS = {"idle": (5.0e-6, 5.5e-6), "offset": (8.0e-6, 8.5e-6)}
+READY_WINDOW = (READY, IDLE_WINDOWS["idle"][0])
+HOLD_WINDOW = (RELEASE + 100e-6, RELEASE + 100.5e-6)
 IDLE_FLOOR = 50e-6         # settling allowed in a window, a tenth of the idle limit
 CONVERSION_WINDOW = (1.5e-6, 2.0e-6)
 
@@ -183,6 +195,20 @@ def conversion(folder):
     levels = [measure.settled_level(time, measure.column(data, f"env{k}"), *CONVERSION_WINDOW) for k in range(1, TAPS + 1)]
     for k, level in enumerate(levels, 1):
         say(f"env{k}_mv", level * 1e3)
+    say("env_min_mv", measure.lowest_level(levels) * 1e3)
+    _conversion_spread(levels)
+
+
+# SPREAD WITH A DEAD TAP
+# A mismatch sample can leave a tap reading zero or less. Its spread has no value in dB, so it is
+# not printed and its row fails for want of the figure, while env_min_mv still shows that tap.
+# Failing the script instead would void the sample's every figure, the lowest envelope too.
+def _conversion_spread(levels):
+    dead = [(k, level) for k, level in enumerate(levels, 1) if level <= 0]
+    if dead:
+        tap, level = dead[0]
+        print(f"post.py conversion: tap {tap} reads {level * 1e3:.4g} mV, so spread_db has no value", file=sys.stderr)
+        return
     say("spread_db", measure.spread_db(levels))
 
 

@@ -704,13 +704,14 @@ def test_dynrange_reads_the_tone_at_the_frequency_applied(tmp_path, capsys):
 
 def detector_case(folder, levels, tap_amplitude=17.5e-3, freq=100e6):
     """The detector bench's data with envelope levels through reset, full, weak and idle."""
-    time = np.linspace(0, 8.2e-6, 32801)
+    time = np.linspace(0, 3.9e-6, 15601)
     env = np.zeros_like(time)
-    for (start, stop), level in zip(((0.2e-6, 2.8e-6), (2.8e-6, 4.3e-6), (4.3e-6, 6.3e-6), (6.3e-6, 8.3e-6)), levels):
+    through, full, weak, idle = levels
+    for (start, stop), level in zip(((0.2e-6, 0.95e-6), (0.95e-6, 2.35e-6), (2.35e-6, 3.15e-6), (3.15e-6, 4e-6)), (through, idle, weak, full)):
         inside = (time >= start) & (time < stop)
         before = env[np.nonzero(inside)[0][0] - 1]
         env[inside] = level + (before - level) * np.exp(-(time[inside] - start) / 50e-9)
-    tap = np.where((time >= 2.9e-6) & (time < 4.3e-6), tap_amplitude, 0.0) * np.sin(2 * math.pi * freq * time)
+    tap = np.where(time >= 3.15e-6, tap_amplitude, 0.0) * np.sin(2 * math.pi * freq * time)
     write_columns(folder / "detector_tones.txt", ["time", "env", "tap1"], [time, env, tap])
 
 
@@ -758,10 +759,10 @@ def test_detector_fails_on_a_missing_file(tmp_path):
 
 def idle_case(folder, idle, offset, hold, tap_offset=6e-3):
     """The idle and hold benches' data: envelope levels of every tap in their windows, and the tap offset."""
-    time = np.concatenate((np.arange(0, 8e-6, 1e-9), np.arange(8e-6, 101e-6, 20e-9)))
-    columns = [np.where(time < 4.55e-6, idle[k], np.where(time < 50e-6, offset[k], hold[k])) for k in range(8)]
-    short = time <= 7.6e-6
-    tap = np.where(time < 4.5e-6, 0.0, tap_offset)
+    time = np.concatenate((np.arange(0, 9e-6, 1e-9), np.arange(9e-6, 102e-6, 20e-9)))
+    columns = [np.where(time < 5.55e-6, idle[k], np.where(time < 50e-6, offset[k], hold[k])) for k in range(8)]
+    short = time <= 8.6e-6
+    tap = np.where(time < 5.5e-6, 0.0, tap_offset)
     names = [f"env{k}" for k in range(1, 9)]
     write_columns(folder / "idle.txt", ["time"] + names + ["offset"], [time[short]] + [c[short] for c in columns] + [tap[short]])
     write_columns(folder / "hold.txt", ["time"] + names, [time] + columns)
@@ -822,7 +823,7 @@ def test_idle_fails_on_an_envelope_still_moving(tmp_path):
     idle_case(tmp_path, [0.0] * 8, [0.0] * 8, [0.0] * 8)
     data = measure.read_wrdata(tmp_path / "idle.txt")
     time = data["time"]
-    data["env3"] = data["env3"] + 0.004 * np.exp(-time / 1.5e-6)
+    data["env3"] = data["env3"] + 0.004 * np.exp(-time / 3e-6)
     write_columns(tmp_path / "idle.txt", list(data), list(data.values()))
     with pytest.raises(MeasureError):
         post.idle(tmp_path)
@@ -834,13 +835,13 @@ def idle_with_tails(folder, tails):
     data = measure.read_wrdata(folder / "idle.txt")
     time = data["time"]
     for tap, (level, tau) in tails.items():
-        data[f"env{tap}"] = np.where(time < 0.3e-6, 0.0, level * np.exp(-(time - 0.3e-6) / tau))
+        data[f"env{tap}"] = np.where(time < 1.225e-6, 0.0, level * np.exp(-(time - 1.225e-6) / tau))
     write_columns(folder / "idle.txt", list(data), list(data.values()))
 
 
 def test_idle_at_ready_is_the_peak_after_ready_of_the_worst_tap(tmp_path, capsys):
     import post
-    # READY at 1.08 us, 0.78 us after release: tails of 0.3 us from -60 mV and 30 mV leave -4.46 and 2.23 mV
+    # READY at 2.005 us, 0.78 us after release: tails of 0.3 us from -60 mV and 30 mV leave -4.46 and 2.23 mV
     idle_with_tails(tmp_path, {8: (-0.06, 0.3e-6), 3: (0.03, 0.3e-6)})
     post.idle(tmp_path)
     assert figures_of(capsys)["env_ready_mv"] == pytest.approx(60 * math.exp(-0.78 / 0.3), rel=1e-2)
@@ -857,14 +858,20 @@ def test_idle_at_ready_ignores_what_settles_before_ready(tmp_path, capsys):
     assert figures_of(capsys)["env_ready_mv"] < 1e-3
 
 
-def test_idle_at_ready_waits_for_the_sequencer_count_after_the_bench_release():
+def test_idle_benches_wake_as_the_sequencer_counts():
     import post
     sequencer = (ROOT / "rtl" / "sequencer.sv").read_text()
-    count = int(re.search(r"localparam int SETTLE\s*=\s*(\d+)", sequencer).group(1))
-    assert post.SETTLE_CLOCKS == count
-    reset = (ROOT / "benches" / "detectors.inc").read_text()
-    fall = re.search(r"^vdet_rst rst_src 0 pwl\(0 \{vdd\} (\d+)n \{vdd\}", reset, re.M).group(1)
-    assert post.RELEASE == pytest.approx(int(fall) * 1e-9)
+    counts = [int(re.search(rf"localparam int {name}\s*=\s*(\d+)", sequencer).group(1)) for name in ("BIAS", "CMFB", "SETTLE")]
+    assert [post.BIAS_CLOCKS, post.CMFB_CLOCKS, post.SETTLE_CLOCKS] == counts
+    bench = (ROOT / "benches" / "detectors.inc").read_text()
+    rise = re.search(r"^vbias_en bias_src 0 pwl\(0 0 (\d+)n 0 (\d+)n \{vdd\}\)$", bench, re.M)
+    fall = re.search(r"^vdet_rst rst_src 0 pwl\(0 \{vdd\} (\d+)n \{vdd\} (\d+)n 0\)$", bench, re.M)
+    assert int(rise[1]) * 1e-9 == pytest.approx(post.BIAS_ON)
+    assert int(fall[1]) * 1e-9 == pytest.approx(post.RELEASE)
+    assert int(rise[2]) - int(rise[1]) == int(fall[2]) - int(fall[1]) == 1
+    assert re.search(r"^rbias_en bias_src bias_en 50$", bench, re.M)
+    assert re.search(r"^rdet_rst rst_src det_rst 50$", bench, re.M)
+    assert post.READY_WINDOW[0] == pytest.approx(post.RELEASE + counts[2] * 20e-9)
 
 
 def test_window_peak_reads_the_largest_magnitude_inside_the_window():
@@ -876,6 +883,44 @@ def test_window_peak_reads_the_largest_magnitude_inside_the_window():
         measure.window_peak(time, signal, 0.6e-6, 1.2e-6)
     with pytest.raises(MeasureError):
         measure.window_peak(time, np.where(time < 0.5e-6, np.nan, 1e-3), 0.1e-6, 0.9e-6)
+
+
+# SEQUENCER EDGES OF THE IDLE BENCHES
+
+def sequencer_edges(folder):
+    """First edge of each sequencer_logic output in s, from Icarus, with the wake-up bench's clock and PD."""
+    import os
+    import subprocess
+    cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
+    sources = [ROOT / "rtl/sequencer.sv", CASES / "sequencer_edges.sv", ROOT / "build/rtl/sg13g2_lgcp_1.v", cells / "sg13g2_udp.v"]
+    subprocess.run(["iverilog", "-g2012", "-s", "sequencer_edges", "-o", str(folder / "edges.vvp"), *map(str, sources)],
+                   check=True, capture_output=True, text=True)
+    done = subprocess.run(["vvp", "-n", str(folder / "edges.vvp")], check=True, capture_output=True, text=True, timeout=60)
+    edges = dict(re.findall(r"^(\w+) ([\d.]+)$", done.stdout, re.M))
+    return {name: float(value) * 1e-9 for name, value in edges.items()}
+
+
+def test_idle_benches_take_their_edges_from_the_sequencer(tmp_path):
+    import post
+    edges = sequencer_edges(tmp_path)
+    assert sorted(edges) == ["bias_enable", "cmfb_enable", "detector_reset", "envelopes_valid"]
+    assert edges["bias_enable"] == pytest.approx(post.BIAS_ON, abs=1e-12)
+    assert edges["cmfb_enable"] == pytest.approx(post.BIAS_ON + post.BIAS_CLOCKS * post.CLOCK, abs=1e-12)
+    assert edges["detector_reset"] == pytest.approx(post.RELEASE, abs=1e-12)
+    assert edges["envelopes_valid"] == pytest.approx(post.READY, abs=1e-12)
+
+
+def test_sequencer_edges_use_the_clock_and_pd_of_the_wakeup_bench():
+    import post
+    wakeup = (ROOT / "benches" / "wakeup.sp").read_text()
+    edges = (CASES / "sequencer_edges.sv").read_text()
+    clock = re.search(r"^vclk clk_src 0 pulse\(0 \{vdd\} (\d+)n [\d.]+n [\d.]+n [\d.]+n (\d+)n\)$", wakeup, re.M)
+    release = re.search(r"^vpd pd_src 0 pwl\(0 \{vdd\} (\d+)n \{vdd\} \d+n 0\)$", wakeup, re.M)
+    delay, period, fall = int(clock[1]), int(clock[2]), int(release[1])
+    assert period * 1e-9 == pytest.approx(post.CLOCK)
+    assert (delay + period * math.ceil((fall - delay) / period)) * 1e-9 == pytest.approx(post.FIRST_EDGE)
+    assert re.search(rf"^\s*#{delay};$", edges, re.M) and re.search(rf"^\s*#{fall} power_down = 1'b0;$", edges, re.M)
+    assert re.search(rf"^\s*#{period // 2};$", edges, re.M)
 
 
 def conversion_case(folder, levels):
@@ -896,11 +941,64 @@ def test_conversion_spread_either_order(tmp_path, capsys, low, high):
     assert figures[f"env{low + 1}_mv"] == pytest.approx(80, rel=2e-3)
 
 
-def test_conversion_fails_on_a_dead_tap(tmp_path):
+# CONVERSION UNDER MISMATCH
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_level_either_order(order):
+    levels = [0.16, 0.21, 0.18, 0.19, 0.2, 0.17, 0.22, 0.12][::order]
+    assert measure.lowest_level(levels) == pytest.approx(0.12)
+    levels = [0.16, 0.21, 0.18, -0.03, 0.2, 0.17, 0.22, 0.12][::order]
+    assert measure.lowest_level(levels) == pytest.approx(-0.03)
+
+
+def test_lowest_level_fails_on_bad_levels():
+    with pytest.raises(MeasureError):
+        measure.lowest_level([0.15] * 7)
+    with pytest.raises(MeasureError):
+        measure.lowest_level([0.15] * 7 + [float("nan")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_conversion_lowest_envelope_either_order(tmp_path, capsys, order):
     import post
-    levels = [0.1] * 8
-    levels[3] = 0.0
+    levels = [0.16, 0.21, 0.18, 0.19, 0.2, 0.17, 0.22, 0.12][::order]
     conversion_case(tmp_path, levels)
+    post.conversion(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["env_min_mv"] == pytest.approx(120, rel=2e-3)
+    assert figures["spread_db"] == pytest.approx(20 * math.log10(0.22 / 0.12), rel=2e-3)
+
+
+@pytest.mark.parametrize("dead", [0.0, -0.03])
+def test_conversion_dead_tap_reads_as_lowest_and_gives_no_spread(tmp_path, capsys, dead):
+    import post
+    levels = [0.15] * 8
+    levels[3] = dead
+    conversion_case(tmp_path, levels)
+    post.conversion(tmp_path)
+    printed = capsys.readouterr()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in printed.out.splitlines())}
+    assert figures["env_min_mv"] == pytest.approx(dead * 1e3, rel=2e-3, abs=1e-6)
+    assert figures["env4_mv"] == pytest.approx(dead * 1e3, rel=2e-3, abs=1e-6)
+    assert "spread_db" not in figures
+    assert "tap 4" in printed.err
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no tap 8"])
+def test_conversion_fails_on_a_bad_file(tmp_path, damage):
+    import post
+    conversion_case(tmp_path, [0.15] * 8)
+    path = tmp_path / "conversion.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        lines = path.read_text().splitlines()
+        lines[500] = lines[500].replace("e", "x", 1)
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        data = measure.read_wrdata(path)
+        del data["env8"]
+        write_columns(path, list(data), list(data.values()))
     with pytest.raises(MeasureError):
         post.conversion(tmp_path)
 
