@@ -63,7 +63,7 @@ The first detector is replaced by a DC-coupled limiting chain: an AC-coupled inp
 - **Tone in the sampled reference.** With the higher gain, the 40 dB of the steering let a full-scale tone present during reset put 1 to 2.5 mV into ENVN. Half-width devices from each input to the opposite output cancel the feedthrough of the cut-off pair, about 98 dB at tap 1.
 - **Conversion across taps.** With detector k on its own line node the envelope at 10 dB below full scale fell from 78 mV at tap 1 to 53 mV at tap 4, because the long load resistors of the low taps carry their own capacitance. The detectors were moved to line nodes 1, 2, 2, 3, 4, 4, 5, 5, with two units in stage 4 and three units a stage in the top two detectors.
 - **Power-down operating point.** Eight held references on a switch that barely conducts in power-down stopped gmin stepping and the transient fallback of the wake-up and power-down benches. Those benches now carry a 100 Gohm node shunt, as tuning and stability did.
-- **Second reset after a full tone.** A bench that re-entered reset right after a full-scale tone read -4.3 mV of idle, because the chain was still recovering and a 0.15 um sampling switch had not settled in 300 ns. The switch is 0.3 um, and the bench waits a quiet microsecond before the second reset, as a wake-up would.
+- **Second reset after a full tone.** A bench that re-entered reset right after a full-scale tone read -4.3 mV of idle, because the chain was still recovering and a 0.15 um sampling switch had not settled in 300 ns. The switch is 0.3 um, and the bench leaves the tap quiet before the second reset (0.5 us since the bench was shortened), as a wake-up would.
 - **Conversion spread after the coupling to stage 2.** The bias resistor of that coupling scales with the tap's frequency, not with the detector's current, and at the tap's frequency it loads stage 1 about as much as the stage's own load. Two detectors on one line node then differ by the 1.346 frequency step, and a tone 10 dB below full scale read 129 mV at tap 5 against 193 mV at tap 8 (tt). The spread was 3.5, 2.6 and 4.4 dB at tt, slow and fast. The line node and the unit counts of stage 1, of stages 2 and 3 and of stage 4 are now set for each detector, from a dev copy of the conversion bench at all three corners.
 - **Lower line node, lower envelope at slow.** Taps 6 to 8 moved one node down with more units in stage 1 matched tap 3's small-signal gain within 1 dB at tt, but at slow their envelopes read 3.4 to 5.9 dB below tap 3's. At fast the envelope follows the chain's gain, while at slow it is capped by how far stage 4 can swing at the tap's frequency, and stage 4 on the lower node is slower. Stage 4 has its own unit count, and three units on the moved detectors restore the cap.
 - **Equal conversion against the wake-up tone.** With the unit counts set for the least spread (0.72, 1.22 and 1.18 dB at tt, slow and fast), taps 6 and 7 read over tap 8 on the 12.5 MHz tone at tt and fast, in a dev copy of the conversion bench fed with the tap levels of the tuning bench. Each detector is bandwidth limited, so one that converts its own channel as well as tap 8 has more gain below that channel, and at tt the cascade puts only 2 dB between taps 7 and 8 at 12.5 MHz. Tap 8 is now left 1.4 to 1.9 dB above tap 7 at its own frequency, with three units in its stage 1 where tap 7 has three in stages 2 and 3. The spread is 1.73, 1.39 and 1.91 dB, and the same estimate puts tap 8 1.2 and 2.1 dB over tap 7 at tt and fast, against 1.2 and 2.8 dB before the change.
@@ -84,6 +84,8 @@ The first detector is replaced by a DC-coupled limiting chain: an AC-coupled inp
 ## Benches and run time
 
 - **Mismatch samples with no operating point.** Three or four of the 30 tuning samples (12, 24 and 30 in the sign-off runs of 7cb54f0 and 651f2dd, 10, 12, 17 and 21 before the detector's reset switches moved, 3, 10, 17 and 21 before each detector had its own bias) fail dynamic and true gmin stepping and source stepping, and ngspice's transient fallback then stops on "timestep too small" or runs into the 8-minute limit of the run. We worked sample 3 in a copy of the bench. These did not find it: KLU, reltol 1e-3, gmin 1e-10, itl1 = 1000 with 100 gmin and source steps, no direct iteration, and a transient fallback with a 2 to 5 us supply ramp (a singular matrix at the inner node of a drawn rppd segment at zero supply). A nodeset of the bias cell and the core's nets at their exact nominal levels (122 nets) found it, as did one of every net, but not one at levels rounded to 10 mV or on the taps or the bias cell alone, and a nodeset from the typical corner slowed the slow corner from 96 s to 173 s. No run has ever found an operating point in the fallback, so the tuning bench now has it off and such a sample fails after its stepping, in 90 to 130 s in a sign-off run. The row stays open with its best figure.
-- **Run time.** Every analysis recomputes the operating point, about 28 s of gmin stepping for the whole core with Sparse 1.3, and the stability bench makes 37 of them. KLU takes 15 to 18 s for the same point and agrees with it to four digits on every figure of the benches we compared (tuning, stability, wake-up, detector, idle, conversion, offset loops), so every bench but tuning uses it. Tuning keeps Sparse, because KLU found the operating point of 24 of its 30 mismatch samples against 26. ngspice runs no .noise with KLU, so dynrange switches to Sparse for its noise analysis alone (`option sparse` and `option klu` in its control block), and at slow it now takes 521 s where it took 1,655 s in a sign-off run. The wake-up bench at fast took 40 minutes on Sparse: the first 0.4 us took 311 s against 135 s at tt for nearly the same number of Newton iterations (4,826 against 5,141), so each iteration of the Sparse solver cost 2.3 times as much at fast. With KLU the whole 3.6 us at fast took 637 s and gave the same figures to the last digit printed as Sparse on the same cells (wake-up 1.61353 us, CM error 13.9272 mV, tap 1 1.7187 mV). KLU had failed the power-down operating point at fast on the cells of commit 87a4d3b, before each detector had its own line node (a NaN in the npn temperature limiter, then a singular matrix in a drawn rppd of section 3); on the current cells it converges at all three corners, in the wake-up and the power-down bench. The idle bench was split from the 100 us hold, so its 30 mismatch samples run 7.6 us each.
+- **Run time.** Every analysis recomputes the operating point, about 28 s of gmin stepping for the whole core with Sparse 1.3, and the stability bench makes 37 of them. KLU takes 15 to 18 s for the same point and agrees with it to four digits on every figure of the benches we compared (tuning, stability, wake-up, detector, idle, conversion, offset loops), so every bench but tuning uses it. Tuning keeps Sparse, because KLU found the operating point of 24 of its 30 mismatch samples against 26. ngspice runs no .noise with KLU, so dynrange switches to Sparse for its noise analysis alone (`option sparse` and `option klu` in its control block), and at slow it now takes 521 s where it took 1,655 s in a sign-off run. The wake-up bench at fast took 40 minutes on Sparse: the first 0.4 us took 311 s against 135 s at tt for nearly the same number of Newton iterations (4,826 against 5,141), so each iteration of the Sparse solver cost 2.3 times as much at fast. With KLU the whole 3.6 us at fast took 637 s and gave the same figures to the last digit printed as Sparse on the same cells (wake-up 1.61353 us, CM error 13.9272 mV, tap 1 1.7187 mV). KLU had failed the power-down operating point at fast on the cells of commit 87a4d3b, before each detector had its own line node (a NaN in the npn temperature limiter, then a singular matrix in a drawn rppd of section 3); on the current cells it converges at all three corners, in the wake-up and the power-down bench. The idle bench was split from the 100 us hold, so its mismatch samples run 8.6 us each.
 - **Idle window under mismatch.** With each detector's own bias, six of the 30 idle samples were still settling at 2.5 us, tap 8 falling from 75 mV at 1 us with a 0.22 us time constant. The idle window now opens at 4 us and the tap offset ramps in from 4.5 us.
 - **Stage 1's offset stepped at release.** The slow settling above read up to 54 mV at READY on an empty tap under mismatch (the 30 idle samples of the fresh-clone run of 65c6923, taken from READY to the idle window). Internal nodes of tap 8's detector in a copy of sample 8 showed why: while the steering pair carried stage 1's tail in reset, stage 1's output sat at +120 mV, set by that pair's mismatch in weak inversion, and at release it stepped to -46 mV, set by the input pair. The coupling to stage 2 passed the step, stages 2 to 4 limited, and the step drained through the coupling with the load of stage 1 and the bias resistor in series with 200 fF, about 0.2 us at tap 8. A coupling corner of BF/2 in place of BF/6 left 3.1 mV in place of 8.0 mV at 1.2 us after release and cost conversion (tap 1 at fast 48 mV against 101 mV, spread 4.8 and 5.7 dB at tt and fast), because the smaller bias resistor loads stage 1. A 12 um PMOS across stage 2's input alone, with stage 1 running in reset, removed the step but isolated the sample enough at slow only at that width (reset tone 0.25 dB at slow, 0.76 dB with 6 um), and its junctions cost 0.4 dB of conversion at tap 1, over the 2 dB spread at fast. Stage 1 now runs in reset as after release; series switches cut stage 2's gates from the coupling and small hold switches tie them to their bias level, so the coupling keeps stage 1's offset in both states. In the fresh-clone sign-off run of 7cb54f0 the 30 samples read at most 0.18 mV from READY on (row envelope_idle_at_ready_mismatch), the reset tone stays within 0.03 dB and the spread within 1.97 dB, and the weak tone lost about 6% (7.30 against 7.75 mV at tt).
+- **Detector bench shortened for its mismatch samples.** One run of the 8.2 us transient took 292 s of CPU at tt, so 30 samples of the weak tone would have cost about 146 minutes. The run now lasts 3.9 us and took 177 s. The idle level is read 0.5 us after the second release, before any tone, and the full tone follows the weak one, because the fall from full scale to the weak level alone took 1.5 us to settle. Each tone is read 0.65 us after its step or release, where it still sits 1.5% (tt) to 2.5% (slow) under its final level, so env_full_mv read 198.4 mV at tt and 167.1 mV at slow against 201.5 and 171.3 mV on the long run. Both full-scale cases are read at the same delay, so reset_tone_db is not biased by it. Three tone segments of 0.75 us or more at about 15 ms a time point set this length, so 30 samples still cost about 90 minutes. The step stays at 0.25 ns. With the step allowed up to 0.5 or 1 ns the weak tone read 6.46 or 3.30 mV against 7.24 mV, and at 0.125 ns it read 7.39 mV (tt, nominal).
+- **Idle and hold benches start from power-down.** Both began with BIAS_EN high and an operating point in reset, where every ENVN equals its ENVP and the offset loops are already settled, so they could not show a reference sampled while the detector was still moving. They now start with BIAS_EN low and drive BIAS_EN and DET_RST through 50 ohm with 1 ns edges at the times the sequencer gives them (BIAS_EN at 145 ns, release at 1225 ns, READY at 2005 ns). A test runs rtl/sequencer.sv in Icarus with the clock and PD of the wake-up bench and compares its edges with the bench and with post.py. At slow the transient stopped on a time step too small in the bias cell's top loop 145 ns after BIAS_EN with steps of up to 10 or 20 ns, and ran with 5 ns, so the idle bench limits its step to 2 ns. A 100 Gohm node shunt also let it run, but it drained the held references (hold_mv 0.70 mV at tt against 0.17 mV). The hold bench keeps its 20 ns step, which runs at tt and fast, because its row is judged at fast alone.
