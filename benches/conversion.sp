@@ -4,6 +4,10 @@ TIACS conversion gain of all eight detectors, each at its own channel frequency
 .include cells/detector.sp
 .include benches/fixture.inc
 
+* Sparse and not KLU here: with KLU gmin and source stepping failed at fast, with or without a
+* 100 Gohm node shunt.
+.option sparse
+
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror
@@ -44,7 +48,7 @@ vtone8p tone8p vcm sin(0 2.766m 12.494meg)
 vtone8n tone8n vcm sin(0 -2.766m 12.494meg)
 rsrc1p tone1p tap1p 1.00k
 rsrc1n tone1n tap1n 1.00k
-xdet1 tap1p tap1n envp1 envn1 vb4 vcm bias_en det_rst vdda 0 detector wscale=0.41008 bscale=1.00000 cfilter=0.45p drop1=0.55 drop4=0.30
+xdet1 tap1p tap1n envp1 envn1 vb4 vcm bias_en det_rst vdda 0 detector wscale=0.41008 bscale=1.00000 cfilter=0.45p drop1=0.65 drop4=0.30
 rsrc2p tone2p tap2p 1.35k
 rsrc2n tone2n tap2n 1.35k
 xdet2 tap2p tap2n envp2 envn2 vb5 vcm bias_en det_rst vdda 0 detector wscale=0.30466 bscale=0.74294 cfilter=0.47p drop1=0.42 drop4=0.28

@@ -28,7 +28,7 @@ vdet_rst det_rst 0 0
 * TAPS AT REST
 rsrc1p vcm tap1p 1.00k
 rsrc1n vcm tap1n 1.00k
-xdet1 tap1p tap1n envp1 envn1 vb4 vcm bias_en det_rst vdda 0 detector wscale=0.41008 bscale=1.00000 cfilter=0.45p drop1=0.55 drop4=0.30
+xdet1 tap1p tap1n envp1 envn1 vb4 vcm bias_en det_rst vdda 0 detector wscale=0.41008 bscale=1.00000 cfilter=0.45p drop1=0.65 drop4=0.30
 rsrc2p vcm tap2p 1.35k
 rsrc2n vcm tap2n 1.35k
 xdet2 tap2p tap2n envp2 envn2 vb5 vcm bias_en det_rst vdda 0 detector wscale=0.30466 bscale=0.74294 cfilter=0.47p drop1=0.42 drop4=0.28

@@ -16,7 +16,7 @@ xbuf INP INN tap0p tap0n vcm vbp BIAS_EN VDDA VSS buffer
 * gain below its channel, and tap 8 must still read highest on a 12.5 MHz tone. cfilter keeps
 * each offset-loop corner near BF/4.
 xs1 tap0p tap0n tap1p tap1n ENVP1 ENVN1 vb1 vb4 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
-+ wscale=1.00000 cap=0.91p dscale=0.41008 cfilter=0.45p ddrop1=0.55 ddrop4=0.30
++ wscale=1.00000 cap=0.91p dscale=0.41008 cfilter=0.45p ddrop1=0.65 ddrop4=0.30
 xs2 tap1p tap1n tap2p tap2n ENVP2 ENVN2 vb2 vb5 vcm BIAS_EN CMFB_EN DET_RST VDDA VSS section
 + wscale=0.74294 cap=1.11p dscale=0.30466 cfilter=0.47p ddrop1=0.42 ddrop4=0.28
 * Section 3 is the drawn cell. The comment below it holds the parameters that its schematic

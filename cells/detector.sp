@@ -56,19 +56,18 @@ xhold2_p g2p reset_b ref2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 xhold2_n g2n reset_b ref2 VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * OFFSET CORRECTION
-* The filtered output of stage 3 steers this pair against stage 2. On three units it nulls
-* about 4 sigma of stage 2's offset at -40 C. The loop runs alike in reset and after release.
+* The filtered output of stage 3 steers this pair against stage 2. On two units it nulls about
+* 4 sigma of stage 2's offset at -40 C. The loop runs alike in reset and after release.
 xcorrect_p out2p filter_p tailc VSS sg13_lv_nmos w={max(8u*wscale,1.5u)} l=0.13u ng=1 $ weak inversion, saturated at fast
 xcorrect_n out2n filter_n tailc VSS sg13_lv_nmos w={max(8u*wscale,1.5u)} l=0.13u ng=1
 xtailc_1 tailc VB VSS VSS npn13G2 Nx=1 selft=0
 xtailc_2 tailc VB VSS VSS npn13G2 Nx=1 selft=0
-xtailc_3 tailc VB VSS VSS npn13G2 Nx=1 selft=0
 
 * GAIN STAGE 2
 xpair2_p out2n g2p tail2 VSS sg13_lv_nmos w={max(16.3u*wscale,3u)} l=0.2u ng=1 $ sized for matching, the loop's largest offset
 xpair2_n out2p g2n tail2 VSS sg13_lv_nmos w={max(16.3u*wscale,3u)} l=0.2u ng=1
-xload2_p VDDA out2p VSS rppd w=0.5u l={0.4/(22e-6*wscale)/5.2e8} $ 0.4 V with the correction pair's share
-xload2_n VDDA out2n VSS rppd w=0.5u l={0.4/(22e-6*wscale)/5.2e8}
+xload2_p VDDA out2p VSS rppd w=0.5u l={0.4/(20e-6*wscale)/5.2e8} $ 0.4 V with the correction pair's share
+xload2_n VDDA out2n VSS rppd w=0.5u l={0.4/(20e-6*wscale)/5.2e8}
 xtail2_1 tail2 VB VSS VSS npn13G2 Nx=1 selft=0
 xtail2_2 tail2 VB VSS VSS npn13G2 Nx=1 selft=0
 xtail2_3 tail2 VB VSS VSS npn13G2 Nx=1 selft=0
@@ -112,29 +111,43 @@ xtail4_8 tail4 VB VSS VSS npn13G2 Nx=1 selft=0
 * Under mismatch the loop leaves tens of mV at stage 3, and stage 4 multiplies it. Coupled, the
 * rectifier's gates carry only the rectifier pair's own offset. The bias resistors are six times
 * stage 4's load, and the capacitors about ten times the gate node, so the coupling costs about
-* 1 dB. ref4 is a replica of stage 4's common level, so the gates follow it as the bias comes up.
+* 1 dB.
 xcoupler_p out4p gatep cap_cmim w=8.2u l=8.2u $ 100 fF
 xcoupler_n out4n gaten cap_cmim w=8.2u l=8.2u
 xbiasr_p gatep ref4 VSS rhigh w=0.5u l={drop4*375e3/wscale/2.72e9}
 xbiasr_n gaten ref4 VSS rhigh w=0.5u l={drop4*375e3/wscale/2.72e9}
+* While DET_RST is high these switches tie the gates to ref4. Through the bias resistors alone
+* the gates took about 0.3 us at tap 8 at slow to settle after the bias came up, past the
+* release. Their charge at release is common to both gates and drains through the resistors.
+xgate_sw_p gatep reset_b ref4 VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgate_sw_n gaten reset_b ref4 VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
 
 * RECTIFIER
 * The pair's tail follows the larger gate. Its drains go straight to the supply, so the tail
-* pulls ENVP and ENVN up from their power-down level in tens of ns.
-xpairr_p drainr gatep tailr VSS sg13_lv_nmos w=2u l=0.5u ng=1 $ 1 um2, sized for matching
-xpairr_n drainr gaten tailr VSS sg13_lv_nmos w=2u l=0.5u ng=1
+* pulls ENVP and ENVN up from their power-down level in tens of ns. Four units, because the last
+* millivolts of that rise settle with the tail current into 3 pF while ENVN samples; with one or
+* two at tap 8 ENVP was still 1 to 5 mV short at release at slow.
+xpairr_p drainr gatep tailr VSS sg13_lv_nmos w=8u l=0.5u ng=1 $ weak inversion on four units, and matched
+xpairr_n drainr gaten tailr VSS sg13_lv_nmos w=8u l=0.5u ng=1
 xdrainr_sw drainr enable_b VDDA VDDA sg13_lv_pmos w=2u l=0.13u ng=1
-xtailr tailr VB VSS VSS npn13G2 Nx=1 selft=0
+xtailr_1 tailr VB VSS VSS npn13G2 Nx=1 selft=0
+xtailr_2 tailr VB VSS VSS npn13G2 Nx=1 selft=0
+xtailr_3 tailr VB VSS VSS npn13G2 Nx=1 selft=0
+xtailr_4 tailr VB VSS VSS npn13G2 Nx=1 selft=0
 
 * STAGE 2 BIAS LEVEL
 xref_load VDDA ref2 VSS rppd w=0.5u l={0.4/(4e-6*wscale)/5.2e8} $ 0.4 V, the drop of every stage
 xref_tail ref2 VB VSS VSS npn13G2 Nx=1 selft=0
 
 * RECTIFIER BIAS LEVEL
-* Its own replica, because ref2 carries the coupling to stage 2 and recovers from the enable step
-* in about 0.6 us at tap 8, and ENVP follows the gates one for one.
-xref4_load VDDA ref4 VSS rppd w=0.5u l={drop4/(4e-6*wscale)/5.2e8}
-xref4_tail ref4 VB VSS VSS npn13G2 Nx=1 selft=0
+* 0.4 V below VDDA on two units of its own. ENVP follows the gates one for one, so this node must
+* settle within the reset: biased from ref2, which the coupling to stage 2 slows to about 0.6 us
+* at tap 8, or from a midpoint of stage 4's outputs through megohms of rhigh, the envelope of an
+* empty tap moved by 13 to 57 mV after release. The 0.4 V keeps ENVP low enough for the NMOS
+* sampling switch at slow.
+xref4_load VDDA ref4 VSS rppd w=0.5u l={0.4/(8e-6*wscale)/5.2e8}
+xref4_tail_1 ref4 VB VSS VSS npn13G2 Nx=1 selft=0
+xref4_tail_2 ref4 VB VSS VSS npn13G2 Nx=1 selft=0
 
 * POWER-DOWN LEVEL
 * In power-down the rectifier's drains are cut and its tail held at VSS, so ENVP and ENVN start

@@ -315,3 +315,116 @@ Found later in the sign-off runs
      - idle (envelope_idle_at_ready and envelope_idle_at_ready_mismatch, 30 samples), from READY
        to the idle window
 
+
+Third detector
+--------------
+
+The second detector held every nominal row but lost its conversion under mismatch, and a tone often
+read highest one tap up. The faults found on it, the fourth review round on the plan (R1 to R5) and an
+independent review of the proposed revision (R6 to R11, worked by hand and with short runs of one
+detector beside the bias cell) are below, with what became of each. Figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - In 30 samples of the conversion bench at tt the spread across the taps ran from 3.9 to 29 dB,
+       and five samples had a tap at 6 mV or less. The loop left -74 mV at stage 3 in sample 30,
+       stage 4 carried it to -453 mV at the rectifier's gates and clipped on one side.
+     - serious
+     - The rectifier is coupled from stage 4 and biased from a replica of stage 4's level, so its
+       gates carry only the rectifier pair's own offset. Gain-stage tails of eight separate units.
+     - conversion (conversion_spread_mismatch, conversion_lowest_mismatch, 30 samples at tt)
+   * - C2
+     - Tones 10 dB below full scale at 55.2, 47.6 and 22.6 MHz read highest one tap up (whole core
+       at tt). Each detector converted a tone below its channel better than one at it, and near full
+       scale the limiting law flattened the cascade's 2.2 to 3.4 dB.
+     - serious
+     - Not mended in this revision. See PL below.
+     - placement (placement_screen) at every corner, placement_odd and placement_even at tt and
+       slow; listed in signoff/pending
+   * - C3
+     - With seeded noise sized from .noise an empty channel read about 7 mV at tap 1 and 11 mV at tap
+       8 at tt, and a tone read 3 dB over it from about -33 dB below full scale.
+     - serious
+     - Not designed out. The revision does not add to it (R9).
+     - listed in signoff/pending (detector-noise-floor)
+   * - R1
+     - The loop leaves the sense offset plus stage 2's offset times gm2/(gm_c A_s), about 3.5 at tap 3.
+     - serious
+     - The rectifier's coupling removes the loop's residual from its gates, so the loop need only
+       keep stages 3 and 4 out of clipping. The correction pair is wider and on three units and the
+       sense gain is about 3, so the factor is below 1. A factor of 10 with the chain's gain inside
+       the loop would need a filter pole of a few kHz at tap 8 to keep the corner near BF/4.
+     - conversion under 30 samples; offset_loops (offset_loop_stability) at every corner
+   * - R2
+     - 2 dB in each of 30 samples can't pass with two or three units a tail.
+     - serious
+     - Eight units a gain-stage tail; 2 dB at the corners and 4 dB in each sample.
+     - conversion_spread and conversion_spread_mismatch
+   * - R3
+     - The loop could not settle before the sample when woken from power-down.
+     - serious
+     - The idle benches start from power-down with BIAS_EN and DET_RST timed as the sequencer
+       drives them, at tt and slow.
+     - idle (envelope_idle_mismatch, envelope_idle_at_ready_mismatch at tt and slow)
+   * - R4
+     - The differenced input does not fix misplacement and costs a ninth section.
+     - moderate
+     - Not used.
+     - placement rows
+   * - R5
+     - Placement on transistors at every corner would take 96 CPU minutes.
+     - moderate
+     - A command bench screens placement at every corner from the cascade's .ac and the detectors'
+       conversion; whole-core transients of four tones a bench run at tt and slow.
+     - placement, placement_odd, placement_even and the CI wall time in the README
+   * - R6
+     - With taps 5 to 8 on line node 8 the envelopes at 10 dB below full scale ran from 90.6 to
+       169.1 mV at tt (5.4 dB), because one chain served best frequencies from 30.5 to 12.5 MHz.
+     - serious
+     - Line nodes 4, 5, 6, 6, 7, 8, 8, 8, and two trims a detector (stage 1's drop for the gain, stage
+       4's drop for the swing) fitted at all three corners.
+     - conversion (conversion_spread) at every corner
+   * - R7
+     - A channel 5 tone read highest at tap 4 at tt; taps 1 to 6 converted the channel below by 1.0
+       to 1.7 dB better than their own (1.9 to 2.8 dB at slow).
+     - serious
+     - Not mended in this revision. See PL below.
+     - placement rows; listed in signoff/pending
+   * - R8
+     - Biased from ref2, which the enable step on the coupling to stage 2 pulls low and which
+       recovers in about 0.6 us at tap 8, the rectifier's gates carried that recovery past the
+       release, and tap 8's envelope rose from 0.7 to 26 mV by 3 us after a wake-up from power-down.
+     - serious
+     - The rectifier's gates hang on a replica of stage 4's own level (ref4), which settles with the
+       bias in tens of ns.
+     - idle from power-down at tt and slow, 30 samples each
+   * - R9
+     - In reset the sample is taken with stage 2's gates held, so it misses the noise of stage 1 and
+       the input bias resistors, which reaches the rectifier after release (0.22 mV rms at the input
+       against the weak tone's 0.39 mV rms at tap 1, tt).
+     - serious
+     - Not mended; it predates the revision, which has less noise at the rectifier's gates than the
+       second detector.
+     - listed in signoff/pending (detector-noise-floor)
+   * - R10
+     - Two correction units nulled about 18 mV of stage 2's offset at -40 C, and with rhigh sense
+       loads the correction pair ran in triode at fast (loop gain 8.4).
+     - moderate
+     - Three correction units, a stage 2 pair of at least 0.6 um2 at L = 0.2 um, rppd sense loads
+       dropping 0.3 V.
+     - offset_loops at every corner; conversion and idle under 30 samples
+   * - R11
+     - The rectifier coupling lost 1.9 to 4.5 dB at fast (26 fF against a gate node of about 10 fF,
+       and rhigh's spread), and the weak tone at fast fell to about 1.1 mV.
+     - moderate
+     - 100 fF coupling capacitors, about ten times the gate node; the corner sits far below every
+       channel at both rhigh corners.
+     - detector (envelope_weak_tone) at every corner
