@@ -447,3 +447,68 @@ def peak_tap(finals):
     if finals.shape != (TAPS,) or not np.all(np.isfinite(finals)):
         raise MeasureError(f"peak tap: need {TAPS} final envelopes")
     return int(np.argmax(finals)) + 1
+
+
+# CHANNEL PLACEMENT
+
+def tail_level(time, signal, stop, window, floor=20e-6, most=0.05):
+    """Level that a signal settling as one exponential is heading for, from the means of the three windows before stop.
+
+    The steps between the window means must shrink by one ratio r, as an exponential tail does, and the rest of
+    the tail, d2 r / (1 - r), is added to the last mean. A last step within floor counts as settled. A tail that
+    grows, turns round or still has more than most of the level to go fails, since the fit would be a guess.
+    """
+    means = [window_mean(time, signal, stop - k * window, stop - (k - 1) * window) for k in (3, 2, 1)]
+    first_step, second_step = means[1] - means[0], means[2] - means[1]
+    if abs(second_step) <= floor:
+        return means[2]
+    ratio = second_step / first_step if first_step != 0 else math.inf
+    if not 0 < ratio < 0.9:
+        raise MeasureError(f"tail level: steps of {first_step:.3g} and {second_step:.3g} before {stop:.4g} s are no settling tail")
+    rest = second_step * ratio / (1 - ratio)
+    level = means[2] + rest
+    if abs(rest) > most * abs(level):
+        raise MeasureError(f"tail level: {abs(rest):.3g} of {level:.3g} still to go at {stop:.4g} s")
+    return float(level)
+
+
+def whole_periods(freq, length):
+    """The whole number of periods of freq nearest to length, one period at least."""
+    if not (freq > 0 and length > 0):
+        raise MeasureError("whole periods: frequency and length must be positive")
+    return max(1, round(length * freq)) / freq
+
+
+def level_envelope(table, level_db):
+    """Envelope at level_db from a detector's table of (level in dB, envelope), interpolated in dB.
+
+    A level under the table reads as its lowest entry, a bound from above, since the envelope rises with the
+    level. A level over the table fails. A table of one entry answers for its own level alone.
+    """
+    levels, envelopes = (np.array(values, dtype=float) for values in zip(*table)) if table else (np.array([]),) * 2
+    if levels.size == 0 or np.any(np.diff(levels) <= 0) or not np.all(np.isfinite(envelopes)) or np.any(envelopes <= 0):
+        raise MeasureError("level envelope: need rising levels with positive envelopes")
+    if levels.size == 1 and level_db != levels[0]:
+        raise MeasureError(f"level envelope: a table of {levels[0]:g} dB alone can't give {level_db:.3g} dB")
+    if not math.isfinite(level_db) or level_db > levels[-1] + 1e-9:
+        raise MeasureError(f"level envelope: {level_db:.3g} dB lies over the table, which ends at {levels[-1]:g} dB")
+    return float(10 ** (np.interp(level_db, levels, np.log10(envelopes))))
+
+
+def own_margin(envelopes, own):
+    """Own tap's envelope over the largest of the others in dB, and that other tap. envelopes maps tap to level."""
+    others = {tap: level for tap, level in envelopes.items() if tap != own}
+    if own not in envelopes or not others:
+        raise MeasureError(f"own margin: need tap {own} and at least one other")
+    rival = max(others, key=others.get)
+    return level_ratio_db(envelopes[own], others[rival]), rival
+
+
+def response_db_at(freq, response, at):
+    """|response| in dB at the frequency at, interpolated in log f and dB between the points of the sweep."""
+    freq, magnitude = checked_sweep(freq, np.abs(response), "response at")
+    if np.any(freq <= 0) or np.any(magnitude <= 0):
+        raise MeasureError("response at: frequencies and gains must be positive")
+    if not freq[0] <= at <= freq[-1]:
+        raise MeasureError(f"response at: {at:.4g} Hz lies outside the sweep")
+    return float(np.interp(math.log10(at), np.log10(freq), 20 * np.log10(magnitude)))

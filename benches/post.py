@@ -220,6 +220,136 @@ BENCHES = {name: globals()[name] for name in ("tuning", "stability", "offset_loo
                                                   "wakeup", "powerdown")}
 
 
+# CHANNEL PLACEMENT
+# The placement command (benches/placement.py) writes the cascade's .ac as tuning.txt and one
+# detector run a tone offset, detectors_+1.txt for a tone one channel down from each detector. In
+# every run the tone sources step through PLACEMENT_LEVELS_DB re full scale, each level held to
+# its end time, and the run of offset 0 holds the own level alone.
+PLACEMENT_LEVELS_DB = (-22, -16, -13, -10, -4)
+PLACEMENT_OWN_DB = -10     # every tone sits 10 dB below full scale at its own tap
+PLACEMENT_OFFSETS = (-2, -1, 0, 1, 2)
+PLACEMENT_FIRST = 0.9e-6   # end of the first level, 0.6 us after release
+PLACEMENT_STEP = 0.45e-6
+PLACEMENT_EDGE = 2e-9
+# Three windows of whole tone periods at the end of a level give its tail level. The envelope
+# filter's 200 to 250 ns would need about 1 us a level for a plain settled mean, and the tail
+# still to go at the end of a level is up to 12% of it at slow.
+PLACEMENT_WINDOW = 0.1e-6
+PLACEMENT_TAIL = 0.15
+PLACEMENT_FREQ_TOLERANCE = 1e-3
+# Tones stepped through the whole core by benches/tones.inc, four a run: (start, end) in s
+TONE_SPANS = ((0.0, 1.125e-6), (1.125e-6, 1.95e-6), (1.95e-6, 2.775e-6), (2.775e-6, 3.6e-6))
+TONE_READ = 0.1e-6         # settled mean over the end of each tone
+TONE_CHECK = 0.6e-6        # tap tone over the end of each tone, at least seven periods at 12.5 MHz
+TONE_LEVEL = FULL_SCALE * 10 ** (PLACEMENT_OWN_DB / 20)
+TONE_BF_TOLERANCE = 5e-3   # ngspice's BF against the parabola of measure.best_frequency
+ODD_CHANNELS = (1, 3, 5, 7)
+EVEN_CHANNELS = (2, 4, 6, 8)
+
+
+def placement_schedule(offset):
+    """(level in dB re full scale, end time in s) of every level of the detector run at this tone offset."""
+    levels = (PLACEMENT_OWN_DB,) if offset == 0 else PLACEMENT_LEVELS_DB
+    return [(level, PLACEMENT_FIRST + k * PLACEMENT_STEP) for k, level in enumerate(levels)]
+
+
+def placement_amplitude(level_db):
+    """Peak amplitude of each side of a tone source at level_db re full scale."""
+    return FULL_SCALE / 2 * 10 ** (level_db / 20)
+
+
+def placement_detectors(offset):
+    """Detectors that carry a tone in the run at this offset, each with its tone's channel."""
+    return {detector: detector + offset for detector in range(1, TAPS + 1) if 1 <= detector + offset <= TAPS}
+
+
+def cascade_response(folder):
+    data = measure.read_wrdata(folder / "tuning.txt")
+    freq = measure.column(data, "frequency")
+    taps = [measure.column(data, f"tap{k}") for k in range(1, TAPS + 1)]
+    return freq, taps, [measure.best_frequency(freq, tap) for tap in taps]
+
+
+def _detector_tables(folder, best):
+    """{(detector, channel): [(level in dB, envelope)]} from the detector runs."""
+    tables = {}
+    for offset in PLACEMENT_OFFSETS:
+        data = measure.read_wrdata(folder / f"detectors_{offset:+d}.txt")
+        time, amplitude = measure.column(data, "time"), measure.column(data, "amplitude")
+        schedule = placement_schedule(offset)
+        for level, end in schedule:
+            applied = np.interp(end, time, amplitude)
+            if abs(applied / placement_amplitude(level) - 1) > 1e-3:
+                raise MeasureError(f"placement: run {offset:+d} applied {applied * 1e3:.4g} mV at {end:.3g} s for {level} dB")
+        for detector, channel in placement_detectors(offset).items():
+            end = schedule[-1][1]
+            inside = (time >= end - PLACEMENT_STEP + 2 * PLACEMENT_EDGE) & (time <= end)
+            freq = measure.tone_frequency(time[inside], measure.column(data, f"tone{detector}")[inside])
+            if abs(freq / best[channel - 1] - 1) > PLACEMENT_FREQ_TOLERANCE:
+                raise MeasureError(f"placement: detector {detector} got {freq / 1e6:.4g} MHz, not tap {channel}'s {best[channel - 1] / 1e6:.4g} MHz")
+            window = measure.whole_periods(best[channel - 1], PLACEMENT_WINDOW)
+            env = measure.column(data, f"env{detector}")
+            tables[detector, channel] = [(level, measure.tail_level(time, env, end, window, most=PLACEMENT_TAIL)) for level, end in schedule]
+    return tables
+
+
+def placement(folder):
+    freq, taps, best = cascade_response(folder)
+    tables = _detector_tables(folder, best)
+    own = 0
+    for channel in range(1, TAPS + 1):
+        gains = {tap: measure.response_db_at(freq, taps[tap - 1], best[channel - 1]) for tap in range(1, TAPS + 1)
+                 if abs(tap - channel) <= max(PLACEMENT_OFFSETS)}
+        envelopes = {tap: measure.level_envelope(tables[tap, channel], PLACEMENT_OWN_DB + gain - gains[channel])
+                     for tap, gain in gains.items()}
+        margin, rival = measure.own_margin(envelopes, channel)
+        say(f"bf{channel}_mhz", best[channel - 1] / 1e6)
+        say(f"env{channel}_mv", envelopes[channel] * 1e3)
+        say(f"margin{channel}_db", margin)
+        say(f"rival{channel}", rival)
+        own += margin > 0
+    say("own_taps", own)
+
+
+def placement_odd(folder):
+    _tones(folder, ODD_CHANNELS)
+
+
+def placement_even(folder):
+    _tones(folder, EVEN_CHANNELS)
+
+
+def _tones(folder, channels):
+    response = measure.read_wrdata(folder / "tones_ac.txt")
+    data = measure.read_wrdata(folder / "tones.txt")
+    time = measure.column(data, "time")
+    own = 0
+    for channel, (_, end) in zip(channels, TONE_SPANS):
+        best = measure.best_frequency(measure.column(response, "frequency"), measure.column(response, f"tap{channel}"))
+        inside = (time >= end - TONE_CHECK) & (time <= end)
+        tap = measure.column(data, f"tap{channel}")[inside]
+        freq = measure.tone_frequency(time[inside], tap)
+        if abs(freq / best - 1) > TONE_BF_TOLERANCE:
+            raise MeasureError(f"tones: tone {channel} ran at {freq / 1e6:.4g} MHz, off its tap's best frequency {best / 1e6:.4g} MHz")
+        amplitude = measure.tone_amplitude(time[inside], tap, freq, int((time[inside][-1] - time[inside][0]) * freq))
+        if abs(amplitude / TONE_LEVEL - 1) > 0.1:
+            raise MeasureError(f"tones: tone {channel} reached its tap at {amplitude * 1e3:.3g} mV, not {TONE_LEVEL * 1e3:.3g} mV")
+        # Every other tap must have settled to within 2% of the own tap's envelope, however low it reads.
+        level = measure.settled_level(time, measure.column(data, f"env{channel}"), end - TONE_READ, end)
+        envelopes = {tap: measure.settled_level(time, measure.column(data, f"env{tap}"), end - TONE_READ, end, floor=0.02 * abs(level))
+                     for tap in range(1, TAPS + 1)}
+        margin, rival = measure.own_margin(envelopes, channel)
+        say(f"tap{channel}_mv", amplitude * 1e3)
+        say(f"env{channel}_mv", envelopes[channel] * 1e3)
+        say(f"margin{channel}_db", margin)
+        say(f"rival{channel}", rival)
+        own += margin > 0
+    say("own_taps", own)
+
+
+BENCHES |= {name: globals()[name] for name in ("placement", "placement_odd", "placement_even")}
+
+
 def main(argv):
     if len(argv) not in (2, 3) or argv[1] not in BENCHES:
         sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}} [FOLDER]")

@@ -932,3 +932,278 @@ def test_spread_and_worst_magnitude_fail_on_bad_levels():
         measure.worst_magnitude([0.1, float("nan")])
     assert measure.worst_magnitude([0.1, -0.3, 0.2]) == pytest.approx(0.3)
     assert measure.spread_db([0.2, 0.1]) == pytest.approx(20 * math.log10(2))
+
+
+# CHANNEL PLACEMENT
+
+def settling(time, start, before, after, tau=220e-9):
+    return np.where(time < start, before, after + (before - after) * np.exp(-np.maximum(time - start, 0) / tau))
+
+
+def test_tail_level_finds_where_a_rising_or_falling_tail_goes():
+    time = np.linspace(0, 1e-6, 4001)
+    for before, after in ((0.05, 0.08), (0.16, 0.11)):
+        signal = settling(time, 0.55e-6, before, after) + 0.5e-3 * np.sin(2 * math.pi * 40e6 * time)
+        window = measure.whole_periods(20e6, 0.1e-6)
+        assert abs(measure.window_mean(time, signal, 1e-6 - window, 1e-6) / after - 1) > 0.03
+        assert measure.tail_level(time, signal, 1e-6, window, most=0.15) == pytest.approx(after, rel=1e-4)
+
+
+def test_tail_level_of_a_settled_signal_is_its_mean():
+    time = np.linspace(0, 1e-6, 4001)
+    assert measure.tail_level(time, np.full_like(time, 0.12), 1e-6, 0.1e-6) == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("case", ["growing", "turning", "far", "outside"])
+def test_tail_level_refuses_what_is_no_settling_tail(case):
+    time = np.linspace(0, 1e-6, 4001)
+    signal = {"growing": 0.1 * np.exp(time / 150e-9), "turning": 0.1 - 0.02 * ((time - 0.85e-6) / 0.15e-6) ** 2,
+              "far": settling(time, 0.65e-6, 0.0, 0.1), "outside": settling(time, 0.3e-6, 0.0, 0.1)}[case]
+    with pytest.raises(MeasureError):
+        measure.tail_level(time, signal, 1.2e-6 if case == "outside" else 1e-6, 0.1e-6, most=0.15)
+
+
+def test_whole_periods_nearest_the_length():
+    assert measure.whole_periods(41e6, 0.1e-6) == pytest.approx(4 / 41e6)
+    assert measure.whole_periods(10.8e6, 0.1e-6) == pytest.approx(1 / 10.8e6)
+    assert measure.whole_periods(19.9e6, 0.1e-6) == pytest.approx(2 / 19.9e6)
+    with pytest.raises(MeasureError):
+        measure.whole_periods(0, 0.1e-6)
+
+
+def test_level_envelope_interpolates_in_db_and_bounds_low_levels():
+    table = [(-22, 0.02), (-16, 0.04), (-10, 0.16)]
+    assert measure.level_envelope(table, -13) == pytest.approx(0.08)
+    assert measure.level_envelope(table, -19) == pytest.approx(math.sqrt(0.02 * 0.04))
+    assert measure.level_envelope(table, -10) == pytest.approx(0.16)
+    assert measure.level_envelope(table, -30) == pytest.approx(0.02)
+    assert measure.level_envelope([(-10, 0.16)], -10) == pytest.approx(0.16)
+
+
+@pytest.mark.parametrize("table, level", [([(-22, 0.02), (-10, 0.16)], -9), ([(-10, 0.16), (-22, 0.02)], -13),
+                                          ([(-22, 0.0), (-10, 0.16)], -13), ([(-10, 0.16)], -13), ([], -10)])
+def test_level_envelope_refuses_levels_over_the_table_and_bad_tables(table, level):
+    with pytest.raises(MeasureError):
+        measure.level_envelope(table, level)
+
+
+def test_own_margin_in_either_order():
+    assert measure.own_margin({3: 0.2, 4: 0.1, 2: 0.15}, 3) == (pytest.approx(20 * math.log10(0.2 / 0.15)), 2)
+    assert measure.own_margin({3: 0.2, 4: 0.15, 2: 0.1}, 3) == (pytest.approx(20 * math.log10(0.2 / 0.15)), 4)
+    assert measure.own_margin({3: 0.1, 4: 0.2, 2: 0.05}, 3) == (pytest.approx(-20 * math.log10(2)), 4)
+    with pytest.raises(MeasureError):
+        measure.own_margin({4: 0.2, 2: 0.1}, 3)
+    with pytest.raises(MeasureError):
+        measure.own_margin({3: -0.01, 4: 0.02}, 3)
+
+
+def test_response_at_a_frequency_between_points():
+    freq = sweep(2e6, 500e6, 241)
+    response = biquad(freq, 55e6, 1.4, gain=3)
+    at = 41.3e6
+    assert measure.response_db_at(freq, response, at) == pytest.approx(20 * math.log10(abs(biquad(at, 55e6, 1.4, gain=3))), abs=0.01)
+    with pytest.raises(MeasureError):
+        measure.response_db_at(freq, response, 600e6)
+
+
+def cascade_case(folder):
+    """tuning.txt of a cascade of eight biquads on the channel plan; returns the frequency, the taps and their BFs."""
+    freq = sweep(2e6, 500e6, 241)
+    taps, tap = [], np.ones(freq.shape, dtype=complex)
+    for k in range(1, 9):
+        tap = tap * biquad(freq, 100e6 / 1.346 ** (k - 1) / 0.86, 1.4, gain=0.8)
+        taps.append(tap)
+    write_wrdata(folder / "tuning.txt", {"frequency": freq, **{f"tap{k}": tap for k, tap in enumerate(taps, 1)}})
+    return freq, taps, [measure.best_frequency(freq, tap) for tap in taps]
+
+
+def law(scale, level_db):
+    """A detector law that is a power of the level, so interpolation in dB is exact."""
+    return scale * 0.16 * 10 ** (0.5 * (level_db + 10) / 20)
+
+
+def detectors_case(folder, best, scale, tone_freq=None, drop=None):
+    """The detector runs at every offset, each envelope settling to law(scale(detector, channel), level)."""
+    import post
+    for offset in post.PLACEMENT_OFFSETS:
+        schedule = post.placement_schedule(offset)
+        time = np.arange(0, schedule[-1][1] + 1e-12, 0.25e-9)
+        amplitude = np.zeros_like(time)
+        starts = [0.0] + [end + post.PLACEMENT_EDGE for _, end in schedule[:-1]]
+        for (level, end), start in zip(schedule, starts):
+            amplitude[time >= start] = post.placement_amplitude(level)
+        columns = {"time": time, "amplitude": amplitude}
+        for detector, channel in post.placement_detectors(offset).items():
+            env = np.zeros_like(time)
+            for (level, _), start in zip(schedule, starts):
+                start = max(start, 0.3e-6)
+                env = np.where(time >= start, settling(time, start, np.interp(start, time, env), law(scale(detector, channel), level)), env)
+            columns[f"env{detector}"] = env
+            columns[f"tone{detector}"] = 2 * amplitude * np.sin(2 * math.pi * (tone_freq or best[channel - 1]) * time)
+        if offset != drop:
+            write_wrdata(folder / f"detectors_{offset:+d}.txt", columns)
+
+
+def expected_placement(freq, taps, best, scale):
+    margins = []
+    for channel in range(1, 9):
+        gains = {tap: measure.response_db_at(freq, taps[tap - 1], best[channel - 1]) for tap in range(1, 9) if abs(tap - channel) <= 2}
+        env = {tap: law(scale(tap, channel), max(-10 + gain - gains[channel], -22)) for tap, gain in gains.items()}
+        rival = max((tap for tap in env if tap != channel), key=env.get)
+        margins.append((20 * math.log10(env[channel] / env[rival]), rival))
+    return margins
+
+
+@pytest.mark.parametrize("misplaced", [(5, 4), (5, 6), (1, 2), (8, 7)])
+def test_placement_counts_own_taps_and_names_the_rival(tmp_path, capsys, misplaced):
+    import post
+    freq, taps, best = cascade_case(tmp_path)
+    # every detector converts a tone a channel below its own 1 dB better; one converts the named tone 6 dB better
+    def scale(detector, channel):
+        return (2.0 if (detector, channel) == (misplaced[1], misplaced[0]) else 1.0) * 10 ** (0.05 * (channel - detector) / 1)
+    detectors_case(tmp_path, best, scale)
+    post.placement(tmp_path)
+    figures = figures_of(capsys)
+    expected = expected_placement(freq, taps, best, scale)
+    assert figures["own_taps"] == sum(margin > 0 for margin, _ in expected)
+    assert figures["own_taps"] < 8
+    assert figures[f"margin{misplaced[0]}_db"] < 0
+    assert figures[f"rival{misplaced[0]}"] == misplaced[1]
+    for channel, (margin, rival) in enumerate(expected, 1):
+        assert figures[f"margin{channel}_db"] == pytest.approx(margin, abs=1e-3)
+        assert figures[f"rival{channel}"] == rival
+        assert figures[f"bf{channel}_mhz"] == pytest.approx(best[channel - 1] / 1e6, rel=1e-5)
+
+
+def test_placement_of_a_well_placed_bank_reads_eight(tmp_path, capsys):
+    import post
+    _, _, best = cascade_case(tmp_path)
+    detectors_case(tmp_path, best, lambda detector, channel: 1.0)
+    post.placement(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["own_taps"] == 8
+    assert min(figures[f"margin{k}_db"] for k in range(1, 9)) > 0
+
+
+@pytest.mark.parametrize("damage", ["missing run", "tone off its BF", "no cascade"])
+def test_placement_fails_on_missing_or_wrong_runs(tmp_path, damage):
+    import post
+    _, _, best = cascade_case(tmp_path)
+    detectors_case(tmp_path, best, lambda detector, channel: 1.0, drop=1 if damage == "missing run" else None,
+                   tone_freq=40e6 if damage == "tone off its BF" else None)
+    if damage == "no cascade":
+        (tmp_path / "tuning.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.placement(tmp_path)
+
+
+def test_placement_fails_when_the_levels_differ_from_the_schedule(tmp_path):
+    import post
+    _, _, best = cascade_case(tmp_path)
+    detectors_case(tmp_path, best, lambda detector, channel: 1.0)
+    data = measure.read_wrdata(tmp_path / "detectors_+1.txt")
+    data["amplitude"] = data["amplitude"] * 2
+    write_wrdata(tmp_path / "detectors_+1.txt", data)
+    with pytest.raises(MeasureError):
+        post.placement(tmp_path)
+
+
+def test_placement_decks_follow_the_schedule_and_the_fixture():
+    import post
+    import placement
+    best = [100e6 / 1.346 ** k for k in range(8)]
+    deck = placement.fixture_deck("/header.spice", best, 2)
+    for detector in range(1, 9):
+        assert (f"xdet{detector} " in deck) == (detector <= 6)
+        assert (f"btone{detector}p " in deck) == (detector <= 6)
+    assert f".param freq1={best[2]:.10g}" in deck
+    points = [float(word) for word in re.search(r"^vamp amp 0 pwl\((.*)\)$", deck, re.M)[1].split()]
+    schedule = post.placement_schedule(2)
+    assert points[2::4] == pytest.approx([end for _, end in schedule])
+    assert points[3::4] == pytest.approx([post.placement_amplitude(level) for level, _ in schedule], rel=1e-5)
+    assert re.search(rf"^tran 0.25n {schedule[-1][1]:.6g}$", deck, re.M)
+    assert "wrdata detectors_+2.txt amplitude env1 env2" in deck
+    cascade = placement.cascade_deck("/header.spice", "/cells.spice")
+    assert "section3.sp" not in cascade and cascade.count(".include") == 9
+    assert "ac dec 100 2meg 500meg" in cascade
+
+
+def tones_case(folder, channels, envelopes, amplitude=5.534e-3, previous=0.0):
+    """The whole-core tone runs: envelopes[i] are the eight settled envelopes of tone i, which settle from the
+    last tone's with the envelope's time constant; previous adds a slow tail on the last tone's own tap."""
+    import post
+    freq = sweep(2e6, 500e6, 241)
+    best = {k: 100e6 / 1.346 ** (k - 1) for k in channels}
+    write_wrdata(folder / "tones_ac.txt", {"frequency": freq, **{f"tap{k}": biquad(freq, best[k] / math.sqrt(1 - 1 / (2 * 1.4 ** 2)), 1.4)
+                                                                   for k in channels}})
+    time = np.linspace(0, post.TONE_SPANS[-1][1], 7201)
+    columns = {"time": time}
+    for tap in range(1, 9):
+        env = np.zeros_like(time)
+        for i, (start, _) in enumerate(post.TONE_SPANS):
+            begin = max(start, 0.3e-6)
+            env = np.where(time >= begin, settling(time, begin, np.interp(begin, time, env), envelopes[i][tap - 1], 100e-9), env)
+            if i and tap == channels[i - 1]:
+                env = env + np.where(time >= start, previous * np.exp(-(time - start) / 0.8e-6), 0)
+        columns[f"env{tap}"] = env
+    for i, k in enumerate(channels):
+        start, end = post.TONE_SPANS[i]
+        columns[f"tap{k}"] = np.where((time >= start) & (time <= end), amplitude, 0) * np.sin(2 * math.pi * best[k] * time)
+    write_wrdata(folder / "tones.txt", columns)
+
+
+def tone_envelopes(channels, rivals):
+    """Envelopes of each tone: own tap 150 mV, neighbours 100 mV, rivals maps a tone to a tap at 180 mV."""
+    envelopes = []
+    for channel in channels:
+        levels = [0.1 if abs(tap - channel) == 1 else 0.02 for tap in range(1, 9)]
+        levels[channel - 1] = 0.15
+        if channel in rivals:
+            levels[rivals[channel] - 1] = 0.18
+        envelopes.append(levels)
+    return envelopes
+
+
+@pytest.mark.parametrize("bench, channels, rivals", [("placement_odd", (1, 3, 5, 7), {3: 2}), ("placement_odd", (1, 3, 5, 7), {3: 4}),
+                                                     ("placement_even", (2, 4, 6, 8), {8: 7, 2: 1})])
+def test_tones_count_own_taps_in_either_order(tmp_path, capsys, bench, channels, rivals):
+    import post
+    tones_case(tmp_path, channels, tone_envelopes(channels, rivals))
+    getattr(post, bench)(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["own_taps"] == 4 - len(rivals)
+    for channel in channels:
+        if channel in rivals:
+            assert figures[f"margin{channel}_db"] == pytest.approx(20 * math.log10(0.15 / 0.18), abs=1e-2)
+            assert figures[f"rival{channel}"] == rivals[channel]
+        else:
+            assert figures[f"margin{channel}_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-2)
+        assert figures[f"env{channel}_mv"] == pytest.approx(150, rel=2e-3)
+        assert figures[f"tap{channel}_mv"] == pytest.approx(5.534, rel=2e-2)
+
+
+@pytest.mark.parametrize("damage", ["half level", "previous tone", "missing ac"])
+def test_tones_fail_on_a_wrong_level_an_undecayed_tone_or_a_missing_file(tmp_path, damage):
+    import post
+    channels = (1, 3, 5, 7)
+    tones_case(tmp_path, channels, tone_envelopes(channels, {}), amplitude=2.767e-3 if damage == "half level" else 5.534e-3,
+               previous=0.15 if damage == "previous tone" else 0.0)
+    if damage == "missing ac":
+        (tmp_path / "tones_ac.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.placement_odd(tmp_path)
+
+
+def test_tone_spans_match_the_tone_sources():
+    import post
+    source = (ROOT / "benches" / "tones.inc").read_text()
+    edges = []
+    for slot in range(1, 5):
+        gate = re.search(rf"\{{amp{slot}\}} \* pwl\(time, ([^)]*)\)", source)[1]
+        words = [word.strip() for word in gate.split(",")]
+        times = [float(word.rstrip("u")) * (1e-6 if word.endswith("u") else 1) for word in words[::2]]
+        on = [time for time, level in zip(times, words[1::2]) if level == "1"]
+        edges.append((0.0 if slot == 1 else min(on) - 2e-9, max(on)))
+    assert edges == [pytest.approx(span) for span in post.TONE_SPANS]
+    reset = re.search(r"^vdet_rst rst_src 0 pwl\(0 \{vdd\} (\d+)n", source, re.M)[1]
+    assert float(reset) * 1e-9 < post.TONE_SPANS[0][1] - 0.8e-6

@@ -65,7 +65,7 @@ def test_detector_benches_bias_their_detectors_as_the_core():
     defaults = {"dunits": "2", "dunits1": "2", "dunits4": "2"}
     core = core_detectors()
     assert sorted(core) == list(range(1, 9))
-    for bench in ("benches/conversion.sp", "benches/detectors.inc", "benches/offset_loops.sp"):
+    for bench in ("benches/conversion.sp", "benches/detectors.inc", "benches/offset_loops.sp", "benches/placement.inc"):
         detectors = bench_detectors(bench)
         assert sorted(detectors) == list(range(1, 9)), bench
         for tap, (node, params) in core.items():
@@ -75,6 +75,21 @@ def test_detector_benches_bias_their_detectors_as_the_core():
             bench_node, bench_params = detectors[tap]
             assert bench_node == node, f"{bench} xdet{tap}"
             assert {**{"units": "2", "units1": "2", "units4": "2"}, **bench_params} == expected, f"{bench} xdet{tap}"
+
+
+def source_resistances(path):
+    return {match[1]: match[2] for line in logical_lines(path) if (match := re.match(r"^rsrc(\d[pn]) \S+ \S+ (\S+)$", line))}
+
+
+def test_placement_fixture_feeds_its_detectors_as_the_conversion_bench():
+    conversion = source_resistances("benches/conversion.sp")
+    assert len(conversion) == 16
+    for bench in ("benches/detectors.inc", "benches/placement.inc"):
+        assert source_resistances(bench) == conversion, bench
+    fixture = logical_lines("benches/placement.inc")
+    for tap in range(1, 9):
+        for side in "pn":
+            assert sum(line.startswith((f"btone{tap}{side} ", f"rsrc{tap}{side} ", f"cenv{side}{tap} ")) for line in fixture) == 3
 
 
 def test_stability_deck_is_current():
