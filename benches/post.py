@@ -238,7 +238,7 @@ PLACEMENT_WINDOW = 0.1e-6
 PLACEMENT_TAIL = 0.15
 PLACEMENT_FREQ_TOLERANCE = 1e-3
 # Tones stepped through the whole core by benches/tones.inc, four a run: (start, end) in s
-TONE_SPANS = ((0.0, 1.125e-6), (1.125e-6, 1.95e-6), (1.95e-6, 2.775e-6), (2.775e-6, 3.6e-6))
+TONE_SPANS = ((0.0, 1.125e-6), (1.125e-6, 1.9e-6), (1.9e-6, 2.675e-6), (2.675e-6, 3.6e-6))
 TONE_READ = 0.1e-6         # settled mean over the end of each tone
 TONE_CHECK = 0.6e-6        # tap tone over the end of each tone, at least seven periods at 12.5 MHz
 TONE_LEVEL = FULL_SCALE * 10 ** (PLACEMENT_OWN_DB / 20)

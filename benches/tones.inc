@@ -19,13 +19,15 @@ rdet_rst rst_src det_rst 50
 
 * FOUR TONES, ONE AFTER THE OTHER
 * Each tone's amplitude and frequency are set in the control block from the .ac run. Tone 1 runs
-* through reset and 0.825 us past the release, the others 0.825 us each.
+* through reset and 0.825 us past the release, tones 2 and 3 0.775 us each and tone 4, the lowest
+* channel with the slowest envelope, 0.925 us. Every gate ends on a flat segment, because pwl() in
+* a B source carries its last slope on past its last point.
 .param amp1=0 amp2=0 amp3=0 amp4=0 freq1=100meg freq2=55meg freq3=30meg freq4=17meg
 vac sp sp_tone dc 0 ac 1
-bsp sp_tone 0 v = {amp1} * pwl(time, 0,1, 1.125u,1, 1.127u,0) * sin(2*pi*{freq1}*time)
-+ + {amp2} * pwl(time, 0,0, 1.125u,0, 1.127u,1, 1.95u,1, 1.952u,0) * sin(2*pi*{freq2}*time)
-+ + {amp3} * pwl(time, 0,0, 1.95u,0, 1.952u,1, 2.775u,1, 2.777u,0) * sin(2*pi*{freq3}*time)
-+ + {amp4} * pwl(time, 0,0, 2.775u,0, 2.777u,1, 3.6u,1) * sin(2*pi*{freq4}*time)
+bsp sp_tone 0 v = {amp1} * pwl(time, 0,1, 1.125u,1, 1.127u,0, 3.6u,0) * sin(2*pi*{freq1}*time)
++ + {amp2} * pwl(time, 0,0, 1.125u,0, 1.127u,1, 1.9u,1, 1.902u,0, 3.6u,0) * sin(2*pi*{freq2}*time)
++ + {amp3} * pwl(time, 0,0, 1.9u,0, 1.902u,1, 2.675u,1, 2.677u,0, 3.6u,0) * sin(2*pi*{freq3}*time)
++ + {amp4} * pwl(time, 0,0, 2.675u,0, 2.677u,1, 3.6u,1) * sin(2*pi*{freq4}*time)
 bsn sn 0 v = -v(sp)
 rsp sp inp 50
 rsn sn inn 50

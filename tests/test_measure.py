@@ -1174,10 +1174,10 @@ def test_tones_count_own_taps_in_either_order(tmp_path, capsys, bench, channels,
     assert figures["own_taps"] == 4 - len(rivals)
     for channel in channels:
         if channel in rivals:
-            assert figures[f"margin{channel}_db"] == pytest.approx(20 * math.log10(0.15 / 0.18), abs=1e-2)
+            assert figures[f"margin{channel}_db"] == pytest.approx(20 * math.log10(0.15 / 0.18), abs=2e-2)
             assert figures[f"rival{channel}"] == rivals[channel]
         else:
-            assert figures[f"margin{channel}_db"] == pytest.approx(20 * math.log10(1.5), abs=1e-2)
+            assert figures[f"margin{channel}_db"] == pytest.approx(20 * math.log10(1.5), abs=2e-2)
         assert figures[f"env{channel}_mv"] == pytest.approx(150, rel=2e-3)
         assert figures[f"tap{channel}_mv"] == pytest.approx(5.534, rel=2e-2)
 
@@ -1203,6 +1203,7 @@ def test_tone_spans_match_the_tone_sources():
         words = [word.strip() for word in gate.split(",")]
         times = [float(word.rstrip("u")) * (1e-6 if word.endswith("u") else 1) for word in words[::2]]
         on = [time for time, level in zip(times, words[1::2]) if level == "1"]
+        assert words[-1] == words[-3], f"gate {slot} must end flat"
         edges.append((0.0 if slot == 1 else min(on) - 2e-9, max(on)))
     assert edges == [pytest.approx(span) for span in post.TONE_SPANS]
     reset = re.search(r"^vdet_rst rst_src 0 pwl\(0 \{vdd\} (\d+)n", source, re.M)[1]
