@@ -1,3 +1,7 @@
+* A 100 Gohm shunt on every node, as in the tuning bench. Without it the operating point at tt
+* failed with detectors 7 and 8 dropped, on a singular matrix in detector 5's reset bypass.
+.option rshunt=1e11
+
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror
