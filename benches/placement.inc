@@ -1,7 +1,3 @@
-* A 100 Gohm shunt on every node, as in the tuning bench. Without it the operating point at tt
-* failed with detectors 7 and 8 dropped, on a singular matrix in detector 5's reset bypass.
-.option rshunt=1e11
-
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror
@@ -23,7 +19,9 @@ rdet_rst rst_src det_rst 50
 
 * TONES AND DETECTORS
 * Node amp carries the peak amplitude of each side, stepped by benches/placement.py, which also
-* sets freq1 to freq8 and drops the detectors that get no tone in a run.
+* sets freq1 to freq8 and silences the sources of detectors that get no tone in a run. Those
+* detectors stay in, because with two of them taken out the operating point failed at tt, with
+* or without a node shunt, depending on which two.
 btone1p tone1p vcm v = v(amp) * sin(2*pi*{freq1}*time)
 btone1n tone1n vcm v = -v(amp) * sin(2*pi*{freq1}*time)
 rsrc1p tone1p tap1p 1.00k

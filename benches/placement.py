@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 FIXTURE_CELLS = ("cells/bias.sp", "cells/detector.sp", "benches/fixture.inc")
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|no such command|"
                     r"Unable to open|^Undefined parameter|^Too (few|many) parameters|failed!")
-DETECTOR_LINE = re.compile(r"(?i)^(btone|rsrc|xdet|cenvp|cenvn)(\d)")
+SOURCE_LINE = re.compile(r"(?i)^(btone(\d)[pn] \S+ \S+ v =).*$")
 
 
 def include(path):
@@ -33,8 +33,8 @@ def cascade_deck(header, netlist):
 def fixture_deck(header, best, offset):
     """Detectors at the given tone offset, each fed its tone's best frequency with the levels stepped."""
     detectors = post.placement_detectors(offset)
-    circuit = [line for line in (ROOT / "benches/placement.inc").read_text().splitlines()
-               if not ((match := DETECTOR_LINE.match(line)) and int(match[2]) not in detectors)]
+    circuit = [f"{match[1]} 0" if (match := SOURCE_LINE.match(line)) and int(match[2]) not in detectors else line
+               for line in (ROOT / "benches/placement.inc").read_text().splitlines()]
     schedule = post.placement_schedule(offset)
     points = []
     for k, (level, end) in enumerate(schedule):

@@ -224,8 +224,11 @@ BENCHES = {name: globals()[name] for name in ("tuning", "stability", "offset_loo
 # The placement command (benches/placement.py) writes the cascade's .ac as tuning.txt and one
 # detector run a tone offset, detectors_+1.txt for a tone one channel down from each detector. In
 # every run the tone sources step through PLACEMENT_LEVELS_DB re full scale, each level held to
-# its end time, and the run of offset 0 holds the own level alone.
-PLACEMENT_LEVELS_DB = (-22, -16, -13, -10, -4)
+# its end time, and the run of offset 0 holds the own level alone. Only the tap below a tone's
+# own, which sees the tone above its channel, can sit over the own level, so only its run (offset
+# -1) adds PLACEMENT_HIGH_DB. A level over a table fails the screen.
+PLACEMENT_LEVELS_DB = (-22, -16, -13, -10)
+PLACEMENT_HIGH_DB = -4
 PLACEMENT_OWN_DB = -10     # every tone sits 10 dB below full scale at its own tap
 PLACEMENT_OFFSETS = (-2, -1, 0, 1, 2)
 PLACEMENT_FIRST = 0.9e-6   # end of the first level, 0.6 us after release
@@ -249,7 +252,7 @@ EVEN_CHANNELS = (2, 4, 6, 8)
 
 def placement_schedule(offset):
     """(level in dB re full scale, end time in s) of every level of the detector run at this tone offset."""
-    levels = (PLACEMENT_OWN_DB,) if offset == 0 else PLACEMENT_LEVELS_DB
+    levels = {0: (PLACEMENT_OWN_DB,), -1: PLACEMENT_LEVELS_DB + (PLACEMENT_HIGH_DB,)}.get(offset, PLACEMENT_LEVELS_DB)
     return [(level, PLACEMENT_FIRST + k * PLACEMENT_STEP) for k, level in enumerate(levels)]
 
 

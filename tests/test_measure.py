@@ -1114,8 +1114,10 @@ def test_placement_decks_follow_the_schedule_and_the_fixture():
     best = [100e6 / 1.346 ** k for k in range(8)]
     deck = placement.fixture_deck("/header.spice", best, 2)
     for detector in range(1, 9):
-        assert (f"xdet{detector} " in deck) == (detector <= 6)
-        assert (f"btone{detector}p " in deck) == (detector <= 6)
+        assert f"xdet{detector} " in deck
+        silent = re.search(rf"^btone{detector}n tone{detector}n vcm v = 0$", deck, re.M) is not None
+        assert silent == (detector > 6)
+        assert (f"wrdata detectors_+2.txt" in deck) and ((f" env{detector} " in deck) == (detector <= 6))
     assert f".param freq1={best[2]:.10g}" in deck
     points = [float(word) for word in re.search(r"^vamp amp 0 pwl\((.*)\)$", deck, re.M)[1].split()]
     schedule = post.placement_schedule(2)
