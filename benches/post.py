@@ -337,9 +337,9 @@ def _tones(folder, channels):
         amplitude = measure.tone_amplitude(time[inside], tap, freq, int((time[inside][-1] - time[inside][0]) * freq))
         if abs(amplitude / TONE_LEVEL - 1) > 0.1:
             raise MeasureError(f"tones: tone {channel} reached its tap at {amplitude * 1e3:.3g} mV, not {TONE_LEVEL * 1e3:.3g} mV")
-        # Every other tap must have settled to within 2% of the own tap's envelope, however low it reads.
-        level = measure.settled_level(time, measure.column(data, f"env{channel}"), end - TONE_READ, end)
-        envelopes = {tap: measure.settled_level(time, measure.column(data, f"env{tap}"), end - TONE_READ, end, floor=0.02 * abs(level))
+        # Every tap must have settled to within 2% of its own level or of the tone's largest envelope.
+        largest = max(measure.window_mean(time, measure.column(data, f"env{tap}"), end - TONE_READ, end) for tap in range(1, TAPS + 1))
+        envelopes = {tap: measure.settled_level(time, measure.column(data, f"env{tap}"), end - TONE_READ, end, floor=0.02 * abs(largest))
                      for tap in range(1, TAPS + 1)}
         margin, rival = measure.own_margin(envelopes, channel)
         say(f"tap{channel}_mv", amplitude * 1e3)

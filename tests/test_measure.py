@@ -1184,6 +1184,18 @@ def test_tones_count_own_taps_in_either_order(tmp_path, capsys, bench, channels,
         assert figures[f"tap{channel}_mv"] == pytest.approx(5.534, rel=2e-2)
 
 
+def test_tones_read_a_dead_own_tap_as_a_deep_negative_margin(tmp_path, capsys):
+    import post
+    channels = (1, 3, 5, 7)
+    envelopes = tone_envelopes(channels, {})
+    envelopes[1][2] = 0.0005
+    tones_case(tmp_path, channels, envelopes)
+    post.placement_odd(tmp_path)
+    figures = figures_of(capsys)
+    assert figures["own_taps"] == 3
+    assert figures["margin3_db"] == pytest.approx(20 * math.log10(0.0005 / 0.1), abs=0.5)
+
+
 @pytest.mark.parametrize("damage", ["half level", "previous tone", "missing ac"])
 def test_tones_fail_on_a_wrong_level_an_undecayed_tone_or_a_missing_file(tmp_path, damage):
     import post
