@@ -1,3 +1,7 @@
+* A 100 Gohm shunt on every node, as in the tuning bench. Without it the operating point of the
+* run at offset +2 failed at slow, in the bias line, with every detector in.
+.option rshunt=1e11
+
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror
@@ -21,7 +25,7 @@ rdet_rst rst_src det_rst 50
 * Node amp carries the peak amplitude of each side, stepped by benches/placement.py, which also
 * sets freq1 to freq8 and silences the sources of detectors that get no tone in a run. Those
 * detectors stay in, because with two of them taken out the operating point failed at tt, with
-* or without a node shunt, depending on which two.
+* or without the shunt, depending on which two.
 btone1p tone1p vcm v = v(amp) * sin(2*pi*{freq1}*time)
 btone1n tone1n vcm v = -v(amp) * sin(2*pi*{freq1}*time)
 rsrc1p tone1p tap1p 1.00k
