@@ -69,11 +69,26 @@ def test_partial_benches_size_their_sections_as_the_core():
 def test_detector_benches_bias_their_detectors_as_the_core():
     core = core_detectors()
     assert sorted(core) == list(range(1, 9))
-    for bench in ("benches/conversion.sp", "benches/detectors.inc", "benches/offset_loops.sp"):
+    for bench in ("benches/conversion.sp", "benches/detectors.inc", "benches/offset_loops.sp", "benches/placement.inc"):
         detectors = bench_detectors(bench)
         assert sorted(detectors) == list(range(1, 9)), bench
         for tap, expected in core.items():
             assert detectors[tap] == expected, f"{bench} xdet{tap}"
+
+
+def source_resistances(path):
+    return {match[1]: match[2] for line in logical_lines(path) if (match := re.match(r"^rsrc(\d[pn]) \S+ \S+ (\S+)$", line))}
+
+
+def test_placement_fixture_feeds_its_detectors_as_the_conversion_bench():
+    conversion = source_resistances("benches/conversion.sp")
+    assert len(conversion) == 16
+    for bench in ("benches/detectors.inc", "benches/placement.inc"):
+        assert source_resistances(bench) == conversion, bench
+    fixture = logical_lines("benches/placement.inc")
+    for tap in range(1, 9):
+        for side in "pn":
+            assert sum(line.startswith((f"btone{tap}{side} ", f"rsrc{tap}{side} ", f"cenv{side}{tap} ")) for line in fixture) == 3
 
 
 def test_stability_deck_is_current():
