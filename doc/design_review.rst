@@ -346,7 +346,8 @@ detector beside the bias cell) are below, with what became of each. Figures are 
        at tt). Each detector converted a tone below its channel better than one at it, and near full
        scale the limiting law flattened the cascade's 2.2 to 3.4 dB.
      - serious
-     - Not mended in this revision. See PL below.
+     - Not mended in this revision. Flat conversion across the channel needs stages well above
+       the tap's frequency, which the current budget does not give (see doc/notes.md).
      - placement (placement_screen) at every corner, placement_odd and placement_even at tt and
        slow; listed in signoff/pending
    * - C3
@@ -396,15 +397,16 @@ detector beside the bias cell) are below, with what became of each. Figures are 
      - A channel 5 tone read highest at tap 4 at tt; taps 1 to 6 converted the channel below by 1.0
        to 1.7 dB better than their own (1.9 to 2.8 dB at slow).
      - serious
-     - Not mended in this revision. See PL below.
+     - Not mended in this revision, as C2.
      - placement rows; listed in signoff/pending
    * - R8
      - Biased from ref2, which the enable step on the coupling to stage 2 pulls low and which
        recovers in about 0.6 us at tap 8, the rectifier's gates carried that recovery past the
        release, and tap 8's envelope rose from 0.7 to 26 mV by 3 us after a wake-up from power-down.
      - serious
-     - The rectifier's gates hang on a replica of stage 4's own level (ref4), which settles with the
-       bias in tens of ns.
+     - The rectifier's gates have a level of their own (ref4, 0.4 V below VDDA on two units), switches
+       tie them to it while DET_RST is high, and the rectifier's tail has four units, so ENVP has
+       settled when ENVN samples it.
      - idle from power-down at tt and slow, 30 samples each
    * - R9
      - In reset the sample is taken with stage 2's gates held, so it misses the noise of stage 1 and
@@ -426,5 +428,5 @@ detector beside the bias cell) are below, with what became of each. Figures are 
        and rhigh's spread), and the weak tone at fast fell to about 1.1 mV.
      - moderate
      - 100 fF coupling capacitors, about ten times the gate node; the corner sits far below every
-       channel at both rhigh corners.
+       channel at both rhigh corners. Tap 1's gain trims are set for the weak tone at fast.
      - detector (envelope_weak_tone) at every corner

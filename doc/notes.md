@@ -119,7 +119,9 @@ Under mismatch the second detector lost its conversion: in 30 samples of the con
 - **Taps 5 to 8 on one line node.** With every detector on node k+3, capped at node 8, the envelopes 10 dB below full scale ran from 89 mV (tap 5) to 169 mV (tap 8) at tt, a spread of 5.6 dB, because taps 5 to 8 carried one chain for best frequencies from 30.5 down to 12.5 MHz. Taps 4 and 5 on nodes 7 and 8 were also limited by bandwidth: tap 5's envelope stayed at 90 mV whatever stage 4's swing. The nodes are now 4, 5, 6, 6, 7, 8, 8, 8.
 - **Operating point at fast with KLU.** The first revision's conversion bench found no operating point at fast with KLU (gmin and source stepping failed at the rhigh nodes of the sense loads and the rectifier bias), where Sparse converged. The present detector converges with KLU at every corner.
 - **Small rectifier coupling.** A coupling capacitor of 26 fF at tap 1, sized for a corner of BF/3, lost 3 dB to the gate node, whose capacitance is mostly the bias resistor's own. The capacitors are 100 fF and the corner sits far below the channel.
-- **Rectifier gates on ref2.** Biased from ref2, the rectifier's gates followed that node's recovery from the enable step, which the coupling to stage 2 slows to about 0.6 us at tap 8. Woken from power-down as the sequencer wakes it, tap 8's envelope drifted from 0.7 mV at release to 26 mV at 3 us at tt. The gates now hang on a replica of stage 4's own common level (ref4), one unit more a detector.
+- **Rectifier gates on ref2.** Biased from ref2, the rectifier's gates followed that node's recovery from the enable step, which the coupling to stage 2 slows to about 0.6 us at tap 8. Woken from power-down as the sequencer wakes it, tap 8's envelope drifted from 0.7 mV at release to 26 mV at 3 us at tt. The gates now have a level of their own (ref4).
+- **Empty taps after a wake-up.** Started from power-down, every empty tap must be settled when ENVN samples it, 1.08 us after BIAS_EN. In turn: ref4 as a one-unit replica of stage 4's level settled in about 0.25 us at tap 8, because the gates' coupling capacitors hang on it through megohms, and tap 8 read 12.8 mV at tt and 26.8 mV at slow; ref4 as the midpoint of stage 4's outputs through rhigh was slower still (57 mV at tap 6, tt); on two units 3.3 and 13.6 mV. The gates then settled after release through their bias resistors, about 0.3 us at tap 8 at slow, so switches now tie them to ref4 while DET_RST is high. ENVP itself came last: the rectifier's tail charges 3 pF (ENVP and, through the sampling switch, ENVN) over the last millivolts at the tail current, and with one or two units at node 8 ENVP was still 1 to 5 mV short at release at slow. The tail has four units, with a pair of 8/0.5 um that stays in weak inversion, because on a 2/0.5 um pair the weak tone at fast fell to 0.6 mV. A transmission gate in place of each PMOS gate switch read 1.0 and 3.7 mV at tt and slow, against 0.3 and 0.7 mV with the PMOS alone, and was dropped. ref4 sits 0.4 V below VDDA, not at stage 4's level, so ENVP stays low enough for the NMOS sampling switch at slow; at stage 4's level ENVN lagged ENVP by 9 mV at release at tap 8.
+- **Operating point with KLU again.** With the four-unit rectifier the conversion bench found no operating point at fast with KLU, with or without a 100 Gohm node shunt. It runs on Sparse.
 - **Correction pair in triode.** With rhigh sense loads, whose drop falls by a quarter at 125 C while the rppd loads' rises, the correction pair's gate sat 0.31 V above its drain at fast and the loop gain fell to 8. The sense loads are rppd and drop 0.3 V.
 - **Correction range at -40 C.** Two correction units nulled only about 18 mV of stage 2's offset at slow, and stage 2's pair (sigma 7 to 13 mV) left -71 mV at stage 3 in the worst of 30 samples. Three units and a stage 2 pair of at least 0.6 um2 now hold about 4 sigma.
 - **One trim cannot hold slow and fast.** A tone 10 dB below full scale limits the chain at slow and tt, where the envelope follows stage 4's swing, but not at fast, where it follows the chain's small-signal gain. With stage 4's drop as the only trim the fast envelope of tap 1 was 0.46 of its slow one and tap 8's 0.77, so no setting held 2 dB at both corners. Each detector now has two trims, stage 1's drop for the gain and stage 4's drop for the swing, fitted from a sweep of both at all three corners.
