@@ -236,7 +236,7 @@ PLACEMENT_STEP = 0.45e-6
 PLACEMENT_EDGE = 2e-9
 # Three windows of whole tone periods at the end of a level give its tail level. The envelope
 # filter's 200 to 250 ns would need about 1 us a level for a plain settled mean, and the tail
-# still to go at the end of a level is up to 12% of it at slow.
+# still to go at the end of a level is up to 13% of it at slow.
 PLACEMENT_WINDOW = 0.1e-6
 PLACEMENT_TAIL = 0.15
 PLACEMENT_FREQ_TOLERANCE = 1e-3

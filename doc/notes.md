@@ -87,20 +87,20 @@ A tone at any channel's best frequency, 10 dB below full scale at its own tap (5
 
 - **Placement screen.** The placement command runs the cascade's .ac from the tuning bench, takes every tap's best frequency, and runs the eight detectors of the detector fixture in five transients, one for each tone offset from two channels up to two channels down. The tone sources sit at the measured best frequencies and step through -22, -16, -13 and -10 dB (and -4 dB for the tap below the tone's own), so nothing is interpolated in frequency. Each tap's level is the tone's transfer to it over the own tap's, and its envelope is interpolated in dB from its own detector's table. The screen prints own_taps and a margin for each tone, the own envelope over the largest other within two channels.
 - **Levels read from their tails.** The envelope filter settles with 200 to 250 ns, so a settled mean would need about 1 us a level. Each level is held 0.45 us and read from the means of three windows of whole tone periods at its end, extrapolated along the exponential tail. On the conversion bench's data at slow the same reading, 0.3 us after release, agreed with the settled level within 0.3%.
-- **Detectors kept in every run.** Taking the two detectors out that get no tone in the outer runs made the operating point fail at tt, on one pair with a 100 Gohm node shunt and on the other without it. All eight stay in, the idle sources are silenced, and the screen costs about 11 CPU minutes where it cost 7.5 with them out.
-- **Whole-core tones.** Two decks step four tones each through the core (channels 1, 3, 5 and 7, and 2, 4, 6 and 8) from an operating point with the bias and CMFB on and the detectors in reset. Each tone is set from an .ac run, and every envelope is read as a settled mean over the last 0.1 us of its tone. The tones run from the highest channel down, so the taps above a tone hardly move between tones and the own tap rises the most. An own tap that has not finished rising reads low, which makes the margin pessimistic, by up to about 0.3 dB at tap 8.
+- **Detectors kept in every run.** Taking out the two detectors that get no tone in the outer runs made the operating point fail at tt, on one pair with a 100 Gohm node shunt and on the other without it. All eight now stay in with their sources silenced, and the shunt is needed, since without it the run at offset +2 failed at slow. With the shunt the operating point of every run converged at tt, slow and fast. The screen costs more with the idle detectors in (11 CPU minutes at slow, against 7.5 with them out).
+- **Whole-core tones.** Two decks step four tones each through the core (channels 1, 3, 5 and 7, and 2, 4, 6 and 8) from an operating point with the bias and CMFB on and the detectors in reset. Each tone is set from an .ac run, and every envelope is read as a settled mean over the last 0.1 us of its tone. The tones run from the highest frequency down, so the taps above a tone hardly move between tones and the own tap rises the most. An own tap that has not finished rising reads low, which makes the margin pessimistic, by up to about 0.3 dB at tap 8.
 - **B-source pwl() extrapolates.** The first cut of the tone gates ended on the falling edge. ngspice carries the last slope of a pwl() in a B source on past its last point, so every tone came back after its window, inverted and growing, the detectors limited and a run took over 30 minutes. Every gate now ends on a flat segment.
 
 | run | own_taps | margins by tone, 1 to 8 (dB) | CPU time |
 |---|---|---|---|
-| placement, tt | 6 of 8 | 3.76, 0.72, 0.26, 0.19, 0.55, -0.59, -1.37, 0.68 | 11.1 min |
-| placement, slow | SLOW_OWN of 8 | SLOW_MARGINS | SLOW_CPU |
-| placement_odd, tt | 2 of 4 | 3.92, -46.7, 1.23, -1.16 (tones 1, 3, 5, 7) | 9.0 and 11.2 min |
-| placement_even, tt | 2 of 4 | 1.02, -0.83, -1.79, 0.49 (tones 2, 4, 6, 8) | 8.6 and 9.8 min |
+| placement, tt | 6 of 8 | 3.76, 0.72, 0.26, 0.19, 0.55, -0.59, -1.37, 0.68 | 11.3 min |
+| placement, slow | 3 of 8 | 2.27, 0.14, -0.30, -0.99, -0.49, -0.84, -1.05, 0.08 | 11.0 min |
+| placement_odd, tt | 2 of 4 | 3.92, -46.7, 1.23, -1.16 (tones 1, 3, 5, 7) | 11.2 min |
+| placement_even, tt | 2 of 4 | 1.02, -0.83, -1.79, 0.49 (tones 2, 4, 6, 8) | 9.8 min |
 
-The figures come from `signoff sim signoff/tiacs.toml BENCH --corner CORNER` on the schematic with section 3 extracted, on the detector of 652d575. The screen uses the schematic detector of the fixture. The CPU times were taken on a shared machine and moved by up to 25% between runs of the same deck.
+The figures come from `signoff sim signoff/tiacs.toml BENCH --corner CORNER` of the placement branch, on the schematic with section 3 extracted and the detector of 652d575. The screen uses the schematic detector of the fixture. The whole-core figures were taken again by the final post on the data of those runs. The CPU times were taken on a shared machine and moved by up to 25% between runs of the same length (the odd deck took 9.0 minutes in an earlier run, the even deck 8.6).
 
-- **The tap above reads highest.** At tt the screen misplaces tones 6 and 7, each to the tap one channel up, because every detector converts a tone a channel below its own 1 to 2 dB better than its own (detector 6 reads 190 mV for tone 7 at -12.7 dB, against 165 mV for its own tone at slow). The whole-core runs at tt also find taps two and three channels up as the rival (tap 2 on tone 4, tap 2 on tone 5 within 0.2 dB of tap 4), which the screen's reach of two channels only partly covers.
+- **The tap above reads highest.** At tt the screen misplaces tones 6 and 7, and at slow tones 3 to 7, each to the tap one channel up, because every detector converts a tone a channel below its own 1 to 2 dB better than its own (at slow detector 6 reads about 185 mV for tone 7 at -12.7 dB, against 165 mV for its own tone at -10 dB). The whole-core runs at tt also find taps two and three channels up as the rival (tap 2 on tone 4, tap 2 on tone 5 within 0.2 dB of tap 4), which the screen's reach of two channels only partly covers.
 - **Tap 3 reads nothing in the whole core.** On its own 56.8 MHz tone at 5.47 mV, the drawn section 3's detector reads 0.8 mV, where the schematic detectors read 145 to 180 mV. In a probe of the odd deck the extracted detector's stages gained about 2 each (4 mV at stage 2's gates, 8 mV at stage 2's output, 22 mV at stage 4's), where the schematic detector of section 2 limited at 630 mV. No row runs the extracted detector at its channel, so this stands open.
 
 ## Benches and run time
