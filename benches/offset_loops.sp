@@ -43,7 +43,7 @@ rsrc5n vcm tap5n 3.28k
 xdet5 tap5p tap5n envp5 envn5 vb7 vcm bias_en det_rst vdda 0 detector wscale=0.16816 bscale=0.30466 cfilter=0.68p drop1=0.25 drop4=0.30
 rsrc6p vcm tap6p 4.42k
 rsrc6n vcm tap6n 4.42k
-xdet6 tap6p tap6n envp6 envn6 vb8 vcm bias_en det_rst vdda 0 detector wscale=0.12494 bscale=0.22635 cfilter=0.95p drop1=0.25 drop4=0.38
+xdet6 tap6p tap6n envp6 envn6 vb7 vcm bias_en det_rst vdda 0 detector wscale=0.16816 bscale=0.22635 cfilter=1.3p drop1=0.25 drop4=0.27
 rsrc7p vcm tap7p 5.95k
 rsrc7n vcm tap7n 5.95k
 xdet7 tap7p tap7n envp7 envn7 vb8 vcm bias_en det_rst vdda 0 detector wscale=0.12494 bscale=0.16816 cfilter=1.0p drop1=0.25 drop4=0.29

@@ -70,7 +70,7 @@ btone6p tone6p vcm v = v(amp) * sin(2*pi*{freq6}*time)
 btone6n tone6n vcm v = -v(amp) * sin(2*pi*{freq6}*time)
 rsrc6p tone6p tap6p 4.42k
 rsrc6n tone6n tap6n 4.42k
-xdet6 tap6p tap6n envp6 envn6 vb8 vcm bias_en det_rst vdda 0 detector wscale=0.12494 bscale=0.22635 cfilter=0.95p drop1=0.25 drop4=0.38
+xdet6 tap6p tap6n envp6 envn6 vb7 vcm bias_en det_rst vdda 0 detector wscale=0.16816 bscale=0.22635 cfilter=1.3p drop1=0.25 drop4=0.27
 cenvp6 envp6 0 0.5p
 cenvn6 envn6 0 0.5p
 

@@ -119,8 +119,8 @@ xbiasr_n gaten ref4 VSS rhigh w=0.5u l={drop4*375e3/wscale/2.72e9}
 * While DET_RST is high these switches tie the gates to ref4. Through the bias resistors alone
 * the gates took about 0.3 us at tap 8 at slow to settle after the bias came up, past the
 * release. Their charge at release is common to both gates and drains through the resistors.
-xgate_sw_p gatep reset_b ref4 VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
-xgate_sw_n gaten reset_b ref4 VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1
+xgate_sw_p gatep reset_b ref4 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1 $ narrowest, its kick at release is what ENVP carries
+xgate_sw_n gaten reset_b ref4 VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * RECTIFIER
 * The pair's tail follows the larger gate. Its drains go straight to the supply, so the tail
