@@ -98,9 +98,28 @@ Each tap's detector is a limiting chain of four gain stages on tails of eight se
 
 Current from VDDA at tt (1.2 V, 27 C) with the macro awake and the detectors released, from a transient of the core with each block on its own ground return, 2.5 to 3 us after start (schematic, section 3 as its schematic netlist). The IBIAS mirror's own 24 uA is not counted.
 
-BLOCKTABLE
+| block | current (uA) |
+|---|---|
+| bias block (reference, line loops, VCM) | 174 |
+| buffer | 254 |
+| section 1 | 500 |
+| section 2 | 370 |
+| section 3, with its drawn detector | 312 |
+| section 4 | 204 |
+| section 5 | 152 |
+| section 6 | 113 |
+| section 7 | 84 |
+| section 8 | 63 |
+| detector 1 (line node 4) | 71 |
+| detector 2 (node 5) | 53 |
+| detector 4 (node 6) | 39 |
+| detector 5 (node 7) | 29 |
+| detector 6 (node 7) | 29 |
+| detector 7 (node 8) | 22 |
+| detector 8 (node 8) | 22 |
+| macro | 2490 |
 
-The third detector draws 56 uA more than the second across taps 1, 2 and 4 to 8 (the second drew 201 uA there in the same measurement), because every gain stage has eight units and the rectifier four. The buffer gives up 17 uA of it (its load resistors are 12% longer), and the rest comes out of the 48 uA margin that the macro had left. Tap 3's drawn detector is the second detector, 36 uA, until section 3 is redrawn with the third.
+A section's figure counts its tails, loads and both common-mode loops. The third detector draws 64 uA more than the second across taps 1, 2 and 4 to 8 (the second drew 201 uA there in the same measurement), because every gain stage has eight units and the rectifier four. The buffer gives up 25 uA of it (its load resistors are 12% longer), and the other 38 uA come out of the 48 uA margin that the macro had left, so 10 uA remain. Tap 3's drawn detector is the second detector, 36 uA, until section 3 is redrawn with the third.
 
 ## Section 3 layout
 
