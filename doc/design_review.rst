@@ -322,7 +322,10 @@ Third detector
 The second detector held every nominal row but lost its conversion under mismatch, and a tone often
 read highest one tap up. The faults found on it, the fourth review round on the plan (R1 to R5) and an
 independent review of the proposed revision (R6 to R11, worked by hand and with short runs of one
-detector beside the bias cell) are below, with what became of each. Figures are schematic.
+detector beside the bias cell) are below, with what became of each. Figures are schematic. The fixes
+were built into a third detector that did not land, because it broke channel_contrast at slow (see the
+design notes, "Detector, third design"), so the rows named below run on the second detector and stand
+in signoff/pending where it misses them.
 
 .. list-table::
    :header-rows: 1

@@ -85,41 +85,14 @@ The wake-up at tt comes from the wakeup bench of that run, the whole circuit wit
 
 ## Envelope detector
 
-Each tap's detector is a limiting chain of four gain stages on tails of eight separate npn units, an offset loop around stages 2 and 3, and one rectifier pair coupled from stage 4, whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). The coupling keeps the offsets of the loop and of stage 4 off the rectifier's gates, so under mismatch the rectifier still follows both halves of a tone. While DET_RST is high, series switches cut stage 2's gates from the coupling to stage 1 and hold switches tie them to their bias level, so a live tap can't reach the sample, switches tie the rectifier's gates to their bias level, and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. In power-down ENVP and ENVN are held low. Section 3's drawn cell still carries the second detector (cells/detector_drawn.sp), so every bench of the whole core runs that detector at tap 3; the detector benches run the third detector at all eight taps.
+Each tap's detector is a limiting chain of four gain stages with an offset loop, followed by one rectifier pair whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). While DET_RST is high, series switches cut stage 2's gates from the coupling and hold switches tie them to their bias level, so a live tap can't reach the sample, and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. Stage 1 runs in reset as it does after release, so its offset stays on the coupling capacitors and release moves nothing. In power-down ENVP and ENVN are held low.
 
-- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read the levels of the results table (detector bench, tap 1). Above about 10 dB below full scale the chain limits at tt and slow and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
-- The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench), and within conversion_spread_mismatch in each of 30 mismatch samples at tt. Each detector has its own line node and two trims, stage 1's load drop for its small-signal gain and stage 4's for the swing it limits at, set at all three corners.
+- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read about 170 to 211 mV and 2 to 17 mV over the corners (detector bench, schematic, results below). Above about 10 dB below full scale the chain limits and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
+- The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench). Tap 8 is the highest of the eight at every corner, 1.4 to 1.9 dB over tap 7, because a detector has more gain below its own channel and tap 8 must stay ahead of taps 6 and 7 on a 12.5 MHz tone (conversion bench, schematic).
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (hold bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
-- A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on the second detector in a review copy, schematic). Keep VDDA steady during a scan.
-- ngspice devices are silent in transient, so no bench shows the detector's own noise. In reset the sample is taken with stage 2's gates held, so it misses the noise of stage 1 and the input bias resistors, which reaches the rectifier after release; a .noise run of one detector of the third design at tt puts 37.7 mV rms at tap 1's rectifier gates after release against 20.8 mV rms in reset (estimate from .noise in a review copy). This is not yet designed out; signoff/pending lists it (detector-noise-floor).
-- A tone at a channel's own best frequency does not yet read highest at its own tap at every corner: a detector converts a tone one channel below its own about as well as its own, and the limiting law leaves little of the cascade's 2 to 3 dB between neighbours (placement rows, listed in signoff/pending).
-
-## Supply current by block
-
-Current from VDDA at tt (1.2 V, 27 C) with the macro awake and the detectors released, from a transient of the core with each block on its own ground return, 2.5 to 3 us after start (schematic, section 3 as its schematic netlist). The IBIAS mirror's own 24 uA is not counted.
-
-| block | current (uA) |
-|---|---|
-| bias block (reference, line loops, VCM) | 174 |
-| buffer | 254 |
-| section 1 | 500 |
-| section 2 | 370 |
-| section 3, with its drawn detector | 312 |
-| section 4 | 204 |
-| section 5 | 152 |
-| section 6 | 113 |
-| section 7 | 84 |
-| section 8 | 63 |
-| detector 1 (line node 4) | 71 |
-| detector 2 (node 5) | 53 |
-| detector 4 (node 6) | 39 |
-| detector 5 (node 7) | 29 |
-| detector 6 (node 7) | 29 |
-| detector 7 (node 8) | 22 |
-| detector 8 (node 8) | 22 |
-| macro | 2490 |
-
-A section's figure counts its tails, loads and both common-mode loops. The third detector draws 64 uA more than the second across taps 1, 2 and 4 to 8 (the second drew 201 uA there in the same measurement), because every gain stage has eight units and the rectifier four. The buffer gives up 25 uA of it (its load resistors are 12% longer), and the other 38 uA come out of the 48 uA margin that the macro had left, so 10 uA remain. Tap 3's drawn detector is the second detector, 36 uA, until section 3 is redrawn with the third.
+- A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on an earlier revision of the detector in a review copy, schematic). Keep VDDA steady during a scan.
+- ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of buffer, sections 1 and 2 and detector 1 at tt gave 112 mV rms at the last stage after release and 57 mV rms in reset, which the rectifier would turn into an idle level about 16 to 18 mV above the held reference (estimate from .noise on an earlier revision of the detector in a review copy). This is not yet designed out; signoff/pending lists it (detector-noise-floor).
+- Under mismatch an empty channel reads at most 0.18 mV from READY on (idle bench, 30 samples at tt, envelope_idle_at_ready_mismatch, schematic). With stage 1 cut off in reset, as in an earlier revision, its offset stepped at release and an empty tap read up to 54 mV at READY (the same figure taken from the 30 idle samples of the fresh-clone run of 65c6923).
 
 ## Section 3 layout
 

@@ -112,9 +112,9 @@ The figures come from `signoff sim signoff/tiacs.toml BENCH --corner CORNER` of 
 - **Detector bench shortened for its mismatch samples.** One run of the 8.2 us transient took 292 s of CPU at tt, so 30 samples of the weak tone would have cost about 146 minutes. The run now lasts 3.9 us and took 177 s. The idle level is read 0.5 us after the second release, before any tone, and the full tone follows the weak one, because the fall from full scale to the weak level alone took 1.5 us to settle. Each tone is read 0.65 us after its step or release, where it still sits 1.5% (tt) to 2.5% (slow) under its final level, so env_full_mv read 198.4 mV at tt and 167.1 mV at slow against 201.5 and 171.3 mV on the long run. Both full-scale cases are read at the same delay, so reset_tone_db is not biased by it. Three tone segments of 0.75 us or more at about 15 ms a time point set this length, so 30 samples still cost about 90 minutes. The step stays at 0.25 ns. With the step allowed up to 0.5 or 1 ns the weak tone read 6.46 or 3.30 mV against 7.24 mV, and at 0.125 ns it read 7.39 mV (tt, nominal).
 - **Idle and hold benches start from power-down.** Both began with BIAS_EN high and an operating point in reset, where every ENVN equals its ENVP and the offset loops are already settled, so they could not show a reference sampled while the detector was still moving. They now start with BIAS_EN low and drive BIAS_EN and DET_RST through 50 ohm with 1 ns edges at the times the sequencer gives them (BIAS_EN at 145 ns, release at 1225 ns, READY at 2005 ns). A test runs rtl/sequencer.sv in Icarus with the clock and PD of the wake-up bench and compares its edges with the bench and with post.py. At slow the transient stopped on a time step too small in the bias cell's top loop 145 ns after BIAS_EN with steps of up to 10 or 20 ns, and ran with 5 ns, so the idle bench limits its step to 2 ns. A 100 Gohm node shunt also let it run, but it drained the held references (hold_mv 0.70 mV at tt against 0.17 mV). The hold bench keeps its 20 ns step, which runs at tt and fast, because its row is judged at fast alone. The 2 ns limit raised a run from about 9 s to 45 to 50 s of CPU, so the 60 samples at tt and slow cost about 50 minutes.
 
-## Detector, third design
+## Detector, third design (not landed)
 
-Under mismatch the second detector lost its conversion: in 30 samples of the conversion bench at tt the spread across the eight taps ran from 3.9 to 29 dB, and in five samples a tap read 6 mV or less. The offset loop left up to -74 mV at stage 3's output, stage 4 (gain about 6, outside the loop) carried it to -453 mV at the rectifier's gates, stage 4 clipped on one side and the rectifier followed one gate. The third design couples the rectifier from stage 4, so its gates carry only the rectifier pair's own offset, gives every gain stage a tail of eight separate units on the detector's own line node, and widens the loop's correction range. These failures were met on the way, each in a dev copy of the conversion bench or of one detector.
+Under mismatch the second detector loses its conversion: in 30 samples of the conversion bench at tt the spread across the eight taps ran from 3.9 to 29 dB, and in five samples a tap read 6 mV or less. The offset loop left up to -74 mV at stage 3's output, stage 4 (gain about 6, outside the loop) carried it to -453 mV at the rectifier's gates, stage 4 clipped on one side and the rectifier followed one gate. A third detector was built and run (cells/detector.sp at commit 03d78ab, with cells/core.sp and cells/section.sp of that commit): the rectifier coupled from stage 4, so its gates carry only the rectifier pair's own offset, every gain stage on a tail of eight separate units on the detector's own line node, a wider correction range, and two trims a detector. In the 12 samples that a dev run of the conversion bench at tt finished on an earlier state of it, the spread stayed within 0.7 to 1.7 dB and no tap fell below 80 mV. In the final state every nominal detector row held at all three corners (signoff sim of each bench), and the idle rows from power-down came to 0.16 mV at tt and 0.43 mV at slow, with 0.50 mV at slow from READY on. It did not land, because it broke channel_contrast at slow: on the 12.5 MHz wake-up tone tap 1 read 77.9 mV against tap 8's 100.8 mV, 2.24 dB against the 3 dB limit (wakeup bench of the fresh-clone sign-off run of 03d78ab, stopped after the wake-up runs). Tap 1's trims were set high so that the weak tone reads 1 mV over idle at fast (1.04 mV), and with them its chain converts the tone an octave below its channel too well at slow. Meeting both needs more bandwidth at tap 1 rather than more gain, about 22 uA more on line node 3, which the current budget does not hold with the eight-unit tails (the macro drew 2.490 mA at tt with the third detector, against 2.5 mA). These failures were met on the way, each in a dev copy of the conversion bench or of one detector.
 
 - **Taps 5 to 8 on one line node.** With every detector on node k+3, capped at node 8, the envelopes 10 dB below full scale ran from 89 mV (tap 5) to 169 mV (tap 8) at tt, a spread of 5.6 dB, because taps 5 to 8 carried one chain for best frequencies from 30.5 down to 12.5 MHz. Taps 4 and 5 on nodes 7 and 8 were also limited by bandwidth: tap 5's envelope stayed at 90 mV whatever stage 4's swing. The nodes are now 4, 5, 6, 6, 7, 8, 8, 8.
 - **Operating point at fast with KLU.** The first revision's conversion bench found no operating point at fast with KLU (gmin and source stepping failed at the rhigh nodes of the sense loads and the rectifier bias), where Sparse converged. The present detector converges with KLU at every corner.
