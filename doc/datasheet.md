@@ -92,7 +92,7 @@ Each tap's detector is a limiting chain of four gain stages with an offset loop,
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (hold bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
 - A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on an earlier revision of the detector in a review copy, schematic). Keep VDDA steady during a scan.
 - ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of buffer, sections 1 and 2 and detector 1 at tt gave 112 mV rms at the last stage after release and 57 mV rms in reset, which the rectifier would turn into an idle level about 16 to 18 mV above the held reference (estimate from .noise on an earlier revision of the detector in a review copy). This is not yet designed out; signoff/pending lists it (detector-noise-floor).
-- Under mismatch an empty channel reads at most 0.18 mV from READY on (idle bench, 30 samples at tt, envelope_idle_at_ready_mismatch, schematic). With stage 1 cut off in reset, as in an earlier revision, its offset stepped at release and an empty tap read up to 54 mV at READY (the same figure taken from the 30 idle samples of the fresh-clone run of 65c6923).
+- Woken from power-down as the sequencer wakes it, an empty channel does not yet read empty at every corner and in every mismatch sample: taps 7 and 8 read -1.99 mV at slow, and under mismatch up to 17.8 mV at tt and 33 mV at slow (idle bench from power-down, schematic; signoff/pending lists the rows). Started with the bias already on, as the idle bench used to be, the 30 samples at tt read at most 0.18 mV from READY on, because the chain had settled before the sample.
 
 ## Section 3 layout
 
