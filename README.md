@@ -17,7 +17,7 @@ The pole of each section is set by its tail current. The currents fall by 1.346 
 Every figure is the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). Section 3 is drawn (`make layout`), clean in DRC and LVS (`signoff run signoff/section.toml`), and every cascade bench simulates its extracted netlist; the rest of the circuit is schematic with junction areas and estimated wire loads. The real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons. A row marked open has a corner or a sample that gave no figure, and its cells hold the figures of the runs that did.
 
 <!-- results -->
-<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of 7cb54f0 -->
+<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of eecdb39 -->
 | row | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
 | bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.559 | 2.145 | 2.354 | % |
@@ -37,18 +37,24 @@ Every figure is the worst value at each corner of the sign-off run `signoff run 
 | bias_stability | stability.bias_pm_deg | ≥ 45 | 55.8 | 58.8 | 55.18 | deg |
 | section_q_low | stability.q_min | ≥ 0.707 | 1.334 | 1.438 | 1.221 |  |
 | section_q_high | stability.q_max | ≤ 3 | 1.476 | 1.573 | 1.368 |  |
-| envelope_full_scale | detector.env_full_mv | ≥ 20 | 201.5 | 171.3 | 210.8 | mV |
-| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.295 | 16.5 | 2.231 | mV |
-| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.01351 | 0.02823 | 0.004737 | dB |
+| envelope_full_scale | detector.env_full_mv | ≥ 20 | 198.4 | 167.1 | 209.3 | mV |
+| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.241 | 16.2 | 2.236 | mV |
+| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.001682 | 0.01528 | 0.000895 | dB |
 | conversion_spread | conversion.spread_db | ≤ 2 | 1.827 | 1.405 | 1.965 | dB |
+| envelope_weak_tone_mismatch (open) | detector.env_weak_mv | ≥ 1 | -0.08057 (worst of 22 of 30 samples) |  |  | mV |
+| conversion_spread_mismatch (open) | conversion.spread_db | ≤ 4 | 29.32 (worst of 25 of 30 samples) |  |  | dB |
+| conversion_lowest_mismatch (open) | conversion.env_min_mv | ≥ 111.3 | -29.94 (worst of 29 of 30 samples) |  |  | mV |
 | offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 73.54 | 60.12 | 99.37 | deg |
-| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1668 | 0.1373 | 0.2023 | mV |
-| envelope_idle_mismatch | idle.env_idle_mv | ≤ 0.5 | 0.1803 (worst of 30 of 30 samples) |  |  | mV |
-| envelope_idle_at_ready | idle.env_ready_mv | ≤ 0.5 | 0.1668 | 0.1373 | 0.2022 | mV |
-| envelope_idle_at_ready_mismatch | idle.env_ready_mv | ≤ 0.5 | 0.1803 (worst of 30 of 30 samples) |  |  | mV |
-| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1676 | 0.1445 | 0.203 | mV |
-| envelope_hold | hold.hold_mv | ≤ 0.5 |  |  | 0.2255 | mV |
+| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1646 | 1.993 | 0.255 | mV |
+| envelope_idle_mismatch (open) | idle.env_idle_mv | ≤ 0.5 | 17.84 (worst of 30 of 30 samples) | 20.39 (worst of 17 of 30 samples) |  | mV |
+| envelope_idle_at_ready | idle.env_ready_mv | ≤ 0.5 | 0.1646 | 1.993 | 0.2549 | mV |
+| envelope_idle_at_ready_mismatch (open) | idle.env_ready_mv | ≤ 0.5 | 17.84 (worst of 30 of 30 samples) | 20.39 (worst of 17 of 30 samples) |  | mV |
+| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1646 | 1.99 | 0.2558 | mV |
+| envelope_hold | hold.hold_mv | ≤ 0.5 |  |  | 0.2736 | mV |
 | peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 5 | 8 |  |
+| placement_screen | placement.own_taps | ≥ 8 and ≤ 8 | 6 | 3 | 6 |  |
+| placement_odd_tones | placement_odd.own_taps | ≥ 4 and ≤ 4 | 2 | 1 |  |  |
+| placement_even_tones | placement_even.own_taps | ≥ 4 and ≤ 4 | 2 | 1 |  |  |
 <!-- end results -->
 
 ## Use
@@ -64,7 +70,7 @@ Both install the pinned Python packages of `tools/requirements.txt` into build/p
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45, Yosys with read_slang, Icarus Verilog 13, Magic, KLayout, Netgen, Python 3 with venv and pip, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`.
 
-`.ci/run` in a fresh clone with an empty HOME took 1453 s of wall time for `make test` on 8 cores (commit 7cb54f0, which made the table above) and 1560 s on 651f2dd, which gave the same figures, inside the 30-minute aim. The longest runs are the three whole-circuit wake-up runs and the stability bench, 10 to 12 minutes each on one thread; every bench but tuning solves with KLU, and dynrange switches to Sparse for its .noise alone. Three tuning samples find no operating point and stop after gmin and source stepping, in about two minutes each.
+`.ci/run` in a fresh clone with an empty HOME took 3218 s of wall time for `make test` on 8 cores (commit eecdb39, which made the table above), over the 30-minute aim. The mismatch samples of the detector, conversion and idle benches (30 each, the idle ones at tt and slow), the placement screen at three corners and the four whole-core tone runs added about 290 CPU minutes to the 110 of the earlier benches. The longest single runs are the placement screen, the whole-core tone runs, the three wake-up runs and the stability bench, 9 to 12 minutes each on one thread; every bench but tuning solves with KLU, and dynrange switches to Sparse for its .noise alone. Three tuning samples and seven detector samples find no operating point and stop after gmin and source stepping.
 
 ## Files
 

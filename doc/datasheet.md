@@ -36,10 +36,10 @@ PD is asynchronous. Its rise drops every enable at once and stops the clock at t
 
 ## Characteristics
 
-Worst value at each corner from the fresh-clone `signoff run signoff/tiacs.toml` of commit 7cb54f0: schematic, with the extracted netlist of section 3 in the cascade. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast (ff, 1.32 V, 125 C, best-case passives and HBT).
+Worst value at each corner from the fresh-clone `signoff run signoff/tiacs.toml` of commit eecdb39: schematic, with the extracted netlist of section 3 in the cascade. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast (ff, 1.32 V, 125 C, best-case passives and HBT).
 
 <!-- results -->
-<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of 7cb54f0 -->
+<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of eecdb39 -->
 | row | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
 | bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.559 | 2.145 | 2.354 | % |
@@ -59,18 +59,24 @@ Worst value at each corner from the fresh-clone `signoff run signoff/tiacs.toml`
 | bias_stability | stability.bias_pm_deg | ≥ 45 | 55.8 | 58.8 | 55.18 | deg |
 | section_q_low | stability.q_min | ≥ 0.707 | 1.334 | 1.438 | 1.221 |  |
 | section_q_high | stability.q_max | ≤ 3 | 1.476 | 1.573 | 1.368 |  |
-| envelope_full_scale | detector.env_full_mv | ≥ 20 | 201.5 | 171.3 | 210.8 | mV |
-| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.295 | 16.5 | 2.231 | mV |
-| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.01351 | 0.02823 | 0.004737 | dB |
+| envelope_full_scale | detector.env_full_mv | ≥ 20 | 198.4 | 167.1 | 209.3 | mV |
+| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.241 | 16.2 | 2.236 | mV |
+| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.001682 | 0.01528 | 0.000895 | dB |
 | conversion_spread | conversion.spread_db | ≤ 2 | 1.827 | 1.405 | 1.965 | dB |
+| envelope_weak_tone_mismatch (open) | detector.env_weak_mv | ≥ 1 | -0.08057 (worst of 22 of 30 samples) |  |  | mV |
+| conversion_spread_mismatch (open) | conversion.spread_db | ≤ 4 | 29.32 (worst of 25 of 30 samples) |  |  | dB |
+| conversion_lowest_mismatch (open) | conversion.env_min_mv | ≥ 111.3 | -29.94 (worst of 29 of 30 samples) |  |  | mV |
 | offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 73.54 | 60.12 | 99.37 | deg |
-| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1668 | 0.1373 | 0.2023 | mV |
-| envelope_idle_mismatch | idle.env_idle_mv | ≤ 0.5 | 0.1803 (worst of 30 of 30 samples) |  |  | mV |
-| envelope_idle_at_ready | idle.env_ready_mv | ≤ 0.5 | 0.1668 | 0.1373 | 0.2022 | mV |
-| envelope_idle_at_ready_mismatch | idle.env_ready_mv | ≤ 0.5 | 0.1803 (worst of 30 of 30 samples) |  |  | mV |
-| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1676 | 0.1445 | 0.203 | mV |
-| envelope_hold | hold.hold_mv | ≤ 0.5 |  |  | 0.2255 | mV |
+| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1646 | 1.993 | 0.255 | mV |
+| envelope_idle_mismatch (open) | idle.env_idle_mv | ≤ 0.5 | 17.84 (worst of 30 of 30 samples) | 20.39 (worst of 17 of 30 samples) |  | mV |
+| envelope_idle_at_ready | idle.env_ready_mv | ≤ 0.5 | 0.1646 | 1.993 | 0.2549 | mV |
+| envelope_idle_at_ready_mismatch (open) | idle.env_ready_mv | ≤ 0.5 | 17.84 (worst of 30 of 30 samples) | 20.39 (worst of 17 of 30 samples) |  | mV |
+| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1646 | 1.99 | 0.2558 | mV |
+| envelope_hold | hold.hold_mv | ≤ 0.5 |  |  | 0.2736 | mV |
 | peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 5 | 8 |  |
+| placement_screen | placement.own_taps | ≥ 8 and ≤ 8 | 6 | 3 | 6 |  |
+| placement_odd_tones | placement_odd.own_taps | ≥ 4 and ≤ 4 | 2 | 1 |  |  |
+| placement_even_tones | placement_even.own_taps | ≥ 4 and ≤ 4 | 2 | 1 |  |  |
 <!-- end results -->
 
 ## Curves
