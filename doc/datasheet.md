@@ -93,7 +93,7 @@ The wake-up at tt comes from the wakeup bench of that run, the whole circuit wit
 
 Each tap's detector is a limiting chain of four gain stages with an offset loop, followed by one rectifier pair whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). While DET_RST is high, series switches cut stage 2's gates from the coupling and hold switches tie them to their bias level, so a live tap can't reach the sample, and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. Stage 1 runs in reset as it does after release, so its offset stays on the coupling capacitors and release moves nothing. In power-down ENVP and ENVN are held low.
 
-- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read about 170 to 211 mV and 2 to 17 mV over the corners (detector bench, schematic, results below). Above about 10 dB below full scale the chain limits and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
+- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read 167 to 209 mV and 2.2 to 16 mV over the corners (detector bench, schematic, results above). Above about 10 dB below full scale the chain limits and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
 - The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench). Tap 8 is the highest of the eight at every corner, 1.4 to 1.9 dB over tap 7, because a detector has more gain below its own channel and tap 8 must stay ahead of taps 6 and 7 on a 12.5 MHz tone (conversion bench, schematic).
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (hold bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
 - A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on an earlier revision of the detector in a review copy, schematic). Keep VDDA steady during a scan.
