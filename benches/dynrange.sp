@@ -28,13 +28,13 @@ rsn sn inn 50
 xbias ibias bias_en vb1 vb2 vb3 vb4 vb5 vb6 vb7 vb8 vcm vbp vdda 0 bias
 xbuf inp inn tap0p tap0n vcm vbp bias_en vdda 0 buffer
 * sections 1 to 4, sized as in the core
-xs1 tap0p tap0n tap1p tap1n envp1 envn1 vb1 vb1 vcm bias_en cmfb_en det_rst vdda 0 section
-+ wscale=1.00000 cap=0.91p dscale=1.00000 cfilter=0.25p dunits=3 dunits1=3 dunits4=2
-xs2 tap1p tap1n tap2p tap2n envp2 envn2 vb2 vb3 vcm bias_en cmfb_en det_rst vdda 0 section
-+ wscale=0.74294 cap=1.11p dscale=0.55196 cfilter=0.19p dunits=3 dunits1=4 dunits4=3
+xs1 tap0p tap0n tap1p tap1n envp1 envn1 vb1 vb4 vcm bias_en cmfb_en det_rst vdda 0 section
++ wscale=1.00000 cap=0.91p dscale=0.41008 cfilter=0.3p ddrop1=0.55 ddrop4=0.39
+xs2 tap1p tap1n tap2p tap2n envp2 envn2 vb2 vb5 vcm bias_en cmfb_en det_rst vdda 0 section
++ wscale=0.74294 cap=1.11p dscale=0.30466 cfilter=0.47p ddrop1=0.42 ddrop4=0.32
 xs3 tap2p tap2n tap3p tap3n envp3 envn3 vb3 vb2 vcm bias_en cmfb_en det_rst vdda 0 section3
-xs4 tap3p tap3n tap4p tap4n envp4 envn4 vb4 vb3 vcm bias_en cmfb_en det_rst vdda 0 section
-+ wscale=0.41008 cap=1.34p dscale=0.55196 cfilter=0.34p dunits=3 dunits1=2 dunits4=2
+xs4 tap3p tap3n tap4p tap4n envp4 envn4 vb4 vb6 vcm bias_en cmfb_en det_rst vdda 0 section
++ wscale=0.41008 cap=1.34p dscale=0.22635 cfilter=0.65p ddrop1=0.29 ddrop4=0.28
 * wire loads as in the core
 xwvb1 vb1 0 cparasitic c=8f
 xwvb2 vb2 0 cparasitic c=8f

@@ -28,28 +28,28 @@ vdet_rst det_rst 0 0
 * TAPS AT REST
 rsrc1p vcm tap1p 1.00k
 rsrc1n vcm tap1n 1.00k
-xdet1 tap1p tap1n envp1 envn1 vb1 vcm bias_en det_rst vdda 0 detector wscale=1.00000 bscale=1.00000 cfilter=0.25p units=3 units1=3 units4=2
+xdet1 tap1p tap1n envp1 envn1 vb4 vcm bias_en det_rst vdda 0 detector wscale=0.41008 bscale=1.00000 cfilter=0.3p drop1=0.55 drop4=0.39
 rsrc2p vcm tap2p 1.35k
 rsrc2n vcm tap2n 1.35k
-xdet2 tap2p tap2n envp2 envn2 vb3 vcm bias_en det_rst vdda 0 detector wscale=0.55196 bscale=0.74294 cfilter=0.19p units=3 units1=4 units4=3
+xdet2 tap2p tap2n envp2 envn2 vb5 vcm bias_en det_rst vdda 0 detector wscale=0.30466 bscale=0.74294 cfilter=0.47p drop1=0.42 drop4=0.32
 rsrc3p vcm tap3p 1.81k
 rsrc3n vcm tap3n 1.81k
-xdet3 tap3p tap3n envp3 envn3 vb2 vcm bias_en det_rst vdda 0 detector wscale=0.74294 bscale=0.55196 cfilter=0.34p units=2
+xdet3 tap3p tap3n envp3 envn3 vb6 vcm bias_en det_rst vdda 0 detector wscale=0.22635 bscale=0.55196 cfilter=0.5p drop1=0.39 drop4=0.33
 rsrc4p vcm tap4p 2.44k
 rsrc4n vcm tap4n 2.44k
-xdet4 tap4p tap4n envp4 envn4 vb3 vcm bias_en det_rst vdda 0 detector wscale=0.55196 bscale=0.41008 cfilter=0.34p units=3 units1=2 units4=2
+xdet4 tap4p tap4n envp4 envn4 vb6 vcm bias_en det_rst vdda 0 detector wscale=0.22635 bscale=0.41008 cfilter=0.65p drop1=0.29 drop4=0.28
 rsrc5p vcm tap5p 3.28k
 rsrc5n vcm tap5n 3.28k
-xdet5 tap5p tap5n envp5 envn5 vb5 vcm bias_en det_rst vdda 0 detector wscale=0.30466 bscale=0.30466 cfilter=0.25p units=3 units1=4 units4=3
+xdet5 tap5p tap5n envp5 envn5 vb7 vcm bias_en det_rst vdda 0 detector wscale=0.16816 bscale=0.30466 cfilter=0.68p drop1=0.25 drop4=0.30
 rsrc6p vcm tap6p 4.42k
 rsrc6n vcm tap6n 4.42k
-xdet6 tap6p tap6n envp6 envn6 vb4 vcm bias_en det_rst vdda 0 detector wscale=0.41008 bscale=0.22635 cfilter=0.45p units=2 units1=2 units4=2
+xdet6 tap6p tap6n envp6 envn6 vb7 vcm bias_en det_rst vdda 0 detector wscale=0.16816 bscale=0.22635 cfilter=1.3p drop1=0.25 drop4=0.27
 rsrc7p vcm tap7p 5.95k
 rsrc7n vcm tap7n 5.95k
-xdet7 tap7p tap7n envp7 envn7 vb6 vcm bias_en det_rst vdda 0 detector wscale=0.22635 bscale=0.16816 cfilter=0.34p units=3 units1=2 units4=3
+xdet7 tap7p tap7n envp7 envn7 vb8 vcm bias_en det_rst vdda 0 detector wscale=0.12494 bscale=0.16816 cfilter=1.0p drop1=0.25 drop4=0.29
 rsrc8p vcm tap8p 8.00k
 rsrc8n vcm tap8n 8.00k
-xdet8 tap8p tap8n envp8 envn8 vb6 vcm bias_en det_rst vdda 0 detector wscale=0.22635 bscale=0.12494 cfilter=0.45p units=2 units1=3 units4=3
+xdet8 tap8p tap8n envp8 envn8 vb8 vcm bias_en det_rst vdda 0 detector wscale=0.12494 bscale=0.12494 cfilter=1.3p drop1=0.25 drop4=0.28
 xload envp1 envn1 envp2 envn2 envp3 envn3 envp4 envn4 envp5 envn5 envp6 envn6 envp7 envn7 envp8 envn8 0 envelope_loads
 
 * LOOP INJECTIONS

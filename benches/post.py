@@ -148,7 +148,9 @@ CONVERSION_WINDOW = (1.5e-6, 2.0e-6)
 def detector(folder):
     data = measure.read_wrdata(folder / "detector_tones.txt")
     time, env, tap = (measure.column(data, name) for name in ("time", "env", "tap1"))
-    levels = {name: measure.settled_level(time, env, *window) for name, window in DETECTOR_WINDOWS.items()}
+    # The idle level still creeps by tens of uV after the second release, a tenth of the idle limit at most.
+    levels = {name: measure.settled_level(time, env, *window, floor=IDLE_FLOOR if name == "idle" else 20e-6)
+              for name, window in DETECTOR_WINDOWS.items()}
 
     # the full tone must reach the tap at full scale, or the figures below mean nothing
     start, stop = DETECTOR_WINDOWS["full"]

@@ -15,11 +15,11 @@ xbias_n gate_n input_bias VSS rppd w=0.5u l=200u
 * less noise current for the same headroom. A switch at each end leaves two off
 * devices in series in power-down.
 xload_switch_p load_p enable_b VDDA VDDA sg13_lv_pmos w=40u l=0.13u ng=8
-xload_p load_p OUTP VSS rppd w=2u l=30u $ 3.9 kohm, 120 uA at tt
+xload_p load_p OUTP VSS rppd w=2u l=33.5u $ 4.3 kohm, 109 uA at tt, 22 uA given to the detectors
 xfollower_p foot_p gate_p OUTP OUTP sg13_lv_pmos w=160u l=0.13u ng=32
 xfoot_switch_p foot_p BIAS_EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8 $ second off device in power-down
 xload_switch_n load_n enable_b VDDA VDDA sg13_lv_pmos w=40u l=0.13u ng=8
-xload_n load_n OUTN VSS rppd w=2u l=30u
+xload_n load_n OUTN VSS rppd w=2u l=33.5u
 xfollower_n foot_n gate_n OUTN OUTN sg13_lv_pmos w=160u l=0.13u ng=32
 xfoot_switch_n foot_n BIAS_EN VSS VSS sg13_lv_nmos w=40u l=0.13u ng=8
 

@@ -1,5 +1,5 @@
 .subckt section INP INN OUTP OUTN ENVP ENVN VB VBD VCM BIAS_EN CMFB_EN DET_RST VDDA VSS wscale=1 cap=1p
-+ dscale=1 cfilter=0.9p dunits=2 dunits1=2 dunits4=2
++ dscale=1 cfilter=0.5p ddrop1=0.4 ddrop4=0.4
 
 * P1 INPUT PAIR
 xm1p an INP tin VSS sg13_lv_nmos w={48u*wscale} l=0.5u ng=4 $ 1 uA/um in every pair, VGS 0.2 V at ff 125 C
@@ -39,10 +39,10 @@ xcma ap an VCM ga VB CMFB_EN VDDA VSS cmfb wscale={wscale}
 xcmb OUTP OUTN VCM gb VB CMFB_EN VDDA VSS cmfb wscale={wscale}
 
 * DETECTOR
-* VBD, dscale and the unit counts give the detector its own current, which falls more slowly
-* than the section's. dunits1 is for stage 1, dunits for stages 2 and 3, dunits4 for stage 4.
+* VBD and dscale give the detector its own line node, two or three below the section's. ddrop1
+* trims its small-signal gain and ddrop4 the swing it limits at.
 xdet OUTP OUTN ENVP ENVN VBD VCM BIAS_EN DET_RST VDDA VSS detector wscale={dscale} bscale={wscale} cfilter={cfilter}
-+ units={dunits} units1={dunits1} units4={dunits4}
++ drop1={ddrop1} drop4={ddrop4}
 
 * WIRE LOADS
 xwap ap VSS cparasitic c=10f

@@ -17,11 +17,11 @@ $(LAYOUT_BUILD)/section3.gds: layout/section3.tcl layout/extblock.py
 
 # SCHEMATIC FOR LVS
 section3-netlist:
-	$(PYTHON) layout/section3_netlist.py cells/core.sp cells/section.sp cells/cmfb.sp cells/detector.sp cells/section3.sp
+	$(PYTHON) layout/section3_netlist.py cells/core.sp cells/section.sp cells/cmfb.sp cells/detector_drawn.sp cells/section3.sp
 
 section3-check:
 	mkdir -p $(LAYOUT_BUILD)
-	$(PYTHON) layout/section3_netlist.py cells/core.sp cells/section.sp cells/cmfb.sp cells/detector.sp $(LAYOUT_BUILD)/section3.sp
+	$(PYTHON) layout/section3_netlist.py cells/core.sp cells/section.sp cells/cmfb.sp cells/detector_drawn.sp $(LAYOUT_BUILD)/section3.sp
 	diff -u cells/section3.sp $(LAYOUT_BUILD)/section3.sp \
 	    || { echo "cells/section3.sp differs from cells/section.sp or from xs3 in cells/core.sp; run make section3-netlist"; exit 1; }
 

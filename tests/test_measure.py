@@ -749,6 +749,23 @@ def test_detector_fails_without_a_full_scale_tap(tmp_path, amplitude):
         post.detector(tmp_path)
 
 
+@pytest.mark.parametrize("creep, settles", [(100e-6, True), (200e-6, False)])
+def test_detector_idle_window_allows_a_creep_under_a_tenth_of_the_idle_limit(tmp_path, capsys, creep, settles):
+    import post
+    detector_case(tmp_path, (0.15, 0.15, 0.003, 0.0002))
+    data = np.loadtxt(tmp_path / "detector_tones.txt", skiprows=1)
+    start, stop = post.DETECTOR_WINDOWS["idle"]
+    inside = (data[:, 0] >= start - 0.1e-6) & (data[:, 0] <= stop)
+    data[inside, 1] += creep * (stop - data[inside, 0]) / 0.2e-6
+    write_columns(tmp_path / "detector_tones.txt", ["time", "env", "tap1"], [data[:, 0], data[:, 1], data[:, 2]])
+    if settles:
+        post.detector(tmp_path)
+        assert figures_of(capsys)["env_weak_mv"] == pytest.approx(2.8, abs=0.05)
+    else:
+        with pytest.raises(MeasureError):
+            post.detector(tmp_path)
+
+
 def test_detector_fails_on_a_missing_file(tmp_path):
     import post
     detector_case(tmp_path, (0.15, 0.15, 0.003, 0.0))

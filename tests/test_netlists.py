@@ -23,7 +23,8 @@ def sections(path):
     return found
 
 
-# The drawn section 3 carries its parameters in the comment below its instance.
+# The drawn section 3 carries its parameters in the comment below its instance, and the
+# parameters of its schematic detector, which the detector benches use, in the comment after that.
 def core_detectors():
     found = {}
     lines = logical_lines("cells/core.sp")
@@ -35,9 +36,13 @@ def core_detectors():
         nodes = [w for w in words if "=" not in w]
         params = dict(w.split("=", 1) for w in words if "=" in w)
         if nodes[-1] == "section3":
-            drawn = re.fullmatch(r"\*\s*drawn as section\s+(.+)", lines[index + 1])
-            params = dict(w.split("=", 1) for w in drawn[1].split())
-        found[int(match[1])] = (nodes[7].lower(), params)
+            schematic = re.fullmatch(r"\*\s*schematic detector\s+(\S+)\s+(.+)", lines[index + 2])
+            params = dict(w.split("=", 1) for w in schematic[2].split())
+            found[int(match[1])] = (schematic[1].lower(), params)
+            continue
+        expected = {"wscale": params["dscale"], "bscale": params["wscale"], "cfilter": params["cfilter"],
+                    "drop1": params["ddrop1"], "drop4": params["ddrop4"]}
+        found[int(match[1])] = (nodes[7].lower(), expected)
     return found
 
 
@@ -62,19 +67,13 @@ def test_partial_benches_size_their_sections_as_the_core():
 
 
 def test_detector_benches_bias_their_detectors_as_the_core():
-    defaults = {"dunits": "2", "dunits1": "2", "dunits4": "2"}
     core = core_detectors()
     assert sorted(core) == list(range(1, 9))
     for bench in ("benches/conversion.sp", "benches/detectors.inc", "benches/offset_loops.sp", "benches/placement.inc"):
         detectors = bench_detectors(bench)
         assert sorted(detectors) == list(range(1, 9)), bench
-        for tap, (node, params) in core.items():
-            given = {**defaults, **params}
-            expected = {"wscale": given["dscale"], "bscale": given["wscale"], "cfilter": given["cfilter"],
-                        "units": given["dunits"], "units1": given["dunits1"], "units4": given["dunits4"]}
-            bench_node, bench_params = detectors[tap]
-            assert bench_node == node, f"{bench} xdet{tap}"
-            assert {**{"units": "2", "units1": "2", "units4": "2"}, **bench_params} == expected, f"{bench} xdet{tap}"
+        for tap, expected in core.items():
+            assert detectors[tap] == expected, f"{bench} xdet{tap}"
 
 
 def source_resistances(path):
