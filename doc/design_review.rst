@@ -323,9 +323,9 @@ The second detector held every nominal row but lost its conversion under mismatc
 read highest one tap up. The faults found on it, the fourth review round on the plan (R1 to R5) and an
 independent review of the proposed revision (R6 to R11, worked by hand and with short runs of one
 detector beside the bias cell) are below, with what became of each. Figures are schematic. The fixes
-were built into a third detector that did not land, because it broke channel_contrast at slow (see the
-design notes, "Detector, third design"), so the rows named below run on the second detector and stand
-in signoff/pending where it misses them.
+are built into the third detector. Its first state broke channel_contrast at slow (C4), which a faster
+offset loop at tap 1 mended (see the design notes, "Detector, third design"). Section 3's drawn cell
+still carries the second detector, so the whole-core rows run it at tap 3.
 
 .. list-table::
    :header-rows: 1
@@ -359,11 +359,20 @@ in signoff/pending where it misses them.
      - serious
      - Not designed out. The revision does not add to it (R9).
      - listed in signoff/pending (detector-noise-floor)
+   * - C4
+     - On the 12.5 MHz wake-up tone at slow tap 1 read 77.9 mV against tap 8's 100.8 mV, a contrast
+       of 2.24 dB. Tap 1's trims, set for the weak tone at fast, also raised its conversion of a tone
+       three channels below.
+     - serious
+     - Tap 1's loop capacitor cut from 0.45 to 0.3 pF, so the offset loop's high-pass takes more of
+       the low tone. Tap 1 reads 50.5 mV and the contrast is 6.0 dB at slow, and the weak tone at
+       fast rises to 1.10 mV.
+     - wakeup (channel_contrast) at every corner; detector (envelope_weak_tone); offset_loops
    * - R1
      - The loop leaves the sense offset plus stage 2's offset times gm2/(gm_c A_s), about 3.5 at tap 3.
      - serious
      - The rectifier's coupling removes the loop's residual from its gates, so the loop need only
-       keep stages 3 and 4 out of clipping. The correction pair is wider and on three units and the
+       keep stages 3 and 4 out of clipping. The correction pair is wider, on two units, and the
        sense gain is about 3, so the factor is below 1. A factor of 10 with the chain's gain inside
        the loop would need a filter pole of a few kHz at tap 8 to keep the corner near BF/4.
      - conversion under 30 samples; offset_loops (offset_loop_stability) at every corner
@@ -423,7 +432,7 @@ in signoff/pending where it misses them.
      - Two correction units nulled about 18 mV of stage 2's offset at -40 C, and with rhigh sense
        loads the correction pair ran in triode at fast (loop gain 8.4).
      - moderate
-     - Three correction units, a stage 2 pair of at least 0.6 um2 at L = 0.2 um, rppd sense loads
+     - A wider correction pair on two units, a stage 2 pair of at least 0.6 um2 at L = 0.2 um, rppd sense loads
        dropping 0.3 V.
      - offset_loops at every corner; conversion and idle under 30 samples
    * - R11

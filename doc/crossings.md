@@ -11,6 +11,8 @@ The locked corners move process, supply, temperature and passives together. To s
 
 slow_high and fast_low are the runs that `signoff sim signoff/tiacs.toml BENCH --corner slow --at vdd=1.32` and `--corner fast --at vdd=1.08` make. The passive crossings need corners of their own, because `--at` sets only the supply, the temperature or a `.param`, and the kit's passive corners are library sections. The HBT corner stays with the MOS process because both are transistors.
 
+The figures below come from the second detector (now cells/detector_drawn.sp). The third detector has not been run at the crossings yet.
+
 ## Results
 
 Every column is the current detector, with series and hold switches at stage 2's gates, with nominal devices (no mismatch). The cascade benches (tuning, dynrange, stability) simulate section 3 as extracted from build/layout/section3.gds and the rest of the core as schematic with wire loads. The detector bench drives tap 1 through the buffer and schematic sections 1 and 2, so section 3 does not enter it.

@@ -91,14 +91,40 @@ The wake-up at tt comes from the wakeup bench of that run, the whole circuit wit
 
 ## Envelope detector
 
-Each tap's detector is a limiting chain of four gain stages with an offset loop, followed by one rectifier pair whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). While DET_RST is high, series switches cut stage 2's gates from the coupling and hold switches tie them to their bias level, so a live tap can't reach the sample, and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. Stage 1 runs in reset as it does after release, so its offset stays on the coupling capacitors and release moves nothing. In power-down ENVP and ENVN are held low.
+Each tap's detector is a limiting chain of four gain stages on tails of eight separate npn units, an offset loop around stages 2 and 3, and one rectifier pair coupled from stage 4, whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). The coupling keeps the offsets of the loop and of stage 4 off the rectifier's gates, so under mismatch the rectifier still follows both halves of a tone. While DET_RST is high, series switches cut stage 2's gates from the coupling to stage 1 and hold switches tie them to their bias level, so a live tap can't reach the sample. Switches also tie the rectifier's gates to their bias level, and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. In power-down ENVP and ENVN are held low. Section 3's drawn cell still carries the second detector (cells/detector_drawn.sp), so every bench of the whole core runs that detector at tap 3, and the detector benches run the third detector at all eight taps.
 
-- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read 167 to 209 mV and 2.2 to 16 mV over the corners (detector bench, schematic, results above). Above about 10 dB below full scale the chain limits and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
-- The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench). Tap 8 is the highest of the eight at every corner, 1.4 to 1.9 dB over tap 7, because a detector has more gain below its own channel and tap 8 must stay ahead of taps 6 and 7 on a 12.5 MHz tone (conversion bench, schematic).
+- The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read the levels of the results table (detector bench, tap 1). Above about 10 dB below full scale the chain limits at tt and slow and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
+- The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench), and within conversion_spread_mismatch in each of the 30 mismatch samples at tt that give a figure. Each detector has its own line node and two trims, stage 1's load drop for its small-signal gain and stage 4's for the swing it limits at, set at all three corners.
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (hold bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
-- A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on an earlier revision of the detector in a review copy, schematic). Keep VDDA steady during a scan.
-- ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of buffer, sections 1 and 2 and detector 1 at tt gave 112 mV rms at the last stage after release and 57 mV rms in reset, which the rectifier would turn into an idle level about 16 to 18 mV above the held reference (estimate from .noise on an earlier revision of the detector in a review copy). This is not yet designed out; signoff/pending lists it (detector-noise-floor).
-- Woken from power-down as the sequencer wakes it, an empty channel does not yet read empty at every corner and in every mismatch sample: taps 7 and 8 read -1.99 mV at slow, and under mismatch up to 17.8 mV at tt and 33 mV at slow (idle bench from power-down, schematic; signoff/pending lists the rows). Started with the bias already on, as the idle bench used to be, the 30 samples at tt read at most 0.18 mV from READY on, because the chain had settled before the sample.
+- A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on the second detector in a review copy, schematic). Keep VDDA steady during a scan.
+- ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of detector 1 and detector 8 alone at tt, each driven through its tap's output resistance, gives 38.4 and 30.9 mV rms at the rectifier's gates after release against 8.0 and 2.2 mV rms in reset. A weak-inversion rectifier model turns that into an empty-channel reading of about 4.4 mV at tap 1 and 3.1 mV at tap 8 over the held reference, and a tone reads 3 dB over it from about -30.0 and -33.4 dB below full scale. The same estimate gives 6.1 and 11.6 mV, and -30.8 and -29.6 dB, for the second detector (estimates from .noise in a review copy; the model's absolute 3 dB points sit about 2 to 3 dB above the seeded-noise transients of the second detector). This is not yet designed out, and signoff/pending lists it (detector-noise-floor).
+
+## Supply current by block
+
+Current from VDDA at tt (1.2 V, 27 C) with the macro awake and the detectors released, from a transient of the core with each block on its own ground return, 2.5 to 3 us after start (schematic, section 3 as its schematic netlist, dev run on the cells of 03d78ab, whose detector differs from the present one only in tap 1's loop capacitor, which draws no current). The IBIAS mirror's own 24 uA is not counted.
+
+| block | current (uA) |
+|---|---|
+| bias block (reference, line loops, VCM) | 174 |
+| buffer | 254 |
+| section 1 | 500 |
+| section 2 | 370 |
+| section 3, with its drawn detector | 312 |
+| section 4 | 204 |
+| section 5 | 152 |
+| section 6 | 113 |
+| section 7 | 84 |
+| section 8 | 63 |
+| detector 1 (line node 4) | 71 |
+| detector 2 (node 5) | 53 |
+| detector 4 (node 6) | 39 |
+| detector 5 (node 7) | 29 |
+| detector 6 (node 7) | 29 |
+| detector 7 (node 8) | 22 |
+| detector 8 (node 8) | 22 |
+| macro | 2490 |
+
+A section's figure counts its tails, loads and both common-mode loops. The third detector draws 64 uA more than the second across taps 1, 2 and 4 to 8 (the second drew 201 uA there in the same measurement), because every gain stage has eight units and the rectifier four. The buffer gives up 25 uA of it (its load resistors are 12% longer), and the other 38 uA come out of the 48 uA margin that the macro had left, so 10 uA remain. Tap 3's drawn detector is the second detector, 36 uA, until section 3 is redrawn with the third.
 
 ## Section 3 layout
 

@@ -112,9 +112,11 @@ The figures come from `signoff sim signoff/tiacs.toml BENCH --corner CORNER` of 
 - **Detector bench shortened for its mismatch samples.** One run of the 8.2 us transient took 292 s of CPU at tt, so 30 samples of the weak tone would have cost about 146 minutes. The run now lasts 3.9 us and took 177 s. The idle level is read 0.5 us after the second release, before any tone, and the full tone follows the weak one, because the fall from full scale to the weak level alone took 1.5 us to settle. Each tone is read 0.65 us after its step or release, where it still sits 1.5% (tt) to 2.5% (slow) under its final level, so env_full_mv read 198.4 mV at tt and 167.1 mV at slow against 201.5 and 171.3 mV on the long run. Both full-scale cases are read at the same delay, so reset_tone_db is not biased by it. Three tone segments of 0.75 us or more at about 15 ms a time point set this length, so 30 samples still cost about 90 minutes. The step stays at 0.25 ns. With the step allowed up to 0.5 or 1 ns the weak tone read 6.46 or 3.30 mV against 7.24 mV, and at 0.125 ns it read 7.39 mV (tt, nominal).
 - **Idle and hold benches start from power-down.** Both began with BIAS_EN high and an operating point in reset, where every ENVN equals its ENVP and the offset loops are already settled, so they could not show a reference sampled while the detector was still moving. They now start with BIAS_EN low and drive BIAS_EN and DET_RST through 50 ohm with 1 ns edges at the times the sequencer gives them (BIAS_EN at 145 ns, release at 1225 ns, READY at 2005 ns). A test runs rtl/sequencer.sv in Icarus with the clock and PD of the wake-up bench and compares its edges with the bench and with post.py. At slow the transient stopped on a time step too small in the bias cell's top loop 145 ns after BIAS_EN with steps of up to 10 or 20 ns, and ran with 5 ns, so the idle bench limits its step to 2 ns. A 100 Gohm node shunt also let it run, but it drained the held references (hold_mv 0.70 mV at tt against 0.17 mV). The hold bench keeps its 20 ns step, which runs at tt and fast, because its row is judged at fast alone. The 2 ns limit raised a run from about 9 s to 45 to 50 s of CPU, so the 60 samples at tt and slow cost about 50 minutes.
 
-## Detector, third design (not landed)
+## Detector, third design
 
-Under mismatch the second detector loses its conversion: in 30 samples of the conversion bench at tt the spread across the eight taps ran from 3.9 to 29 dB, and in five samples a tap read 6 mV or less. The offset loop left up to -74 mV at stage 3's output, stage 4 (gain about 6, outside the loop) carried it to -453 mV at the rectifier's gates, stage 4 clipped on one side and the rectifier followed one gate. A third detector was built and run (cells/detector.sp at commit 03d78ab, with cells/core.sp and cells/section.sp of that commit): the rectifier coupled from stage 4, so its gates carry only the rectifier pair's own offset, every gain stage on a tail of eight separate units on the detector's own line node, a wider correction range, and two trims a detector. In the 12 samples that a dev run of the conversion bench at tt finished on an earlier state of it, the spread stayed within 0.7 to 1.7 dB and no tap fell below 80 mV. In the final state every nominal detector row held at all three corners (signoff sim of each bench), and the idle rows from power-down came to 0.16 mV at tt and 0.43 mV at slow, with 0.50 mV at slow from READY on. It did not land, because it broke channel_contrast at slow: on the 12.5 MHz wake-up tone tap 1 read 77.9 mV against tap 8's 100.8 mV, 2.24 dB against the 3 dB limit (wakeup bench of the fresh-clone sign-off run of 03d78ab, stopped after the wake-up runs). Tap 1's trims were set high so that the weak tone reads 1 mV over idle at fast (1.04 mV), and with them its chain converts the tone an octave below its channel too well at slow. Meeting both needs more bandwidth at tap 1 rather than more gain, about 22 uA more on line node 3, which the current budget does not hold with the eight-unit tails (the macro drew 2.490 mA at tt with the third detector, against 2.5 mA). These failures were met on the way, each in a dev copy of the conversion bench or of one detector.
+Under mismatch the second detector lost its conversion: in 30 samples of the conversion bench at tt the spread across the eight taps ran from 3.9 to 29 dB, and in five samples a tap read 6 mV or less. The offset loop left up to -74 mV at stage 3's output, stage 4 (gain about 6, outside the loop) carried it to -453 mV at the rectifier's gates, stage 4 clipped on one side and the rectifier followed one gate. The third detector (cells/detector.sp) couples the rectifier from stage 4, so its gates carry only the rectifier pair's own offset. Every gain stage has a tail of eight separate units on the detector's own line node, the correction range is wider, and each detector has two trims.
+
+It first failed to land. With tap 1's loop capacitor at 0.45 pF it broke channel_contrast at slow: on the 12.5 MHz wake-up tone tap 1 read 77.9 mV against tap 8's 100.8 mV, 2.24 dB against 3 dB (wakeup bench of a fresh-clone sign-off run of 03d78ab, stopped after the wake-up runs). Tap 1's trims are set high so that the weak tone reads 1 mV over idle at fast, and with them its chain converted the tone three channels below too well at slow. The fix is a faster offset loop at tap 1 (0.3 pF). The loop is the detector's steepest high-pass below its channel, so the tone at 12.5 MHz loses more, while the own tone gains a little from the loop's phase near the crossover. On a dev copy of the detector bench at slow, with the wake-up tone at 1.34 mV on tap 1, tap 1 read 49.3 mV against 76.4 mV with 0.45 pF, and the weak tone at fast rose from 1.04 to 1.10 mV. The wakeup bench at slow gave 50.5 mV at tap 1 and a contrast of 6.0 dB, and tap 1's loop kept 65.5 degrees at slow (signoff sim of wakeup and offset_loops). These failures were met on the way, each in a dev copy of the conversion bench or of one detector.
 
 - **Taps 5 to 8 on one line node.** With every detector on node k+3, capped at node 8, the envelopes 10 dB below full scale ran from 89 mV (tap 5) to 169 mV (tap 8) at tt, a spread of 5.6 dB, because taps 5 to 8 carried one chain for best frequencies from 30.5 down to 12.5 MHz. Taps 4 and 5 on nodes 7 and 8 were also limited by bandwidth: tap 5's envelope stayed at 90 mV whatever stage 4's swing. The nodes are now 4, 5, 6, 6, 7, 8, 8, 8.
 - **Operating point at fast with KLU.** The first revision's conversion bench found no operating point at fast with KLU (gmin and source stepping failed at the rhigh nodes of the sense loads and the rectifier bias), where Sparse converged. The present detector converges with KLU at every corner.
@@ -123,5 +125,7 @@ Under mismatch the second detector loses its conversion: in 30 samples of the co
 - **Empty taps after a wake-up.** Started from power-down, every empty tap must be settled when ENVN samples it, 1.08 us after BIAS_EN. In turn: ref4 as a one-unit replica of stage 4's level settled in about 0.25 us at tap 8, because the gates' coupling capacitors hang on it through megohms, and tap 8 read 12.8 mV at tt and 26.8 mV at slow; ref4 as the midpoint of stage 4's outputs through rhigh was slower still (57 mV at tap 6, tt); on two units 3.3 and 13.6 mV. The gates then settled after release through their bias resistors, about 0.3 us at tap 8 at slow, so switches now tie them to ref4 while DET_RST is high. ENVP itself came last: the rectifier's tail charges 3 pF (ENVP and, through the sampling switch, ENVN) over the last millivolts at the tail current, and with one or two units at node 8 ENVP was still 1 to 5 mV short at release at slow. The tail has four units, with a pair of 8/0.5 um that stays in weak inversion, because on a 2/0.5 um pair the weak tone at fast fell to 0.6 mV. A transmission gate in place of each PMOS gate switch read 1.0 and 3.7 mV at tt and slow, against 0.3 and 0.7 mV with the PMOS alone, and was dropped. ref4 sits 0.4 V below VDDA, not at stage 4's level, so ENVP stays low enough for the NMOS sampling switch at slow; at stage 4's level ENVN lagged ENVP by 9 mV at release at tap 8.
 - **Operating point with KLU again.** With the four-unit rectifier the conversion bench found no operating point at fast with KLU, with or without a 100 Gohm node shunt. It runs on Sparse.
 - **Correction pair in triode.** With rhigh sense loads, whose drop falls by a quarter at 125 C while the rppd loads' rises, the correction pair's gate sat 0.31 V above its drain at fast and the loop gain fell to 8. The sense loads are rppd and drop 0.3 V.
-- **Correction range at -40 C.** Two correction units nulled only about 18 mV of stage 2's offset at slow, and stage 2's pair (sigma 7 to 13 mV) left -71 mV at stage 3 in the worst of 30 samples. Three units and a stage 2 pair of at least 0.6 um2 now hold about 4 sigma.
+- **Correction range at -40 C.** Two correction units nulled only about 18 mV of stage 2's offset at slow, and stage 2's pair (sigma 7 to 13 mV) left -71 mV at stage 3 in the worst of 30 samples. The correction pair is now wider, 8 um times the node's scale and at least 1.5 um, still on two units, and stage 2's pair is at least 0.6 um2.
 - **One trim cannot hold slow and fast.** A tone 10 dB below full scale limits the chain at slow and tt, where the envelope follows stage 4's swing, but not at fast, where it follows the chain's small-signal gain. With stage 4's drop as the only trim the fast envelope of tap 1 was 0.46 of its slow one and tap 8's 0.77, so no setting held 2 dB at both corners. Each detector now has two trims, stage 1's drop for the gain and stage 4's drop for the swing, fitted from a sweep of both at all three corners.
+- **Rectifier coupling at BF/4.** To take the wake-up tone off tap 1 we moved the rectifier's coupling corner to BF/4 of every tap (64 kohm over bscale). Tap 1 read 69.7 mV at slow and the contrast came to 3.36 dB, but the bias resistor, through the 100 fF capacitor, loads stage 4's output at the tap's own frequency as much as stage 4's own load (59 kohm at tap 1). Stage 4's swing at fast fell from 792 to 589 mV peak to peak, tap 1's conversion fell by 3.8 dB, and the spread rose to 4.8 dB at fast and 2.4 dB at tt. The bias resistors stay at six times stage 4's load.
+- **Stage 2 coupling at BF/4.** A 133 fF coupling to stage 2 at every tap (BF/4 in place of BF/6) took tap 1's wake-up reading at slow from 76.4 to 68.6 mV, but the weak tone at fast fell to 0.96 mV, through the divider with stage 2's gates. Not kept.
