@@ -7,6 +7,10 @@
 .include cells/detector.sp
 .include benches/fixture.inc
 
+* Sparse and not KLU: with KLU the operating point of the whole core at slow stopped after gmin
+* and source stepping, with the bias cell's top loop diverging; Sparse finds it.
+.option sparse
+
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}
 xmirror vdda ibias ibias_mirror

@@ -23,11 +23,17 @@ xq0_4 top_collector VB1 VSS VSS npn13G2 Nx=1 selft=0
 xq0_5 top_collector VB1 VSS VSS npn13G2 Nx=1 selft=0
 xq0_6 top_collector VB1 VSS VSS npn13G2 Nx=1 selft=0
 xtop_diode top_collector top_collector VDDA VDDA sg13_lv_pmos w=12u l=1u ng=12
-xtop_copy top_error top_collector VDDA VDDA sg13_lv_pmos w=1u l=1u ng=1 $ I(Q0)/12
-xtop_sink_upper top_error reference top_sink_mid VSS sg13_lv_nmos w=0.5u l=0.3u ng=1 $ IBIAS/12
-xtop_sink_lower top_sink_mid reference VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1
-xtop_comp top_zero VDDA cap_cmim w=15u l=15u $ dominant pole
-xtop_zero top_error top_zero VSS rppd w=0.5u l=38u $ 20 kohm, zero at 23 MHz for the crossover phase
+* The copy and the sink set I(Q0), and so every tail current, against IBIAS. As single 1 by 1 and
+* 0.5 by 2 um devices their mismatch moved the supply current by 3.5% rms over 30 samples (8.8% in
+* the worst); as four fingers of the same geometry each, 2.3% rms. The fingers are those of the
+* top diode and of the reference, so the ratios, and I(Q0) at every corner, stay as they were;
+* the branch draws 8 uA in place of 2 uA. The compensation below is scaled with it (C four times,
+* R a quarter), so the loop keeps its poles and zero.
+xtop_copy top_error top_collector VDDA VDDA sg13_lv_pmos w=4u l=1u ng=4 $ I(Q0)/3
+xtop_sink_upper top_error reference top_sink_mid VSS sg13_lv_nmos w=2u l=0.3u ng=4 $ IBIAS/3
+xtop_sink_lower top_sink_mid reference VSS VSS sg13_lv_nmos w=2u l=2u ng=4
+xtop_comp top_zero VDDA cap_cmim w=30u l=30u $ dominant pole, 1.35 pF, four times the copy's gm
+xtop_zero top_error top_zero VSS rppd w=0.5u l=9.5u $ 5 kohm, zero at 23 MHz for the crossover phase
 xtop_pullup top_error BIAS_EN VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1
 xtop_driver VB1 top_error VDDA VDDA sg13_lv_pmos w=24u l=0.5u ng=2 $ sources the line current
 
