@@ -156,7 +156,8 @@ def detector(folder):
     start, stop = DETECTOR_WINDOWS["full"]
     inside = (time >= start) & (time <= stop)
     freq = measure.tone_frequency(time[inside], tap[inside])
-    amplitude = measure.tone_amplitude(time[inside], tap[inside], freq, int((stop - start) * freq))
+    # whole cycles of the samples inside the window, which may span a little less than the window
+    amplitude = measure.tone_amplitude(time[inside], tap[inside], freq, int((time[inside][-1] - time[inside][0]) * freq))
     if abs(amplitude / FULL_SCALE - 1) > 0.1:
         raise MeasureError(f"detector: the full tone reached the tap at {amplitude * 1e3:.3g} mV, not {FULL_SCALE * 1e3:g} mV")
 

@@ -28,7 +28,8 @@ xtop_diode top_collector top_collector VDDA VDDA sg13_lv_pmos w=12u l=1u ng=12
 * the worst); as four fingers of the same geometry each, 2.3% rms. The fingers are those of the
 * top diode and of the reference, so the ratios, and I(Q0) at every corner, stay as they were;
 * the branch draws 8 uA in place of 2 uA. The compensation below is scaled with it (C four times,
-* R a quarter), so the loop keeps its poles and zero.
+* R a quarter), which keeps its zero; the bias loops' worst phase margin at tt rose from 56.3 to
+* 64.5 degrees.
 xtop_copy top_error top_collector VDDA VDDA sg13_lv_pmos w=4u l=1u ng=4 $ I(Q0)/3
 xtop_sink_upper top_error reference top_sink_mid VSS sg13_lv_nmos w=2u l=0.3u ng=4 $ IBIAS/3
 xtop_sink_lower top_sink_mid reference VSS VSS sg13_lv_nmos w=2u l=2u ng=4

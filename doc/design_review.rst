@@ -350,7 +350,9 @@ still carries the second detector, so the whole-core rows run it at tap 3.
        scale the limiting law flattened the cascade's 2.2 to 3.4 dB.
      - serious
      - Not mended in this revision. Flat conversion across the channel needs stages well above
-       the tap's frequency, which the current budget does not give (see doc/notes.md).
+       the tap's frequency, which the current budget does not give (see doc/notes.md). Three
+       attempts at slow (doc/attempts/placement_1 to 3) gave at best 5 of 8, with a second
+       rectifier pair on stage 3 that was not kept.
      - placement (placement_screen) at every corner, placement_odd and placement_even at tt and
        slow; listed in signoff/pending
    * - C3
@@ -368,6 +370,25 @@ still carries the second detector, so the whole-core rows run it at tap 3.
        the low tone. Tap 1 reads 50.5 mV and the contrast is 6.0 dB at slow, and the weak tone at
        fast rises to 1.10 mV.
      - wakeup (channel_contrast) at every corner; detector (envelope_weak_tone); offset_loops
+   * - C5
+     - In a full make test of the third detector, conversion sample 17 at tt read 68.9 to 88.1 mV at
+       every tap against 98 to 110 mV nominal (limit 69.6 mV). Every tail sat about 9% low: the
+       bias cell's top loop compares a 1 by 1 um PMOS copy of Q0's current with a 0.5 by 2 um NMOS
+       sink of IBIAS, and those two devices set I(Q0) to 3.5% rms over 30 samples.
+     - serious
+     - Copy and sink of four fingers each, the fingers of the top diode and of the reference, so
+       I(Q0) keeps its value at every corner: 2.3% rms, sample 17 within 0.1% of nominal. 6 uA more,
+       and the loop's compensation scaled with the copy's gm.
+     - conversion (conversion_lowest_mismatch, conversion_spread_mismatch, 30 samples at tt)
+   * - C6
+     - In the same make test the idle rows read up to 22.3 mV at slow and 32 of the 60 samples at
+       tt and slow over 0.5 mV. At 1.08 V and -40 C the 0.3 um NMOS sampling switch runs in weak
+       inversion at ENVP's level, and ENVN still trailed ENVP by 10 to 19 mV at release.
+     - serious
+     - A 1.2 um sampling switch with a half-width dummy on ENVN, and two-emitter ref4 units at taps 7
+       and 8, whose ref4 was still settling at release. Slow samples 0.04 to 0.38 mV but one (0.57
+       mV, an offset loop still settling at release). Three steps in doc/attempts/idle_mismatch_1 to 3.
+     - idle (envelope_idle_mismatch, envelope_idle_at_ready_mismatch at tt and slow); hold at fast
    * - R1
      - The loop leaves the sense offset plus stage 2's offset times gm2/(gm_c A_s), about 3.5 at tap 3.
      - serious

@@ -702,9 +702,10 @@ def test_dynrange_reads_the_tone_at_the_frequency_applied(tmp_path, capsys):
 
 # DETECTOR, IDLE AND CONVERSION BENCHES
 
-def detector_case(folder, levels, tap_amplitude=17.5e-3, freq=100e6):
-    """The detector bench's data with envelope levels through reset, full, weak and idle."""
+def detector_case(folder, levels, tap_amplitude=17.5e-3, freq=100e6, shift=0.0):
+    """The detector bench's data with envelope levels through reset, full, weak and idle; shift moves every inner time point."""
     time = np.linspace(0, 3.9e-6, 15601)
+    time[1:-1] += shift
     env = np.zeros_like(time)
     through, full, weak, idle = levels
     for (start, stop), level in zip(((0.2e-6, 0.95e-6), (0.95e-6, 2.35e-6), (2.35e-6, 3.15e-6), (3.15e-6, 4e-6)), (through, idle, weak, full)):
@@ -724,6 +725,15 @@ def test_detector_figures_from_known_levels(tmp_path, capsys):
     assert figures["env_weak_mv"] == pytest.approx(3.0, rel=1e-3)
     assert figures["reset_tone_db"] == pytest.approx(20 * math.log10(152 / 150), rel=1e-2)
     assert figures["tap_full_mv"] == pytest.approx(17.5, rel=1e-2)
+
+
+def test_detector_full_tone_on_samples_that_miss_the_window_edges(tmp_path, capsys):
+    # 100.05 MHz puts just over ten cycles in the 100 ns window, and with the inner points shifted by
+    # 0.1 ns the samples inside it span 99.9 ns, so ten whole cycles do not fit in them.
+    import post
+    detector_case(tmp_path, (0.152, 0.150, 0.0031, 0.0001), freq=100.05e6, shift=0.1e-9)
+    post.detector(tmp_path)
+    assert figures_of(capsys)["tap_full_mv"] == pytest.approx(17.5, rel=1e-2)
 
 
 @pytest.mark.parametrize("through, after", [(0.150, 0.165), (0.165, 0.150)])

@@ -91,7 +91,7 @@ The wake-up at tt comes from the wakeup bench of that run, the whole circuit wit
 
 ## Envelope detector
 
-Each tap's detector is a limiting chain of four gain stages on tails of eight separate npn units, an offset loop around stages 2 and 3, and one rectifier pair coupled from stage 4, whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). The coupling keeps the offsets of the loop and of stage 4 off the rectifier's gates, so under mismatch the rectifier still follows both halves of a tone. While DET_RST is high, series switches cut stage 2's gates from the coupling to stage 1 and hold switches tie them to their bias level, so a live tap can't reach the sample. Switches also tie the rectifier's gates to their bias level, and ENVN samples ENVP's own idle level, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. In power-down ENVP and ENVN are held low. Section 3's drawn cell still carries the second detector (cells/detector_drawn.sp), so every bench of the whole core runs that detector at tap 3, and the detector benches run the third detector at all eight taps.
+Each tap's detector is a limiting chain of four gain stages on tails of eight separate npn units, an offset loop around stages 2 and 3, and one rectifier pair coupled from stage 4, whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). The coupling keeps the offsets of the loop and of stage 4 off the rectifier's gates, so under mismatch the rectifier still follows both halves of a tone. While DET_RST is high, series switches cut stage 2's gates from the coupling to stage 1 and hold switches tie them to their bias level, so a live tap can't reach the sample. Switches also tie the rectifier's gates to their bias level (ref4, 0.4 V below VDDA), and ENVN samples ENVP's own idle level through a 1.2 um NMOS switch with a half-width dummy, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. At 1.08 V and -40 C that switch runs in weak inversion, so it is four times the width it needs at tt, and ref4 at taps 7 and 8 runs on two-emitter units so that it has settled when ENVN samples. In power-down ENVP and ENVN are held low. Section 3's drawn cell still carries the second detector (cells/detector_drawn.sp), so every bench of the whole core runs that detector at tap 3, and the detector benches run the third detector at all eight taps.
 
 - The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read the levels of the results table (detector bench, tap 1). Above about 10 dB below full scale the chain limits at tt and slow and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
 - The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench), and within conversion_spread_mismatch in each of the 30 mismatch samples at tt that give a figure. Each detector has its own line node and two trims, stage 1's load drop for its small-signal gain and stage 4's for the swing it limits at, set at all three corners.
@@ -124,7 +124,7 @@ Current from VDDA at tt (1.2 V, 27 C) with the macro awake and the detectors rel
 | detector 8 (node 8) | 22 |
 | macro | 2490 |
 
-A section's figure counts its tails, loads and both common-mode loops. The third detector draws 64 uA more than the second across taps 1, 2 and 4 to 8 (the second drew 201 uA there in the same measurement), because every gain stage has eight units and the rectifier four. The buffer gives up 25 uA of it (its load resistors are 12% longer), and the other 38 uA come out of the 48 uA margin that the macro had left, so 10 uA remain. Tap 3's drawn detector is the second detector, 36 uA, until section 3 is redrawn with the third.
+A section's figure counts its tails, loads and both common-mode loops. The third detector draws 64 uA more than the second across taps 1, 2 and 4 to 8 (the second drew 201 uA there in the same measurement), because every gain stage has eight units and the rectifier four. The buffer gives up 25 uA of it (its load resistors are 12% longer), and the other 38 uA come out of the 48 uA margin that the macro had left, so 10 uA remain. Tap 3's drawn detector is the second detector, 36 uA, until section 3 is redrawn with the third. Two later changes are not in the table, which was not measured again block by block: the bias block's copy and sink of the top loop carry 8 uA in place of 2 uA (four fingers each, for matching), and ref4 at taps 7 and 8 runs on two-emitter units, 1 uA more at each. Both take the 8 uA from the 10 uA of margin; the whole macro's measured current is the active-current row of the results table.
 
 ## Section 3 layout
 

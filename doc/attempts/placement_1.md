@@ -4,4 +4,4 @@ Change: the offset loop filter of every detector cut by a third (taps 2 to 8 fro
 
 Run: the placement bench at slow (`signoff sim signoff/tiacs.toml placement --corner slow --samples 0`, one thread, 936 s of CPU time) on the third detector with the changed filters; schematic detectors on the fixture, cascade with section 3 extracted.
 
-Result: 3 of the 8 tones read highest at their own tap, as on the unchanged third detector's screen at slow in the run the pending list names. Margins over the best other tap: tone 1 +3.45 dB, tone 2 -1.12 dB (tap 1 reads it higher), tone 3 -1.04 dB (tap 1), tone 4 -0.21 dB (tap 3), tone 5 -0.11 dB, tone 6 -0.11 dB, tone 7 +0.15 dB. At slow every detector reaches its limit near 10 dB below full scale, because its single rectifier follows the limiting stage 4, so a tap one channel off reads within a fraction of a dB of the own tap, and the cascade's 2.5 to 4 dB between neighbours does not reach the envelopes. A faster loop moves the corner of each detector but not the limit. Not kept.
+Result: 3 of the 8 tones read highest at their own tap, as on the unchanged third detector at slow (3 of 8, every margin within 0.06 dB of these, placement bench in a make test of fdbe4e2). Margins over the best other tap: tone 1 +3.45 dB, tone 2 -1.12 dB (tap 1 reads it higher), tone 3 -1.04 dB (tap 1), tone 4 -0.21 dB (tap 3), tone 5 -0.11 dB, tone 6 -0.11 dB, tone 7 +0.15 dB. At slow every detector reaches its limit near 10 dB below full scale, because its single rectifier follows the limiting stage 4, so a tap one channel off reads within a fraction of a dB of the own tap, and the cascade's 2.5 to 4 dB between neighbours does not reach the envelopes. A faster loop moves the corner of each detector but not the limit. Not kept.

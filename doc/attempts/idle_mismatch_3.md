@@ -1,0 +1,7 @@
+# Empty taps under mismatch at slow, attempt 3: faster ref4 at taps 7 and 8
+
+Change: on top of attempt 2, the two ref4 units of the detectors on line node 8 (taps 7 and 8, wscale under 0.15) have two emitters each, and ref4's load is half as long, so ref4 keeps its level and settles with half the time constant. About 1 uA more at each of the two taps.
+
+Run: the idle bench at slow with its 30 mismatch samples (`signoff sim signoff/tiacs.toml idle --corner slow`), schematic, with the same first try at the bias cell's copy and sink as attempt 2.
+
+Result: the nominal circuit read 0.04 mV (0.07 mV from READY on), and 29 of the 30 samples 0.04 to 0.38 mV. Sample 4 read 0.57 mV at tap 7 (0.66 mV from READY on): its envelope rose 0.66 mV in the first 0.8 us after release and settled at 0.57 mV, where the other taps of that sample stayed within 0.09 mV. A probe of that tap found its offset loop still far from settled at release: stage 3's outputs 44 mV apart and stage 4's 90 mV, the loop filter still moving by 50 mV over the next 2 us, and the drift of stage 4's outputs reaching the rectifier's gates through the coupling (2.2 mV apart at release, 0.9 mV at 3.1 us), so the rectifier follows the higher gate. Kept; sample 4 needs an offset loop that settles within the reset at -40 C with that much offset, which these attempts did not change.
