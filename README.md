@@ -17,42 +17,42 @@ The pole of each section is set by its tail current. The currents fall by 1.346 
 Every figure is the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). Section 3 is drawn (`make layout`), clean in DRC and LVS (`signoff run signoff/section.toml`), and every cascade bench simulates its extracted netlist; the rest of the circuit is schematic with junction areas and estimated wire loads. The drawn section 3 still carries the previous detector, so the benches of the whole core run it at tap 3, while the detector benches (detector, conversion, idle, hold, offset loops, placement screen) run the present detector at all eight taps. The real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons. A row marked open has a corner or a sample that gave no figure, and its cells hold the figures of the runs that did.
 
 <!-- results -->
-<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of eecdb39 -->
+<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of 8cfe24e -->
 | row | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.559 | 2.145 | 2.354 | % |
-| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 8.788 (worst of 27 of 30 samples) |  |  | % |
-| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 104.3 | 96.2 | 106.4 | MHz |
-| channel_grid | tuning.grid_dev_pct | ≤ 15 | 4.313 |  |  | % |
-| dynamic_range | dynrange.dr_db | ≥ 36 | 40.53 | 38.07 | 43.09 | dB |
-| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 40.53 | 38.07 | 43.09 | dB |
-| active_current | wakeup.active_ma | ≤ 2.5 | 2.452 |  |  | mA |
-| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 5.257 | uA |
-| wakeup_time | wakeup.wake_us | ≤ 2 | 1.664 | 1.77 | 1.678 | us |
-| wakeup_time_stretch | wakeup.wake_us | ≤ 1 (stretch) | 1.664 | 1.77 | 1.678 | us |
-| ready_valid | wakeup.ready_margin_ns | ≥ 0 | 241.2 | 135.6 | 227.2 | ns |
-| channel_contrast | wakeup.contrast_db | ≥ 3 | 25.01 | 16.7 | 22.75 | dB |
-| startup | wakeup.cm_err_mv | ≤ 50 | 7.66 | 6.882 | 13.93 | mV |
-| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 69.86 | 70.68 | 72.75 | deg |
-| bias_stability | stability.bias_pm_deg | ≥ 45 | 55.8 | 58.8 | 55.18 | deg |
-| section_q_low | stability.q_min | ≥ 0.707 | 1.334 | 1.438 | 1.221 |  |
-| section_q_high | stability.q_max | ≤ 3 | 1.476 | 1.573 | 1.368 |  |
-| envelope_full_scale | detector.env_full_mv | ≥ 20 | 198.4 | 167.1 | 209.3 | mV |
-| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.241 | 16.2 | 2.236 | mV |
-| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.001682 | 0.01528 | 0.000895 | dB |
-| conversion_spread | conversion.spread_db | ≤ 2 | 1.827 | 1.405 | 1.965 | dB |
-| envelope_weak_tone_mismatch (open) | detector.env_weak_mv | ≥ 1 | -0.08057 (worst of 22 of 30 samples) |  |  | mV |
-| conversion_spread_mismatch (open) | conversion.spread_db | ≤ 4 | 29.32 (worst of 25 of 30 samples) |  |  | dB |
-| conversion_lowest_mismatch (open) | conversion.env_min_mv | ≥ 111.3 | -29.94 (worst of 29 of 30 samples) |  |  | mV |
-| offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 73.54 | 60.12 | 99.37 | deg |
-| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1646 | 1.993 | 0.255 | mV |
-| envelope_idle_mismatch (open) | idle.env_idle_mv | ≤ 0.5 | 17.84 (worst of 30 of 30 samples) | 20.39 (worst of 17 of 30 samples) |  | mV |
-| envelope_idle_at_ready | idle.env_ready_mv | ≤ 0.5 | 0.1646 | 1.993 | 0.2549 | mV |
-| envelope_idle_at_ready_mismatch (open) | idle.env_ready_mv | ≤ 0.5 | 17.84 (worst of 30 of 30 samples) | 20.39 (worst of 17 of 30 samples) |  | mV |
-| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1646 | 1.99 | 0.2558 | mV |
-| envelope_hold | hold.hold_mv | ≤ 0.5 |  |  | 0.2736 | mV |
-| peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 5 | 8 |  |
-| placement_screen | placement.own_taps | ≥ 8 and ≤ 8 | 6 | 3 | 6 |  |
+| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.704 | 2.562 | 1.817 | % |
+| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 6.853 (worst of 28 of 30 samples) |  |  | % |
+| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 105.7 | 97.39 | 108.2 | MHz |
+| channel_grid | tuning.grid_dev_pct | ≤ 15 | 5.74 |  |  | % |
+| dynamic_range | dynrange.dr_db | ≥ 36 | 40.46 | 38.01 | 43.04 | dB |
+| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 40.46 | 38.01 | 43.04 | dB |
+| active_current | wakeup.active_ma | ≤ 2.5 | 2.497 |  |  | mA |
+| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 5.617 | uA |
+| wakeup_time | wakeup.wake_us | ≤ 2 | 1.644 | 1.687 | 1.678 | us |
+| wakeup_time_stretch | wakeup.wake_us | ≤ 1 (stretch) | 1.644 | 1.687 | 1.678 | us |
+| ready_valid | wakeup.ready_margin_ns | ≥ 0 | 260.9 | 218.4 | 227.2 | ns |
+| channel_contrast | wakeup.contrast_db | ≥ 3 | 14.32 | 6.075 | 16 | dB |
+| startup | wakeup.cm_err_mv | ≤ 50 | 7.66 | 6.983 | 13.98 | mV |
+| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 70.48 | 71.32 | 75.17 | deg |
+| bias_stability | stability.bias_pm_deg | ≥ 45 | 64.54 | 67.7 | 63.08 | deg |
+| section_q_low | stability.q_min | ≥ 0.707 | 1.353 | 1.459 | 1.237 |  |
+| section_q_high | stability.q_max | ≤ 3 | 1.505 | 1.605 | 1.393 |  |
+| envelope_full_scale | detector.env_full_mv | ≥ 20 | 158.1 | 139.4 | 161 | mV |
+| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 4.186 | 10.55 | 1.106 | mV |
+| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.00133 | 0.007495 | 9.96e-05 | dB |
+| conversion_spread | conversion.spread_db | ≤ 2 | 0.9898 | 1.574 | 1.23 | dB |
+| envelope_weak_tone_mismatch (open) | detector.env_weak_mv | ≥ 1 | 3.487 (worst of 27 of 30 samples) |  |  | mV |
+| conversion_spread_mismatch | conversion.spread_db | ≤ 4 | 3.177 (worst of 30 of 30 samples) |  |  | dB |
+| conversion_lowest_mismatch | conversion.env_min_mv | ≥ 69.6 | 80.4 (worst of 30 of 30 samples) |  |  | mV |
+| offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 74.13 | 65.47 | 82.08 | deg |
+| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.006301 | 0.1245 | 0.008032 | mV |
+| envelope_idle_mismatch | idle.env_idle_mv | ≤ 0.5 | 0.04858 (worst of 30 of 30 samples) | 1.119 (worst of 30 of 30 samples) |  | mV |
+| envelope_idle_at_ready | idle.env_ready_mv | ≤ 0.5 | 0.04715 | 0.1948 | 0.0222 | mV |
+| envelope_idle_at_ready_mismatch | idle.env_ready_mv | ≤ 0.5 | 0.09034 (worst of 30 of 30 samples) | 1.182 (worst of 30 of 30 samples) |  | mV |
+| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.005919 | 0.1245 | 0.008539 | mV |
+| envelope_hold | hold.hold_mv | ≤ 0.5 |  |  | 0.05899 | mV |
+| peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 7 | 8 |  |
+| placement_screen | placement.own_taps | ≥ 8 and ≤ 8 | 7 | 3 | 8 |  |
 | placement_odd_tones | placement_odd.own_taps | ≥ 4 and ≤ 4 | 2 | 1 |  |  |
 | placement_even_tones | placement_even.own_taps | ≥ 4 and ≤ 4 | 2 | 1 |  |  |
 <!-- end results -->
@@ -70,7 +70,7 @@ Both install the pinned Python packages of `tools/requirements.txt` into build/p
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), besides ngspice 45, Yosys with read_slang, Icarus Verilog 13, Magic, KLayout, Netgen, Python 3 with venv and pip, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends in `SIGNOFF OPEN`.
 
-`.ci/run` in a fresh clone with an empty HOME took 3218 s of wall time for `make test` on 8 cores (commit eecdb39, which made the table above), over the 30-minute aim. The mismatch samples of the detector, conversion and idle benches (30 each, the idle ones at tt and slow), the placement screen at three corners and the four whole-core tone runs added about 290 CPU minutes to the 110 of the earlier benches. The longest single runs are the placement screen, the whole-core tone runs, the three wake-up runs and the stability bench, 9 to 12 minutes each on one thread; every bench but tuning solves with KLU, and dynrange switches to Sparse for its .noise alone. Three tuning samples and seven detector samples find no operating point and stop after gmin and source stepping.
+`.ci/run` in a fresh clone with an empty HOME took 2507 s of wall time for `make test` on 8 cores (commit 8cfe24e, which made the table above), over the 30-minute aim. The mismatch samples of the detector, conversion and idle benches (30 each, the idle ones at tt and slow), the placement screen at three corners (about 7.5 CPU minutes each) and the four whole-core tone runs (8.5 to 10.7 minutes each, on Sparse) take most of it. Every bench but tuning, conversion and the whole-core tone runs solves with KLU, and dynrange switches to Sparse for its .noise alone. Two tuning samples and three detector samples find no operating point and stop after gmin and source stepping.
 
 ## Files
 

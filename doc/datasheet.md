@@ -36,45 +36,45 @@ PD is asynchronous. Its rise drops every enable at once and stops the clock at t
 
 ## Characteristics
 
-Worst value at each corner from the fresh-clone `signoff run signoff/tiacs.toml` of commit eecdb39: schematic, with the extracted netlist of section 3 in the cascade. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast (ff, 1.32 V, 125 C, best-case passives and HBT).
+Worst value at each corner from the fresh-clone `signoff run signoff/tiacs.toml` of commit 8cfe24e: schematic, with the extracted netlist of section 3 in the cascade. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast (ff, 1.32 V, 125 C, best-case passives and HBT).
 
 <!-- results -->
-<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of eecdb39 -->
+<!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of 8cfe24e -->
 | row | figure | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.559 | 2.145 | 2.354 | % |
-| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 8.788 (worst of 27 of 30 samples) |  |  | % |
-| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 104.3 | 96.2 | 106.4 | MHz |
-| channel_grid | tuning.grid_dev_pct | ≤ 15 | 4.313 |  |  | % |
-| dynamic_range | dynrange.dr_db | ≥ 36 | 40.53 | 38.07 | 43.09 | dB |
-| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 40.53 | 38.07 | 43.09 | dB |
-| active_current | wakeup.active_ma | ≤ 2.5 | 2.452 |  |  | mA |
-| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 5.257 | uA |
-| wakeup_time | wakeup.wake_us | ≤ 2 | 1.664 | 1.77 | 1.678 | us |
-| wakeup_time_stretch | wakeup.wake_us | ≤ 1 (stretch) | 1.664 | 1.77 | 1.678 | us |
-| ready_valid | wakeup.ready_margin_ns | ≥ 0 | 241.2 | 135.6 | 227.2 | ns |
-| channel_contrast | wakeup.contrast_db | ≥ 3 | 25.01 | 16.7 | 22.75 | dB |
-| startup | wakeup.cm_err_mv | ≤ 50 | 7.66 | 6.882 | 13.93 | mV |
-| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 69.86 | 70.68 | 72.75 | deg |
-| bias_stability | stability.bias_pm_deg | ≥ 45 | 55.8 | 58.8 | 55.18 | deg |
-| section_q_low | stability.q_min | ≥ 0.707 | 1.334 | 1.438 | 1.221 |  |
-| section_q_high | stability.q_max | ≤ 3 | 1.476 | 1.573 | 1.368 |  |
-| envelope_full_scale | detector.env_full_mv | ≥ 20 | 198.4 | 167.1 | 209.3 | mV |
-| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 7.241 | 16.2 | 2.236 | mV |
-| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.001682 | 0.01528 | 0.000895 | dB |
-| conversion_spread | conversion.spread_db | ≤ 2 | 1.827 | 1.405 | 1.965 | dB |
-| envelope_weak_tone_mismatch (open) | detector.env_weak_mv | ≥ 1 | -0.08057 (worst of 22 of 30 samples) |  |  | mV |
-| conversion_spread_mismatch (open) | conversion.spread_db | ≤ 4 | 29.32 (worst of 25 of 30 samples) |  |  | dB |
-| conversion_lowest_mismatch (open) | conversion.env_min_mv | ≥ 111.3 | -29.94 (worst of 29 of 30 samples) |  |  | mV |
-| offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 73.54 | 60.12 | 99.37 | deg |
-| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.1646 | 1.993 | 0.255 | mV |
-| envelope_idle_mismatch (open) | idle.env_idle_mv | ≤ 0.5 | 17.84 (worst of 30 of 30 samples) | 20.39 (worst of 17 of 30 samples) |  | mV |
-| envelope_idle_at_ready | idle.env_ready_mv | ≤ 0.5 | 0.1646 | 1.993 | 0.2549 | mV |
-| envelope_idle_at_ready_mismatch (open) | idle.env_ready_mv | ≤ 0.5 | 17.84 (worst of 30 of 30 samples) | 20.39 (worst of 17 of 30 samples) |  | mV |
-| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.1646 | 1.99 | 0.2558 | mV |
-| envelope_hold | hold.hold_mv | ≤ 0.5 |  |  | 0.2736 | mV |
-| peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 5 | 8 |  |
-| placement_screen | placement.own_taps | ≥ 8 and ≤ 8 | 6 | 3 | 6 |  |
+| bf_ratio | tuning.ratio_dev_pct | ≤ 12 | 1.704 | 2.562 | 1.817 | % |
+| bf_ratio_mismatch (open) | tuning.ratio_dev_pct | ≤ 12 | 6.853 (worst of 28 of 30 samples) |  |  | % |
+| top_bf | tuning.bf1_mhz | ≥ 75 and ≤ 125 | 105.7 | 97.39 | 108.2 | MHz |
+| channel_grid | tuning.grid_dev_pct | ≤ 15 | 5.74 |  |  | % |
+| dynamic_range | dynrange.dr_db | ≥ 36 | 40.46 | 38.01 | 43.04 | dB |
+| dynamic_range_stretch | dynrange.dr_db | ≥ 42 (stretch) | 40.46 | 38.01 | 43.04 | dB |
+| active_current | wakeup.active_ma | ≤ 2.5 | 2.497 |  |  | mA |
+| powerdown_current | powerdown.pd_ua | ≤ 10 |  |  | 5.617 | uA |
+| wakeup_time | wakeup.wake_us | ≤ 2 | 1.644 | 1.687 | 1.678 | us |
+| wakeup_time_stretch | wakeup.wake_us | ≤ 1 (stretch) | 1.644 | 1.687 | 1.678 | us |
+| ready_valid | wakeup.ready_margin_ns | ≥ 0 | 260.9 | 218.4 | 227.2 | ns |
+| channel_contrast | wakeup.contrast_db | ≥ 3 | 14.32 | 6.075 | 16 | dB |
+| startup | wakeup.cm_err_mv | ≤ 50 | 7.66 | 6.983 | 13.98 | mV |
+| cmfb_stability | stability.cmfb_pm_deg | ≥ 45 | 70.48 | 71.32 | 75.17 | deg |
+| bias_stability | stability.bias_pm_deg | ≥ 45 | 64.54 | 67.7 | 63.08 | deg |
+| section_q_low | stability.q_min | ≥ 0.707 | 1.353 | 1.459 | 1.237 |  |
+| section_q_high | stability.q_max | ≤ 3 | 1.505 | 1.605 | 1.393 |  |
+| envelope_full_scale | detector.env_full_mv | ≥ 20 | 158.1 | 139.4 | 161 | mV |
+| envelope_weak_tone | detector.env_weak_mv | ≥ 1 | 4.186 | 10.55 | 1.106 | mV |
+| envelope_reset_tone | detector.reset_tone_db | ≤ 0.5 | 0.00133 | 0.007495 | 9.96e-05 | dB |
+| conversion_spread | conversion.spread_db | ≤ 2 | 0.9898 | 1.574 | 1.23 | dB |
+| envelope_weak_tone_mismatch (open) | detector.env_weak_mv | ≥ 1 | 3.487 (worst of 27 of 30 samples) |  |  | mV |
+| conversion_spread_mismatch | conversion.spread_db | ≤ 4 | 3.177 (worst of 30 of 30 samples) |  |  | dB |
+| conversion_lowest_mismatch | conversion.env_min_mv | ≥ 69.6 | 80.4 (worst of 30 of 30 samples) |  |  | mV |
+| offset_loop_stability | offset_loops.offset_pm_deg | ≥ 45 | 74.13 | 65.47 | 82.08 | deg |
+| envelope_idle | idle.env_idle_mv | ≤ 0.5 | 0.006301 | 0.1245 | 0.008032 | mV |
+| envelope_idle_mismatch | idle.env_idle_mv | ≤ 0.5 | 0.04858 (worst of 30 of 30 samples) | 1.119 (worst of 30 of 30 samples) |  | mV |
+| envelope_idle_at_ready | idle.env_ready_mv | ≤ 0.5 | 0.04715 | 0.1948 | 0.0222 | mV |
+| envelope_idle_at_ready_mismatch | idle.env_ready_mv | ≤ 0.5 | 0.09034 (worst of 30 of 30 samples) | 1.182 (worst of 30 of 30 samples) |  | mV |
+| envelope_offset | idle.env_offset_mv | ≤ 0.5 | 0.005919 | 0.1245 | 0.008539 | mV |
+| envelope_hold | hold.hold_mv | ≤ 0.5 |  |  | 0.05899 | mV |
+| peak_tap | wakeup.peak_tap | ≥ 8 and ≤ 8 | 8 | 7 | 8 |  |
+| placement_screen | placement.own_taps | ≥ 8 and ≤ 8 | 7 | 3 | 8 |  |
 | placement_odd_tones | placement_odd.own_taps | ≥ 4 and ≤ 4 | 2 | 1 |  |  |
 | placement_even_tones | placement_even.own_taps | ≥ 4 and ≤ 4 | 2 | 1 |  |  |
 <!-- end results -->
@@ -94,7 +94,8 @@ The wake-up at tt comes from the wakeup bench of that run, the whole circuit wit
 Each tap's detector is a limiting chain of four gain stages on tails of eight separate npn units, an offset loop around stages 2 and 3, and one rectifier pair coupled from stage 4, whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). The coupling keeps the offsets of the loop and of stage 4 off the rectifier's gates, so under mismatch the rectifier still follows both halves of a tone. While DET_RST is high, series switches cut stage 2's gates from the coupling to stage 1 and hold switches tie them to their bias level, so a live tap can't reach the sample. Switches also tie the rectifier's gates to their bias level (ref4, 0.4 V below VDDA), and ENVN samples ENVP's own idle level through a 1.2 um NMOS switch with a half-width dummy, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. At 1.08 V and -40 C that switch runs in weak inversion, so it is four times the width it needs at tt, and ref4 at taps 7 and 8 runs on two-emitter units so that it has settled when ENVN samples. In power-down ENVP and ENVN are held low. Section 3's drawn cell still carries the second detector (cells/detector_drawn.sp), so every bench of the whole core runs that detector at tap 3, and the detector benches run the third detector at all eight taps.
 
 - The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read the levels of the results table (detector bench, tap 1). Above about 10 dB below full scale the chain limits at tt and slow and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
-- The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench), and within conversion_spread_mismatch in each of the 30 mismatch samples at tt that give a figure. Each detector has its own line node and two trims, stage 1's load drop for its small-signal gain and stage 4's for the swing it limits at, set at all three corners.
+- The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench), and within conversion_spread_mismatch in each of the 30 mismatch samples at tt (3.18 dB at worst, the lowest tap 80.4 mV, against 98.1 mV nominal). Each detector has its own line node and two trims, stage 1's load drop for its small-signal gain and stage 4's for the swing it limits at, set at all three corners.
+- An empty tap reads within 0.1 mV of zero from READY on at tt, nominal and in each of 30 mismatch samples, and at slow within 0.2 mV nominal. At slow 4 of 30 samples read 0.60 to 1.18 mV at tap 7 or 8, where ENVN still trails ENVP at release and an offset loop still settles after it (idle bench; signoff/pending lists it).
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (hold bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
 - A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on the second detector in a review copy, schematic). Keep VDDA steady during a scan.
 - ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of detector 1 and detector 8 alone at tt, each driven through its tap's output resistance, gives 38.4 and 30.9 mV rms at the rectifier's gates after release against 8.0 and 2.2 mV rms in reset. A weak-inversion rectifier model turns that into an empty-channel reading of about 4.4 mV at tap 1 and 3.1 mV at tap 8 over the held reference, and a tone reads 3 dB over it from about -30.0 and -33.4 dB below full scale. The same estimate gives 6.1 and 11.6 mV, and -30.8 and -29.6 dB, for the second detector (estimates from .noise in a review copy; the model's absolute 3 dB points sit about 2 to 3 dB above the seeded-noise transients of the second detector). This is not yet designed out, and signoff/pending lists it (detector-noise-floor).
@@ -134,5 +135,5 @@ Section 3 with its detector, bias-line tail units and common-centroid input pair
 
 ## Caveats
 
-- While DET_RST is high, ENVP - ENVN swings by up to about 88 mV as the bias comes up, because ENVP follows the rectifier at once and ENVN follows it through the sampling switch. It is back within 0.7 mV of zero 50 ns before DET_RST falls, which is the moment that counts (wakeup bench, all three corners, fresh-clone sign-off run of 7cb54f0).
+- While DET_RST is high, ENVP - ENVN swings by up to about 91 mV as the bias comes up, because ENVP follows the rectifier at once and ENVN follows it through the sampling switch. It is back within 0.1 mV of zero 50 ns before DET_RST falls, which is the moment that counts (wakeup bench, all three corners, fresh-clone sign-off run of 8cfe24e, read from its wakeup.txt with DET_RST's fall at 1225 ns, where the sequencer puts it).
 - The tap 1 detector's input and offset-loop corners sit near 25 MHz, so a 12.5 MHz tone reads well below its level at the tap. This is the channel contrast the design wants.

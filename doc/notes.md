@@ -102,6 +102,7 @@ The figures come from `signoff sim signoff/tiacs.toml BENCH --corner CORNER` of 
 
 - **The tap above reads highest.** At tt the screen misplaces tones 6 and 7, and at slow tones 3 to 7, each to the tap one channel up, because every detector converts a tone a channel below its own 1 to 2 dB better than its own (at slow detector 6 reads about 185 mV for tone 7 at -12.7 dB, against 165 mV for its own tone at -10 dB). The whole-core runs at tt also find taps two and three channels up as the rival (tap 2 on tone 4, tap 2 on tone 5 within 0.2 dB of tap 4), which the screen's reach of two channels only partly covers.
 - **Tap 3 reads nothing in the whole core.** On its own 56.8 MHz tone at 5.47 mV, the drawn section 3's detector reads 0.8 mV, where the schematic detectors read 145 to 180 mV. In a probe of the odd deck the extracted detector's stages gained about 2 each (4 mV at stage 2's gates, 8 mV at stage 2's output, 22 mV at stage 4's), where the schematic detector of section 2 limited at 630 mV. No row runs the extracted detector at its channel, so this stands open.
+- **The third detector at slow.** Its screen read 7 of 8 at tt, 3 at slow and 8 at fast (make test of fdbe4e2): at slow tones 2 to 6 read highest a tap or two up (-1.15 to -0.07 dB), because at slow every detector reaches its limit near 10 dB below full scale, its single rectifier following the limiting stage 4, and a neighbour one channel off then reads within a fraction of a dB of the own tap. Three attempts at slow (doc/attempts/placement_1 to 3): faster offset loops at every tap moved no margin by more than 0.06 dB; the rectifier's coupling corner at BF/4 found no operating point at slow and had already cost 4.8 dB of conversion spread at fast; a second rectifier pair on stage 3, weighted a third, gave 5 of 8, the best figure, and was not kept (about 14 uA, the other rows not run). A detector whose envelope keeps rising with level past stage 4's limit, a rectifier on every stage as in successive detection, is the next step.
 
 ## Benches and run time
 
@@ -130,5 +131,5 @@ It first failed to land. With tap 1's loop capacitor at 0.45 pF it broke channel
 - **Rectifier coupling at BF/4.** To take the wake-up tone off tap 1 we moved the rectifier's coupling corner to BF/4 of every tap (64 kohm over bscale). Tap 1 read 69.7 mV at slow and the contrast came to 3.36 dB, but the bias resistor, through the 100 fF capacitor, loads stage 4's output at the tap's own frequency as much as stage 4's own load (59 kohm at tap 1). Stage 4's swing at fast fell from 792 to 589 mV peak to peak, tap 1's conversion fell by 3.8 dB, and the spread rose to 4.8 dB at fast and 2.4 dB at tt. The bias resistors stay at six times stage 4's load.
 - **Stage 2 coupling at BF/4.** A 133 fF coupling to stage 2 at every tap (BF/4 in place of BF/6) took tap 1's wake-up reading at slow from 76.4 to 68.6 mV, but the weak tone at fast fell to 0.96 mV, through the divider with stage 2's gates. Not kept.
 - **Every tail moved with the bias reference's copy devices.** In a full `make test` of the third detector (commit fdbe4e2, in a work tree, not a fresh clone), conversion sample 17 at tt read 68.9 to 88.1 mV at every tap, against 98 to 110 mV nominal, so conversion_lowest_mismatch missed its 69.6 mV by one sample. All eight taps fell together: the line's top node sat 2.6 mV low, and the conversion bench's supply current was 8.8% under nominal, with IBIAS itself only 1% low. The top loop sets I(Q0), and so every tail, by comparing a 1 by 1 um PMOS copy of Q0's current with a 0.5 by 2 um NMOS sink of IBIAS, and those two single devices carried most of the spread. Over the 30 seeds of the conversion bench's operating point (op alone, tt) the supply current varied by 3.5% rms (-8.8 to +6.7%). Copy and sink at four times the area by length and width (2 by 2 um, and 0.75 by 0.6 over 0.75 by 4 um, the width trimmed so that the nominal current stayed) gave 1.9% rms, but their ratios to the diode and the reference, which keep the old lengths, moved with the corner: in a full `make test` the top best frequency went from 97.4 to 112.7 MHz at slow and from 108.1 to 98.2 MHz at fast, and at fast the wake-up post could not read tap 3's small envelope as settled. The copy and the sink are now four fingers each of the old geometry, the fingers of the top diode and of the reference, so every ratio and I(Q0) at every corner stay as they were (the top node within 0.01 mV at tt): 2.3% rms (-4.2 to +4.7%), sample 17 at -0.1%. The branch draws 8 uA in place of 2 uA, and the loop's compensation is scaled with it (1.35 pF and 5 kohm in place of 337 fF and 20 kohm), which keeps its zero; the bias loops' worst phase margin at tt rose from 56.3 to 64.5 degrees (stability bench, make tests of fdbe4e2 and 34c0fe5).
-- **Empty taps at slow under mismatch.** In the same `make test` the idle rows read up to 22.3 mV at slow (sample 22, tap 8) and 32 of the 60 samples at tt and slow read over 0.5 mV. At slow (1.08 V, -40 C) ENVP sits near 0.62 V, where the 0.3 um NMOS sampling switch is in weak inversion, and in sample 22 ENVN still trailed ENVP by 10 to 19 mV at taps 7 and 8 when DET_RST fell; ENVN had converged with a time constant of about 0.76 us. In turn: ref4 0.5 V below VDDA in place of 0.4 V, so ENVP sits 0.1 V lower, let ENVN catch up at release but left the nominal circuit at slow reading 4.4 mV, ENVP falling for 1.5 us after release at taps 7 and 8, and every slow sample read 2.7 to 19.4 mV. With ref4 back at 0.4 V, a sampling switch four times wider (1.2 um) with a half-width dummy on ENVN, driven by reset_b, caught up (ENVP - ENVN within 0.06 mV at release in the nominal run and in samples 15 and 19, the ones read) and held 0.27 mV at fast after 100 us (hold bench, fast), but taps 7 and 8 still fell 0.5 to 1.5 mV after release (slow samples 0.53 to 1.48 mV). A probe of tap 8 at slow found ref4 itself still settling, with about 0.16 us, from its 400 kohm load and the gates' coupling capacitors, which hang on it through the switches during reset: 0.23 mV high at release. The ref4 units of taps 7 and 8 now have two emitters on half the load, which halves that time constant for about 1 uA more a tap. The slow samples then read 0.04 to 0.38 mV but one, sample 4 at 0.57 mV at tap 7 (signoff sim of idle, slow, 30 samples), whose offset loop was still settling at release (stage 3's outputs 44 mV apart, the loop filter still moving by 50 mV over 2 us); doc/attempts/idle_mismatch_1 to 3 record the three steps.
+- **Empty taps at slow under mismatch.** In the same `make test` the idle rows read up to 22.3 mV at slow (sample 22, tap 8) and 32 of the 60 samples at tt and slow read over 0.5 mV. At slow (1.08 V, -40 C) ENVP sits near 0.62 V, where the 0.3 um NMOS sampling switch is in weak inversion, and in sample 22 ENVN still trailed ENVP by 10 to 19 mV at taps 7 and 8 when DET_RST fell; ENVN had converged with a time constant of about 0.76 us. In turn: ref4 0.5 V below VDDA in place of 0.4 V, so ENVP sits 0.1 V lower, let ENVN catch up at release but left the nominal circuit at slow reading 4.4 mV, ENVP falling for 1.5 us after release at taps 7 and 8, and every slow sample read 2.7 to 19.4 mV. With ref4 back at 0.4 V, a sampling switch four times wider (1.2 um) with a half-width dummy on ENVN, driven by reset_b, caught up (ENVP - ENVN within 0.06 mV at release in the nominal run and in samples 15 and 19, the ones read) and held 0.27 mV at fast after 100 us (hold bench, fast), but taps 7 and 8 still fell 0.5 to 1.5 mV after release (slow samples 0.53 to 1.48 mV). A probe of tap 8 at slow found ref4 itself still settling, with about 0.16 us, from its 400 kohm load and the gates' coupling capacitors, which hang on it through the switches during reset: 0.23 mV high at release. The ref4 units of taps 7 and 8 now have two emitters on half the load, which halves that time constant for about 1 uA more a tap. The slow samples then read 0.04 to 0.38 mV but one, sample 4 at 0.57 mV at tap 7 (signoff sim of idle, slow, 30 samples), whose offset loop was still settling at release (stage 3's outputs 44 mV apart, the loop filter still moving by 50 mV over 2 us); doc/attempts/idle_mismatch_1 to 3 record the three steps. Those runs had the first try at the bias cell's copy and sink, which ran every current about 16% high at slow; with the final bias cell the fresh-clone run of 8cfe24e reads 0.12 mV nominal at slow, and 4 of the 30 slow samples over 0.5 mV (samples 15, 17, 28 and 29, 0.53 to 1.12 mV, 0.60 to 1.18 mV from READY on, at tap 7 or 8). In sample 17 ENVN still trailed ENVP by 0.34 mV at tap 7 when DET_RST fell. Every tt sample reads at most 0.09 mV.
 - **Whole-core operating point at slow with KLU.** With the third detector both whole-core tone decks stopped at slow after gmin and source stepping (the bias cell's top loop diverging), so placement_odd_tones and placement_even_tones had no figure at slow. Sparse finds the same point in a copy of the odd deck, and tones.inc now sets it for both decks.
