@@ -194,6 +194,13 @@ def section_shape(freq, response):
 
 # LINEARITY AND NOISE
 
+def whole_cycles(time, freq):
+    """How many whole cycles of freq the samples span, which may be a little less than their window."""
+    if len(time) < 2 or not freq > 0:
+        raise MeasureError("whole cycles: need two samples and a positive frequency")
+    return int((time[-1] - time[0]) * freq)
+
+
 def tone_amplitude(time, signal, freq, cycles):
     """Amplitude of the tone at freq over the last whole cycles of a transient, by a one-bin DFT."""
     time, signal = checked_sweep(time, signal, "tone amplitude")

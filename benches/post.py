@@ -156,8 +156,7 @@ def detector(folder):
     start, stop = DETECTOR_WINDOWS["full"]
     inside = (time >= start) & (time <= stop)
     freq = measure.tone_frequency(time[inside], tap[inside])
-    # whole cycles of the samples inside the window, which may span a little less than the window
-    amplitude = measure.tone_amplitude(time[inside], tap[inside], freq, int((time[inside][-1] - time[inside][0]) * freq))
+    amplitude = measure.tone_amplitude(time[inside], tap[inside], freq, measure.whole_cycles(time[inside], freq))
     if abs(amplitude / FULL_SCALE - 1) > 0.1:
         raise MeasureError(f"detector: the full tone reached the tap at {amplitude * 1e3:.3g} mV, not {FULL_SCALE * 1e3:g} mV")
 
@@ -363,7 +362,7 @@ def _tones(folder, channels):
         freq = measure.tone_frequency(time[inside], tap)
         if abs(freq / best - 1) > TONE_BF_TOLERANCE:
             raise MeasureError(f"tones: tone {channel} ran at {freq / 1e6:.4g} MHz, off its tap's best frequency {best / 1e6:.4g} MHz")
-        amplitude = measure.tone_amplitude(time[inside], tap, freq, int((time[inside][-1] - time[inside][0]) * freq))
+        amplitude = measure.tone_amplitude(time[inside], tap, freq, measure.whole_cycles(time[inside], freq))
         if abs(amplitude / TONE_LEVEL - 1) > 0.1:
             raise MeasureError(f"tones: tone {channel} reached its tap at {amplitude * 1e3:.3g} mV, not {TONE_LEVEL * 1e3:.3g} mV")
         # Every tap must have settled to within 2% of its own level or of the tone's largest envelope.

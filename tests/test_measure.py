@@ -229,6 +229,18 @@ def test_tone_amplitude_of_a_sine_with_offset_and_harmonic():
     assert measure.tone_amplitude(time, signal, 55e6, 10) == pytest.approx(0.013, rel=2e-3)
 
 
+def test_whole_cycles_counts_the_span_of_the_samples():
+    assert measure.whole_cycles(np.array([0.0, 99.9e-9]), 100.05e6) == 9
+    assert measure.whole_cycles(np.array([0.0, 100e-9]), 100e6) == 10
+    assert measure.whole_cycles(np.array([0.0, 50e-9]), 100e6) == 5
+
+
+@pytest.mark.parametrize("time, freq", [(np.array([1e-9]), 100e6), (np.array([0.0, 1e-7]), 0.0), (np.array([0.0, 1e-7]), float("nan"))])
+def test_whole_cycles_fails_on_a_garbled_input(time, freq):
+    with pytest.raises(MeasureError):
+        measure.whole_cycles(time, freq)
+
+
 def test_tone_amplitude_needs_the_cycles():
     time = np.linspace(0, 50e-9, 501)
     with pytest.raises(MeasureError):
