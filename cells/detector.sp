@@ -145,12 +145,13 @@ xref_tail ref2 VB VSS VSS npn13G2 Nx=1 selft=0
 * at tap 8, or from a midpoint of stage 4's outputs through megohms of rhigh, the envelope of an
 * empty tap moved by 13 to 57 mV after release. The 0.4 V keeps ENVP low enough for the NMOS
 * sampling switch at slow.
-* On the two lowest line nodes the units have two emitters: with one, ref4 settled with about
-* 0.16 us at tap 8 at slow (its load of 400 kohm on the gates' coupling through the switches),
-* and was still 0.2 mV high when DET_RST fell.
-xref4_load VDDA ref4 VSS rppd w=0.5u l={0.4/(8e-6*wscale*(wscale < 0.15 ? 2 : 1))/5.2e8}
-xref4_tail_1 ref4 VB VSS VSS npn13G2 Nx={wscale < 0.15 ? 2 : 1} selft=0
-xref4_tail_2 ref4 VB VSS VSS npn13G2 Nx={wscale < 0.15 ? 2 : 1} selft=0
+* On line node 8 (taps 7 and 8, wscale 0.125) the units have two emitters: with one, ref4 settled
+* with about 0.16 us at tap 8 at slow (its load of 400 kohm on the gates' coupling through the
+* switches), and was still 0.2 mV high when DET_RST fell.
+.param ref4_emitters={wscale < 0.15 ? 2 : 1}
+xref4_load VDDA ref4 VSS rppd w=0.5u l={0.4/(8e-6*wscale*ref4_emitters)/5.2e8}
+xref4_tail_1 ref4 VB VSS VSS npn13G2 Nx={ref4_emitters} selft=0
+xref4_tail_2 ref4 VB VSS VSS npn13G2 Nx={ref4_emitters} selft=0
 
 * POWER-DOWN LEVEL
 * In power-down the rectifier's drains are cut and its tail held at VSS, so ENVP and ENVN start
@@ -182,6 +183,6 @@ xhold_p ENVP VDDA cap_cmim w=25.8u l=25.8u $ 1 pF, 150 ns with the pin load
 xhold_n ENVN VDDA cap_cmim w=25.8u l=25.8u
 * An NMOS alone conducts at every corner, because ENVP stays below 0.7 V. A PMOS half added
 * the leakage of its well junction and pulled the held level up by 14 uV/us at fast.
-xsample ENVP DET_RST ENVN VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
-xsample_dummy ENVN reset_b ENVN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+xsample ENVP DET_RST ENVN VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 $ 4x: weak inversion at 1.08 V, -40 C
+xsample_dummy ENVN reset_b ENVN VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ takes back the half charge on ENVN
 .ends
