@@ -111,6 +111,7 @@ The figures come from `signoff sim signoff/tiacs.toml BENCH --corner CORNER` of 
 - **Idle window under mismatch.** With each detector's own bias, six of the 30 idle samples were still settling at 2.5 us, tap 8 falling from 75 mV at 1 us with a 0.22 us time constant. The idle window now opens at 4 us and the tap offset ramps in from 4.5 us.
 - **Stage 1's offset stepped at release.** The slow settling above read up to 54 mV at READY on an empty tap under mismatch (the 30 idle samples of the fresh-clone run of 65c6923, taken from READY to the idle window). Internal nodes of tap 8's detector in a copy of sample 8 showed why: while the steering pair carried stage 1's tail in reset, stage 1's output sat at +120 mV, set by that pair's mismatch in weak inversion, and at release it stepped to -46 mV, set by the input pair. The coupling to stage 2 passed the step, stages 2 to 4 limited, and the step drained through the coupling with the load of stage 1 and the bias resistor in series with 200 fF, about 0.2 us at tap 8. A coupling corner of BF/2 in place of BF/6 left 3.1 mV in place of 8.0 mV at 1.2 us after release and cost conversion (tap 1 at fast 48 mV against 101 mV, spread 4.8 and 5.7 dB at tt and fast), because the smaller bias resistor loads stage 1. A 12 um PMOS across stage 2's input alone, with stage 1 running in reset, removed the step but isolated the sample enough at slow only at that width (reset tone 0.25 dB at slow, 0.76 dB with 6 um), and its junctions cost 0.4 dB of conversion at tap 1, over the 2 dB spread at fast. Stage 1 now runs in reset as after release; series switches cut stage 2's gates from the coupling and small hold switches tie them to their bias level, so the coupling keeps stage 1's offset in both states. In the fresh-clone sign-off run of 7cb54f0 the 30 samples read at most 0.18 mV from READY on (row envelope_idle_at_ready_mismatch), the reset tone stays within 0.03 dB and the spread within 1.97 dB, and the weak tone lost about 6% (7.30 against 7.75 mV at tt).
 - **Detector bench shortened for its mismatch samples.** One run of the 8.2 us transient took 292 s of CPU at tt, so 30 samples of the weak tone would have cost about 146 minutes. The run now lasts 3.9 us and took 177 s. The idle level is read 0.5 us after the second release, before any tone, and the full tone follows the weak one, because the fall from full scale to the weak level alone took 1.5 us to settle. Each tone is read 0.65 us after its step or release, where it still sits 1.5% (tt) to 2.5% (slow) under its final level, so env_full_mv read 198.4 mV at tt and 167.1 mV at slow against 201.5 and 171.3 mV on the long run. Both full-scale cases are read at the same delay, so reset_tone_db is not biased by it. Three tone segments of 0.75 us or more at about 15 ms a time point set this length, so 30 samples still cost about 90 minutes. The step stays at 0.25 ns. With the step allowed up to 0.5 or 1 ns the weak tone read 6.46 or 3.30 mV against 7.24 mV, and at 0.125 ns it read 7.39 mV (tt, nominal).
+- **Full tone read over more cycles than its samples held.** In the make test of 34c0fe5 the detector post stopped on mismatch sample 13 ("the run is shorter than the cycles asked for"): it asked for the whole cycles of the 100 ns window at the measured frequency, ten at just over 100 MHz, while the samples inside the window spanned a little less than 100 ns. measure.whole_cycles now counts the cycles over the samples' own span, for this post and the whole-core tone post, which already did so inline. Sample 13 reads 3.99 mV of weak tone.
 - **Idle and hold benches start from power-down.** Both began with BIAS_EN high and an operating point in reset, where every ENVN equals its ENVP and the offset loops are already settled, so they could not show a reference sampled while the detector was still moving. They now start with BIAS_EN low and drive BIAS_EN and DET_RST through 50 ohm with 1 ns edges at the times the sequencer gives them (BIAS_EN at 145 ns, release at 1225 ns, READY at 2005 ns). A test runs rtl/sequencer.sv in Icarus with the clock and PD of the wake-up bench and compares its edges with the bench and with post.py. At slow the transient stopped on a time step too small in the bias cell's top loop 145 ns after BIAS_EN with steps of up to 10 or 20 ns, and ran with 5 ns, so the idle bench limits its step to 2 ns. A 100 Gohm node shunt also let it run, but it drained the held references (hold_mv 0.70 mV at tt against 0.17 mV). The hold bench keeps its 20 ns step, which runs at tt and fast, because its row is judged at fast alone. The 2 ns limit raised a run from about 9 s to 45 to 50 s of CPU, so the 60 samples at tt and slow cost about 50 minutes.
 
 ## Detector, third design
