@@ -10,11 +10,11 @@ TIACS is an analog hard macro on IHP SG13G2 that splits a software-defined radio
  CLK, PD ─► sequencer ─► BIAS_EN, CMFB_EN, DET_RST ─► core;  READY
 ```
 
-The pole of each section is set by its tail current. The currents fall by 1.346 a tap because an rppd line splits U_T ln 8, the VBE difference of two npn13G2 reference diodes of 6 and 48 units, into seven equal drops between the bases of the tail units. Each detector is a four-stage limiting chain on tails of eight separate npn units, with an offset loop and one rectifier pair coupled from the last stage, so its offsets never reach the rectifier's gates. While DET_RST is high, switches hold stage 2's gates so a live tap can't reach the sample, and ENVN samples ENVP's own idle level, so an empty channel reads zero whatever the detector's offsets. A SystemVerilog sequencer, clocked at 50 MHz, enables the bias line, then the common-mode feedback, releases the detectors after a counted settle time and asserts READY.
+The pole of each section is set by its tail current. The currents fall by 1.346 a tap because an rppd line splits U_T ln 8, the VBE difference of two npn13G2 reference diodes of 6 and 48 units, into seven equal drops between the bases of the tail units. Each detector is a four-stage limiting chain on tails of eight separate npn units, with an offset loop and one rectifier pair coupled from the last stage, so its offsets never reach the rectifier's gates. While DET_RST is high, switches hold stage 2's gates so a live tap can't reach the sample, and ENVN samples ENVP's own idle level, so the detector's own offsets do not reach ENVP - ENVN. A SystemVerilog sequencer, clocked at 50 MHz, enables the bias line, then the common-mode feedback, releases the detectors after a counted settle time and asserts READY.
 
 ## Results
 
-Every figure is the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). Section 3 is drawn (`make layout`), clean in DRC and LVS (`signoff run signoff/section.toml`), and every cascade bench simulates its extracted netlist; the rest of the circuit is schematic with junction areas and estimated wire loads. The drawn section 3 still carries the previous detector, so the benches of the whole core run it at tap 3, while the detector benches (detector, conversion, idle, hold, offset loops, placement screen) run the present detector at all eight taps. The real-number model is not built yet. Rows missed or not yet measured stand in `signoff/pending` with their reasons. A row marked open has a corner or a sample that gave no figure, and its cells hold the figures of the runs that did.
+Every figure is the worst value at each corner of the sign-off run `signoff run signoff/tiacs.toml` (`make test`). Section 3 is drawn (`make layout`), clean in DRC and LVS (`signoff run signoff/section.toml`), and every cascade bench simulates its extracted netlist; the rest of the circuit is schematic with junction areas and estimated wire loads. The drawn section 3 still carries the previous detector, so the benches of the whole core run it at tap 3, while the detector benches (detector, conversion, idle, hold, offset loops, placement screen) run the present detector at all eight taps. The real-number model is not built yet. The wakeup_time, ready_valid, channel_contrast and peak_tap rows use a 12.5 MHz tone of 1.5 mV differential peak from a source of 50 ohm a side, present through power-down (wakeup bench). At slow a stronger tone reads no contrast: at 2.4 mV, which puts tap 8 about 7 dB below full scale, every tap reads 76 to 116 mV, tap 1 112.6 mV against tap 8's 106.0 mV, and tap 2 highest, a contrast of -0.53 dB (dev run of the wakeup deck at slow with that tone, commit 1103635, section 3 extracted; tap 8's level from the tuning bench's gain at slow). This case fails, beside the placement misses that signoff/pending lists. The envelope_idle, envelope_idle_at_ready and envelope_offset rows come from the idle bench, which runs the bias cell and the eight detectors alone, each tap on its output resistance to VCM. Woken by the sequencer in the whole circuit with no tone, the empty taps read more: at slow taps 7 and 8 read 0.76 mV at READY and 0.72 mV 1.6 us later, and at tt the worst tap reads 0.24 mV (dev run of the wakeup deck with no tone at slow and tt, commit 1103635, section 3 extracted). Rows missed or not yet measured stand in `signoff/pending` with their reasons. A row marked open has a corner or a sample that gave no figure, and its cells hold the figures of the runs that did.
 
 <!-- results -->
 <!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of 8cfe24e -->

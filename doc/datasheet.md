@@ -36,7 +36,7 @@ PD is asynchronous. Its rise drops every enable at once and stops the clock at t
 
 ## Characteristics
 
-Worst value at each corner from the fresh-clone `signoff run signoff/tiacs.toml` of commit 8cfe24e: schematic, with the extracted netlist of section 3 in the cascade. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast (ff, 1.32 V, 125 C, best-case passives and HBT).
+Worst value at each corner from the fresh-clone `signoff run signoff/tiacs.toml` of commit 8cfe24e: schematic, with the extracted netlist of section 3 in the cascade. Corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives and HBT) and fast (ff, 1.32 V, 125 C, best-case passives and HBT). The wakeup_time, ready_valid, channel_contrast and peak_tap rows use a 12.5 MHz tone of 1.5 mV differential peak from a source of 50 ohm a side, present through power-down (wakeup bench). At slow a stronger tone reads no contrast: at 2.4 mV, which puts tap 8 about 7 dB below full scale, every tap reads 76 to 116 mV, tap 1 112.6 mV against tap 8's 106.0 mV, and tap 2 highest, a contrast of -0.53 dB (dev run of the wakeup deck at slow with that tone, commit 1103635, section 3 extracted; tap 8's level from the tuning bench's gain at slow). This case fails, beside the placement misses that signoff/pending lists. The envelope_idle, envelope_idle_at_ready and envelope_offset rows come from the idle bench, which runs the bias cell and the eight detectors alone, each tap on its output resistance to VCM; in the whole circuit an empty tap reads more (Envelope detector).
 
 <!-- results -->
 <!-- written by tools/results.py from build/signoff/tiacs/spec/values.csv of the fresh-clone .ci/run of 8cfe24e -->
@@ -91,11 +91,11 @@ The wake-up at tt comes from the wakeup bench of that run, the whole circuit wit
 
 ## Envelope detector
 
-Each tap's detector is a limiting chain of four gain stages on tails of eight separate npn units, an offset loop around stages 2 and 3, and one rectifier pair coupled from stage 4, whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). The coupling keeps the offsets of the loop and of stage 4 off the rectifier's gates, so under mismatch the rectifier still follows both halves of a tone. While DET_RST is high, series switches cut stage 2's gates from the coupling to stage 1 and hold switches tie them to their bias level, so a live tap can't reach the sample. Switches also tie the rectifier's gates to their bias level (ref4, 0.4 V below VDDA), and ENVN samples ENVP's own idle level through a 1.2 um NMOS switch with a half-width dummy, so ENVP - ENVN reads zero for an empty channel whatever the detector's offsets. At 1.08 V and -40 C that switch runs in weak inversion, so it is four times the width it needs at tt, and ref4 at taps 7 and 8 runs on two-emitter units so that it has settled when ENVN samples. In power-down ENVP and ENVN are held low. Section 3's drawn cell still carries the second detector (cells/detector_drawn.sp), so every bench of the whole core runs that detector at tap 3, and the detector benches run the third detector at all eight taps.
+Each tap's detector is a limiting chain of four gain stages on tails of eight separate npn units, an offset loop around stages 2 and 3, and one rectifier pair coupled from stage 4, whose tail drives ENVP through a 100 kohm, 1.5 pF filter (150 ns). The coupling keeps the offsets of the loop and of stage 4 off the rectifier's gates, so under mismatch the rectifier still follows both halves of a tone. While DET_RST is high, series switches cut stage 2's gates from the coupling to stage 1 and hold switches tie them to their bias level, so a live tap can't reach the sample. Switches also tie the rectifier's gates to their bias level (ref4, 0.4 V below VDDA), and ENVN samples ENVP's own idle level through a 1.2 um NMOS switch with a half-width dummy, so the detector's own offsets do not reach ENVP - ENVN. At 1.08 V and -40 C that switch runs in weak inversion, so it is four times the width it needs at tt, and ref4 at taps 7 and 8 runs on two-emitter units so that it has settled when ENVN samples. In power-down ENVP and ENVN are held low. Section 3's drawn cell still carries the second detector (cells/detector_drawn.sp), so every bench of the whole core runs that detector at tap 3, and the detector benches run the third detector at all eight taps.
 
 - The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read the levels of the results table (detector bench, tap 1). Above about 10 dB below full scale the chain limits at tt and slow and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
 - The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench), and within conversion_spread_mismatch in each of the 30 mismatch samples at tt (3.18 dB at worst, the lowest tap 80.4 mV, against 98.1 mV nominal). Each detector has its own line node and two trims, stage 1's load drop for its small-signal gain and stage 4's for the swing it limits at, set at all three corners.
-- An empty tap reads within 0.1 mV of zero from READY on at tt, nominal and in each of 30 mismatch samples, and at slow within 0.2 mV nominal. At slow 4 of 30 samples read 0.60 to 1.18 mV at tap 7 or 8, where ENVN still trails ENVP at release and an offset loop still settles after it (idle bench; signoff/pending lists it).
+- In the idle bench, each detector alone with its tap on its output resistance to VCM, an empty tap reads within 0.1 mV of zero from READY on at tt, nominal and in each of 30 mismatch samples, and at slow within 0.2 mV nominal. In the whole circuit woken by the sequencer, with no tone and 0.5 pF on every ENV pin, the empty taps read more: at slow taps 7 and 8 read 0.76 mV at READY and 0.72 mV 1.6 us later, and at tt the worst tap reads 0.24 mV (dev run of the wakeup deck with no tone at slow and tt, commit 1103635, section 3 extracted). In the idle bench at slow 4 of 30 samples read 0.60 to 1.18 mV at tap 7 or 8, where ENVN still trails ENVP at release and an offset loop still settles after it (idle bench; signoff/pending lists it).
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (hold bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
 - A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on the second detector in a review copy, schematic). Keep VDDA steady during a scan.
 - ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of detector 1 and detector 8 alone at tt, each driven through its tap's output resistance, gives 38.4 and 30.9 mV rms at the rectifier's gates after release against 8.0 and 2.2 mV rms in reset. A weak-inversion rectifier model turns that into an empty-channel reading of about 4.4 mV at tap 1 and 3.1 mV at tap 8 over the held reference, and a tone reads 3 dB over it from about -30.0 and -33.4 dB below full scale. The same estimate gives 6.1 and 11.6 mV, and -30.8 and -29.6 dB, for the second detector (estimates from .noise in a review copy; the model's absolute 3 dB points sit about 2 to 3 dB above the seeded-noise transients of the second detector). This is not yet designed out, and signoff/pending lists it (detector-noise-floor).
@@ -136,4 +136,4 @@ Section 3 with its detector, bias-line tail units and common-centroid input pair
 ## Caveats
 
 - While DET_RST is high, ENVP - ENVN swings by up to about 91 mV as the bias comes up, because ENVP follows the rectifier at once and ENVN follows it through the sampling switch. It is back within 0.1 mV of zero 50 ns before DET_RST falls, which is the moment that counts (wakeup bench, all three corners, fresh-clone sign-off run of 8cfe24e, read from its wakeup.txt with DET_RST's fall at 1225 ns, where the sequencer puts it).
-- The tap 1 detector's input and offset-loop corners sit near 25 MHz, so a 12.5 MHz tone reads well below its level at the tap. This is the channel contrast the design wants.
+- The tap 1 detector's input and offset-loop corners sit near 25 MHz, so a 12.5 MHz tone reads well below its level at the tap. This is the channel contrast the design wants, and it holds for the wake-up tone of 1.5 mV; at slow a stronger tone reads none (Characteristics).
