@@ -95,7 +95,7 @@ Each tap's detector is a limiting chain of four gain stages on tails of eight se
 
 - The law is compressive. A full-scale tap (17.5 mV at its best frequency) and a tone 30 dB lower read the levels of the results table (detector bench, tap 1). Above about 10 dB below full scale the chain limits at tt and slow and the envelope changes little, so the envelopes mark occupancy and relative level, not power.
 - The envelopes of the eight detectors at 10 dB below full scale, each at its own channel frequency, agree within the conversion spread of the results table (conversion bench), and within conversion_spread_mismatch in each of the 30 mismatch samples at tt (3.18 dB at worst, the lowest tap 80.4 mV, against 98.1 mV nominal). Each detector has its own line node and two trims, stage 1's load drop for its small-signal gain and stage 4's for the swing it limits at, set at all three corners.
-- In the idle bench, each detector alone with its tap on its output resistance to VCM, an empty tap reads within 0.1 mV of zero from READY on at tt, nominal and in each of 30 mismatch samples, and at slow within 0.2 mV nominal. In the whole circuit woken by the sequencer, with no tone and 0.5 pF on every ENV pin, the empty taps read more: at slow taps 7 and 8 read 0.76 mV at READY and 0.72 mV 1.6 us later, and at tt the worst tap reads 0.24 mV (dev run of the wakeup deck with no tone at slow and tt, commit 1103635, section 3 extracted). In the idle bench at slow 4 of 30 samples read 0.60 to 1.18 mV at tap 7 or 8, where ENVN still trails ENVP at release and an offset loop still settles after it (idle bench; signoff/pending lists it).
+- In the idle bench, each detector alone with its tap on its output resistance to VCM, an empty tap reads within 0.1 mV of zero from READY on at tt, nominal and in each of 30 mismatch samples, and at slow within 0.2 mV nominal. In the whole circuit woken by the sequencer, with no tone and 0.5 pF on every ENV pin, the empty taps read more: at slow taps 7 and 8 read 0.76 mV at READY and 0.72 mV 1.6 us later, and at tt the worst tap reads 0.24 mV (dev run of the wakeup deck with no tone at slow and tt, commit 1103635, section 3 extracted). In the idle bench at slow 4 of 30 samples read 0.60 to 1.18 mV at tap 7 or 8, where ENVN still trails ENVP at release and an offset loop still settles after it (signoff/pending lists it).
 - The held reference stays within 0.5 mV of idle for at least 100 us after release at the fast corner (hold bench, hold_mv), which is the longest scan after READY that this datasheet states. Assert DET_RST again (PD high, then low) for a longer scan.
 - A supply step after release moves the envelope by about 0.21 mV per mV of VDDA, because ENVN is held on a capacitor to VDDA while ENVP follows the rectifier (estimate from a short transient on the second detector in a review copy, schematic). Keep VDDA steady during a scan.
 - ngspice devices are silent in transient, so no bench shows the detector's own noise. A .noise run of detector 1 and detector 8 alone at tt, each driven through its tap's output resistance, gives 38.4 and 30.9 mV rms at the rectifier's gates after release against 8.0 and 2.2 mV rms in reset. A weak-inversion rectifier model turns that into an empty-channel reading of about 4.4 mV at tap 1 and 3.1 mV at tap 8 over the held reference, and a tone reads 3 dB over it from about -30.0 and -33.4 dB below full scale. The same estimate gives 6.1 and 11.6 mV, and -30.8 and -29.6 dB, for the second detector (estimates from .noise in a review copy; the model's absolute 3 dB points sit about 2 to 3 dB above the seeded-noise transients of the second detector). This is not yet designed out, and signoff/pending lists it (detector-noise-floor).
